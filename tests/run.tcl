@@ -1,0 +1,53 @@
+#!/usr/bin/env tclsh
+# Unit tests of the project's own measurements
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root scripts bitstream.tcl]
+
+set passed 0
+set failed 0
+set misses {}
+
+proc check {name script expected {tolerance 1e-9}} {
+    global passed failed misses
+    if {[catch {uplevel #0 $script} result]} {
+        set ok [expr {$expected eq "error"}]
+    } elseif {$expected eq "error"} {
+        set ok 0
+    } else {
+        set ok [expr {abs($result - $expected) <= $tolerance}]
+    }
+    if {$ok} {
+        incr passed
+    } else {
+        incr failed
+        lappend misses $name
+        puts "FAIL $name: got $result, expected $expected"
+    }
+}
+
+# BITSTREAM MEAN
+# 32 ones to skip, then 256 decisions with 160 ones: mean +0.25
+set bits [concat [lrepeat 32 1] [lrepeat 160 1] [lrepeat 96 0]]
+check mean_quarter {bitstream::mean $::bits 32 256} 0.25
+check error_at_quarter {bitstream::error_pct_fs $::bits 0.25} 0.0
+check error_sign {bitstream::error_pct_fs $::bits -0.25} 50.0
+check error_half_scale {bitstream::error_pct_fs $::bits 0.125} 12.5
+check skip_counts {bitstream::mean [concat [lrepeat 32 0] [lrepeat 256 1]] 32 256} 1.0
+check too_short {bitstream::mean [lrepeat 100 1] 32 256} error
+check garbled_input {bitstream::error_pct_fs $::bits half} error
+
+# WORST OF SEVERAL
+check worst_first_larger {bitstream::worst {1.5 0.2}} 1.5
+check worst_second_larger {bitstream::worst {0.2 1.5}} 1.5
+check worst_empty {bitstream::worst {}} error
+
+# FILE INPUT
+set case [file join $root tests cases garbled_bits.txt]
+check garbled_file {bitstream::read_bits $::case} error
+check missing_file {bitstream::read_bits /nonexistent/bits.txt} error
+set case [file join $root tests cases ramp_bits.txt]
+check file_mean {bitstream::mean [bitstream::read_bits $::case] 0 8} 0.5
+
+puts "tests: $passed passed, $failed failed"
+exit [expr {$failed > 0}]

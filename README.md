@@ -1,0 +1,44 @@
+# MUDSIG
+
+MUDSIG is a microwatt second-order switched-capacitor delta-sigma modulator on SKY130 for the readout channel of bridge and temperature sensors. It targets 80 dB SNDR in a 1 kHz band from a 1.8 V supply, clocked at 256 kHz with OSR 128 and a 1-bit quantizer. The first integrator uses correlated double sampling (CDS) to cancel the OTA's offset and flicker noise.
+
+```
+ INP,INN ─►[ integrator1_sc + ota ]─x1─►[ integrator2_sc + ota ]─x2─►[ comparator ]─► D ──► DOUT
+ VREFP,VREFN ─► CDS, TEST groups                                         ▲ CK=P2      │
+ CLK,RSTN,TEST,TPOL ─►[ clock_generator ]◄───────────────────────────────┴──── D ◄───┘
+ VDD ─►[ bias ]─ IB1 1 uA, IB2 0.5 uA;  VREFP,VREFN ─► VCM 0.9 V
+```
+
+## Status
+
+The design is in its first cut. The whole loop is not yet assembled, so `make` stops with a message and no conversion result exists yet. Every row, cell and fault that is not built or not met stands in signoff/pending with its reason, and CI prints that list.
+
+## Results
+
+| Figure | Value | Run |
+|---|---|---|
+| bias start-up time (bias_startup) | met at tt, ss_cold and ff_hot | signoff/mudsig.toml, bench bias_start, schematic |
+
+The bias cell is a first cut: its output currents still differ from the 1 uA and 0.5 uA targets, and the row is recorded as met only for start-up time.
+
+## Usage
+
+Two commands do all the set-up on a machine with the tools below:
+
+```
+make        # the main job: the whole loop converting a DC input at tt (not assembled yet)
+make test   # what CI runs: the project's own tests, then signoff run on signoff/mudsig.toml
+```
+
+The project needs `signoff`, the sign-off command installed on the machine, together with xschem, ngspice, Tcl with tcllib and the sky130A PDK under $PDK_ROOT. Only a final line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| cells | leaf cells as xschem schematics |
+| benches | ngspice testbenches |
+| scripts | Tcl measurements |
+| signoff | sign-off configuration, the locked limits and the pending list |
+| tests | the project's own tests, cases and planted faults |
+| doc | design review table and design failures |
