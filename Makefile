@@ -4,7 +4,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS := $(patsubst cells/%.sch,build/netlist/%.spice,$(wildcard cells/*.sch))
 CONFIG  := signoff/mudsig.toml
 
-.PHONY: all netlist ideal loop test signoff clean plot
+.PHONY: all netlist ideal loop test clean
 
 all: loop
 
@@ -27,6 +27,10 @@ loop: netlist
 # TESTS AND SIGN-OFF
 test: netlist
 	tclsh tests/run.tcl
+	tclsh scripts/ideal_run.tcl
 	signoff run $(CONFIG)
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
+
+ideal:
+	tclsh scripts/ideal_run.tcl

@@ -62,54 +62,54 @@ C {sky130_fd_pr/pfet_01v8.sym} 1300 400 0 0 {name=M6 W=1 L=0.15 nf=1 mult=1 mode
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1320 370 0 0 {name=l21 lab=qb}
+C {devices/lab_pin.sym} 1320 430 0 0 {name=l21 lab=qb}
 C {devices/lab_pin.sym} 1280 400 0 0 {name=l22 lab=q}
-C {devices/lab_pin.sym} 1320 430 0 0 {name=l23 lab=VDD}
+C {devices/lab_pin.sym} 1320 370 0 0 {name=l23 lab=VDD}
 C {devices/lab_pin.sym} 1320 400 0 0 {name=l24 lab=VDD}
 T {latch pmos, matches nmos strength} 1340 330 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1560 400 0 0 {name=M7 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1580 370 0 0 {name=l25 lab=q}
+C {devices/lab_pin.sym} 1580 430 0 0 {name=l25 lab=q}
 C {devices/lab_pin.sym} 1540 400 0 0 {name=l26 lab=qb}
-C {devices/lab_pin.sym} 1580 430 0 0 {name=l27 lab=VDD}
+C {devices/lab_pin.sym} 1580 370 0 0 {name=l27 lab=VDD}
 C {devices/lab_pin.sym} 1580 400 0 0 {name=l28 lab=VDD}
 T {latch pmos, matches nmos strength} 1600 330 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1820 400 0 0 {name=M8 W=0.5 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1840 370 0 0 {name=l29 lab=qb}
+C {devices/lab_pin.sym} 1840 430 0 0 {name=l29 lab=qb}
 C {devices/lab_pin.sym} 1800 400 0 0 {name=l30 lab=CK}
-C {devices/lab_pin.sym} 1840 430 0 0 {name=l31 lab=VDD}
+C {devices/lab_pin.sym} 1840 370 0 0 {name=l31 lab=VDD}
 C {devices/lab_pin.sym} 1840 400 0 0 {name=l32 lab=VDD}
 T {precharge, resets well within CK low} 1860 330 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2080 400 0 0 {name=M9 W=0.5 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 2100 370 0 0 {name=l33 lab=q}
+C {devices/lab_pin.sym} 2100 430 0 0 {name=l33 lab=q}
 C {devices/lab_pin.sym} 2060 400 0 0 {name=l34 lab=CK}
-C {devices/lab_pin.sym} 2100 430 0 0 {name=l35 lab=VDD}
+C {devices/lab_pin.sym} 2100 370 0 0 {name=l35 lab=VDD}
 C {devices/lab_pin.sym} 2100 400 0 0 {name=l36 lab=VDD}
 T {precharge, resets well within CK low} 2120 330 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2340 400 0 0 {name=M10 W=0.5 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 2360 370 0 0 {name=l37 lab=xp}
+C {devices/lab_pin.sym} 2360 430 0 0 {name=l37 lab=xp}
 C {devices/lab_pin.sym} 2320 400 0 0 {name=l38 lab=CK}
-C {devices/lab_pin.sym} 2360 430 0 0 {name=l39 lab=VDD}
+C {devices/lab_pin.sym} 2360 370 0 0 {name=l39 lab=VDD}
 C {devices/lab_pin.sym} 2360 400 0 0 {name=l40 lab=VDD}
 T {precharge, resets well within CK low} 2380 330 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2600 400 0 0 {name=M11 W=0.5 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 2620 370 0 0 {name=l41 lab=xn}
+C {devices/lab_pin.sym} 2620 430 0 0 {name=l41 lab=xn}
 C {devices/lab_pin.sym} 2580 400 0 0 {name=l42 lab=CK}
-C {devices/lab_pin.sym} 2620 430 0 0 {name=l43 lab=VDD}
+C {devices/lab_pin.sym} 2620 370 0 0 {name=l43 lab=VDD}
 C {devices/lab_pin.sym} 2620 400 0 0 {name=l44 lab=VDD}
 T {precharge, resets well within CK low} 2640 330 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2860 400 0 0 {name=M12 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
@@ -134,18 +134,18 @@ C {sky130_fd_pr/pfet_01v8.sym} 260 660 0 0 {name=M14 W=0.84 L=0.15 nf=1 mult=1 m
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 280 630 0 0 {name=l53 lab=a}
+C {devices/lab_pin.sym} 280 690 0 0 {name=l53 lab=a}
 C {devices/lab_pin.sym} 240 660 0 0 {name=l54 lab=qb}
-C {devices/lab_pin.sym} 280 690 0 0 {name=l55 lab=VDD}
+C {devices/lab_pin.sym} 280 630 0 0 {name=l55 lab=VDD}
 C {devices/lab_pin.sym} 280 660 0 0 {name=l56 lab=VDD}
 T {SR NAND, parallel pull-up} 300 590 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 520 660 0 0 {name=M15 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 540 630 0 0 {name=l57 lab=a}
+C {devices/lab_pin.sym} 540 690 0 0 {name=l57 lab=a}
 C {devices/lab_pin.sym} 500 660 0 0 {name=l58 lab=b}
-C {devices/lab_pin.sym} 540 690 0 0 {name=l59 lab=VDD}
+C {devices/lab_pin.sym} 540 630 0 0 {name=l59 lab=VDD}
 C {devices/lab_pin.sym} 540 660 0 0 {name=l60 lab=VDD}
 T {SR NAND, parallel pull-up} 560 590 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 780 660 0 0 {name=M16 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
@@ -179,27 +179,27 @@ C {sky130_fd_pr/pfet_01v8.sym} 1560 660 0 0 {name=M19 W=0.84 L=0.15 nf=1 mult=1 
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1580 630 0 0 {name=l73 lab=b}
+C {devices/lab_pin.sym} 1580 690 0 0 {name=l73 lab=b}
 C {devices/lab_pin.sym} 1540 660 0 0 {name=l74 lab=q}
-C {devices/lab_pin.sym} 1580 690 0 0 {name=l75 lab=VDD}
+C {devices/lab_pin.sym} 1580 630 0 0 {name=l75 lab=VDD}
 C {devices/lab_pin.sym} 1580 660 0 0 {name=l76 lab=VDD}
 T {SR NAND with reset, parallel pull-up} 1600 590 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1820 660 0 0 {name=M20 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1840 630 0 0 {name=l77 lab=b}
+C {devices/lab_pin.sym} 1840 690 0 0 {name=l77 lab=b}
 C {devices/lab_pin.sym} 1800 660 0 0 {name=l78 lab=a}
-C {devices/lab_pin.sym} 1840 690 0 0 {name=l79 lab=VDD}
+C {devices/lab_pin.sym} 1840 630 0 0 {name=l79 lab=VDD}
 C {devices/lab_pin.sym} 1840 660 0 0 {name=l80 lab=VDD}
 T {SR NAND with reset, parallel pull-up} 1860 590 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2080 660 0 0 {name=M21 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 2100 630 0 0 {name=l81 lab=b}
+C {devices/lab_pin.sym} 2100 690 0 0 {name=l81 lab=b}
 C {devices/lab_pin.sym} 2060 660 0 0 {name=l82 lab=RSTN}
-C {devices/lab_pin.sym} 2100 690 0 0 {name=l83 lab=VDD}
+C {devices/lab_pin.sym} 2100 630 0 0 {name=l83 lab=VDD}
 C {devices/lab_pin.sym} 2100 660 0 0 {name=l84 lab=VDD}
 T {SR NAND with reset, parallel pull-up} 2120 590 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2340 660 0 0 {name=M22 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
@@ -215,9 +215,9 @@ C {sky130_fd_pr/pfet_01v8.sym} 2600 660 0 0 {name=M23 W=0.84 L=0.15 nf=1 mult=1 
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 2620 630 0 0 {name=l89 lab=D}
+C {devices/lab_pin.sym} 2620 690 0 0 {name=l89 lab=D}
 C {devices/lab_pin.sym} 2580 660 0 0 {name=l90 lab=b}
-C {devices/lab_pin.sym} 2620 690 0 0 {name=l91 lab=VDD}
+C {devices/lab_pin.sym} 2620 630 0 0 {name=l91 lab=VDD}
 C {devices/lab_pin.sym} 2620 660 0 0 {name=l92 lab=VDD}
 T {pmos twice nmos for balanced edges} 2640 590 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2860 660 0 0 {name=M24 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
@@ -233,9 +233,9 @@ C {sky130_fd_pr/pfet_01v8.sym} 0 920 0 0 {name=M25 W=0.84 L=0.15 nf=1 mult=1 mod
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 20 890 0 0 {name=l97 lab=DB}
+C {devices/lab_pin.sym} 20 950 0 0 {name=l97 lab=DB}
 C {devices/lab_pin.sym} -20 920 0 0 {name=l98 lab=D}
-C {devices/lab_pin.sym} 20 950 0 0 {name=l99 lab=VDD}
+C {devices/lab_pin.sym} 20 890 0 0 {name=l99 lab=VDD}
 C {devices/lab_pin.sym} 20 920 0 0 {name=l100 lab=VDD}
 T {pmos twice nmos for balanced edges} 40 850 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 260 920 0 0 {name=M26 W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
@@ -251,9 +251,9 @@ C {sky130_fd_pr/pfet_01v8.sym} 520 920 0 0 {name=M27 W=1.68 L=0.15 nf=1 mult=1 m
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 540 890 0 0 {name=l105 lab=DOUT}
+C {devices/lab_pin.sym} 540 950 0 0 {name=l105 lab=DOUT}
 C {devices/lab_pin.sym} 500 920 0 0 {name=l106 lab=DB}
-C {devices/lab_pin.sym} 540 950 0 0 {name=l107 lab=VDD}
+C {devices/lab_pin.sym} 540 890 0 0 {name=l107 lab=VDD}
 C {devices/lab_pin.sym} 540 920 0 0 {name=l108 lab=VDD}
 T {drives 20 fF load} 560 850 0 0 0.2 0.2 {}
 C {devices/capa.sym} 780 920 0 0 {name=C1 m=1 value=1f footprint=1206 device="ceramic capacitor"}

@@ -3,6 +3,7 @@
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root scripts bitstream.tcl]
+source [file join $root scripts spectrum.tcl]
 
 set passed 0
 set failed 0
@@ -48,6 +49,28 @@ check garbled_file {bitstream::read_bits $::case} error
 check missing_file {bitstream::read_bits /nonexistent/bits.txt} error
 set case [file join $root tests cases ramp_bits.txt]
 check file_mean {bitstream::mean [bitstream::read_bits $::case] 0 8} 0.5
+
+# SPECTRUM
+# Tone at bin 77, an in-band spur 40 dB down at bin 100 and a third harmonic 60 dB down
+proc tones {length parts} {
+    set samples {}
+    for {set n 0} {$n < $length} {incr n} {
+        set value 0.0
+        foreach {amplitude bin} $parts {
+            set value [expr {$value + $amplitude * sin(2.0 * acos(-1) * $bin * $n / $length)}]
+        }
+        lappend samples $value
+    }
+    return $samples
+}
+set bins [spectrum::power [tones 1024 {1.0 77 0.01 100}]]
+check sndr_known {dict get [spectrum::figures $::bins 77 3 256] sndr_db} 40.0 0.01
+set bins [spectrum::power [tones 1024 {1.0 77 0.01 100 0.001 231}]]
+check snr_excludes_harmonic {dict get [spectrum::figures $::bins 77 3 256] snr_db} 40.0 0.01
+check hd3_known {dict get [spectrum::figures $::bins 77 3 256] hd3_dbc} -60.0 0.01
+check spur_out_of_band {dict get [spectrum::figures [spectrum::power [tones 1024 {1.0 77 0.01 100 0.5 300}]] 77 3 256] sndr_db} 40.0 0.01
+check odd_length {spectrum::power [lrepeat 1000 0.0]} error
+check silent_input {spectrum::figures [spectrum::power [lrepeat 1024 0.0]] 77 3 256} error
 
 puts "tests: $passed passed, $failed failed"
 exit [expr {$failed > 0}]

@@ -21,6 +21,21 @@ The design is in its first cut. The whole loop is not yet assembled, so `make` s
 
 The bias cell is a first cut: its output currents still differ from the 1 uA and 0.5 uA targets, and the row is recorded as met only for start-up time.
 
+## Ideal loop
+
+We ran the loop equations with ideal blocks (a1 = 1/4, a2 = 1/2, b2 = 1/8) in the real-number SystemVerilog model under Icarus (`make ideal`, model/loop_ideal.sv). The tone is -3 dBFS at bin 77 (300.78 Hz) with phase 0, and 512 cycles are discarded before 65536 are analysed with a Hann window. The signal takes bins 77 ± 3, the band is bins 3 to 256, and harmonics count as distortion. The ideal loop has no noise source, so the seed plays no part here.
+
+| Figure | Value |
+|---|---|
+| SNDR | 80.04 dB |
+| SNR (in-band harmonics removed) | 86.65 dB |
+| third harmonic | -81.12 dBc |
+| peak of x1 | 0.580 FS (±0.174 V a side) |
+| peak of x2 | 0.669 FS (±0.201 V a side) |
+| 256-cycle residue at -1/2, 0, +1/2 FS | 0.000, 0.000, 0.000 %FS |
+
+The residues are zero because the run starts from reset with both states at zero, so the loop enters its limit cycle at once. The residue from other start states (up to 1.2% FS) has not been run here. The SNDR leaves no margin against the 80 dB limit, and the kT/C noise of the circuit will take about 0.5 dB more.
+
 ## Usage
 
 Two commands do all the set-up on a machine with the tools below:
