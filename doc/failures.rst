@@ -1,4 +1,11 @@
 Design failures
 ===============
 
-No design failure has been recorded yet. The first-cut blocks are still being sized.
+Bias core current four times too high
+  The first core resistor (two res_high_po units of L = 17.5 um at W = 0.35 um) gave 4 uA a branch instead of 0.5 uA. The sheet resistance had been taken as about 2 kOhm a square, but the kit gives about 370 Ohm a square at that width. The core resistor is now four units of L = 40 um, and the VCM divider was recomputed.
+
+Cascode bias pulled to ground
+  The first cascode-bias diode (W = 0.42 um, L = 20 um) was too weak for its branch and pulled the cascode gate to 0.04 V, which would put the output mirrors in triode. It is now L = 4 um.
+
+No model for a long PMOS
+  A start-up pull-up of pfet_01v8 at W = 0.42 um and L = 50 um stops ngspice with "could not find a valid modelname", because no model bin covers it. Six units of L = 20 um are placed in series instead.
