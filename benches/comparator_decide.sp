@@ -12,9 +12,9 @@ vrst rstx 0 pwl(0 0 3.9u 0 3.902u {vdd})
 rrst rstx rstn 50
 
 * INPUT STEPS
-* Cycles 1 to 4 hold +1 mV, -1 mV, +0.3 V, -0.3 V, and the pattern repeats once.
-vdm dm 0 pwl(0 0.5m 3.906u 0.5m 3.907u -0.5m 7.812u -0.5m 7.813u 0.15 11.718u 0.15 11.719u -0.15 15.624u -0.15
-+ 15.625u 0.5m 19.53u 0.5m 19.531u -0.5m 23.436u -0.5m 23.437u 0.15 27.342u 0.15 27.343u -0.15 31.25u -0.15)
+* Cycle 0 is held in reset, then the steps run +1 mV, -1 mV, +0.3 V, -0.3 V, so D toggles at every decision.
+vdm dm 0 pwl(0 -0.5m 3.906u -0.5m 3.907u 0.5m 7.812u 0.5m 7.813u -0.5m 11.718u -0.5m 11.719u 0.15 15.624u 0.15
++ 15.625u -0.15 19.53u -0.15 19.531u 0.5m 23.436u 0.5m 23.437u -0.5m 27.342u -0.5m 27.343u 0.15 31.25u 0.15)
 ep inpx 0 vol='0.9 + v(dm)'
 en innx 0 vol='0.9 - v(dm)'
 rinp inpx inp 1k
@@ -25,18 +25,18 @@ cd d 0 5f
 cdb db 0 5f
 cdout dout 0 20f
 
-.ic v(xdut.b)={vdd} v(xdut.a)={vdd}
+.ic v(xdut.b)=0 v(xdut.a)={vdd}
 
 .control
 set num_threads=1
 tran 0.2n 31.25u
-let half = {vdd}/2
+meas tran vsupply find v(vdd) at=1u
+let half = vsupply/2
 let errors = 0
 let worst = 0
 let k = 1
 
 * DECISIONS
-* The input sign alternates every cycle, so D toggles at each decision.
 repeat 7
   let tck = 1.953u + 1n + k*3.906u
   let tlook = tck + 0.5u

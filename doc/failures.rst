@@ -9,3 +9,6 @@ Cascode bias pulled to ground
 
 No model for a long PMOS
   A start-up pull-up of pfet_01v8 at W = 0.42 um and L = 50 um stops ngspice with "could not find a valid modelname", because no model bin covers it. Six units of L = 20 um are placed in series instead.
+
+Comparator wrong on 1 mV decisions
+  The first comparator drove a NAND SR latch straight from the StrongARM outputs, and it made two wrong decisions on ±1 mV at tt. One output fed a three-input NAND and the other a two-input one, so the latch nodes saw unequal, state-dependent loads, and small decisions were skewed. Identical buffer inverters now follow both outputs, ahead of a NOR SR latch, and the bench shows no wrong decision at tt, ss_cold or ff_hot.

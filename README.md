@@ -20,6 +20,8 @@ The design is in its first cut. The whole loop is not yet assembled, so `make` s
 | bias start-up time (bias_startup) | 9.83 us at tt, 11.33 us at ss_cold, 8.77 us at ff_hot | signoff/mudsig.toml, bench bias_start, schematic |
 | IB1 output current | 1.025 uA at tt, 0.766 uA at ss_cold, 1.348 uA at ff_hot | same runs |
 | bias cell supply current without its outputs | 1.69 uA at tt | same runs |
+| comparator decision time, CK to D | 1.32 ns at tt, 2.01 ns at ss_cold, 0.85 ns at ff_hot | signoff/mudsig.toml, bench comparator_decide, schematic |
+| comparator wrong decisions at ±1 mV and ±0.3 V | 0 of 7 at each corner | same runs |
 
 The bias cell is a first cut. Its output current moves by -25% and +31% over the corners, because the beta multiplier runs in weak inversion and follows the poly resistor's corner. The planted fault tests/faults/bias_no_startup.patch removes the start-up device, and bias_startup catches it.
 
