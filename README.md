@@ -20,8 +20,12 @@ The design is in its first cut. The whole loop is not yet assembled, so `make` s
 | bias start-up time (bias_startup) | 9.83 us at tt, 11.33 us at ss_cold, 8.77 us at ff_hot | signoff/mudsig.toml, bench bias_start, schematic |
 | IB1 output current | 1.025 uA at tt, 0.766 uA at ss_cold, 1.348 uA at ff_hot | same runs |
 | bias cell supply current without its outputs | 1.69 uA at tt | same runs |
+| clock generator: smallest edge separation at P2's end and P1's end | 17.3 ns at tt, 33.1 ns at ss_cold, 10.6 ns at ff_hot | signoff/mudsig.toml, bench clock_edges, schematic |
+| clock generator: non-overlap gap at P1's end, at P2's end | 37.6 and 57.3 ns at tt, 70.2 and 105.6 ns at ss_cold, 23.7 and 36.3 ns at ff_hot | same runs |
 | comparator decision time, CK to D | 1.32 ns at tt, 2.01 ns at ss_cold, 0.85 ns at ff_hot | signoff/mudsig.toml, bench comparator_decide, schematic |
 | comparator wrong decisions at ±1 mV and ±0.3 V | 0 of 7 at each corner | same runs |
+
+Every edge order at the end of P2 (P2, then INT and SMP2, then P2DD, then P1) and at the end of P1 keeps at least 8 ns at the three corners. The delay d is set by long-channel inverters into MIM loads, so it spreads by about 3:1 over the corners, and the gap leaves the planned 30 to 40 ns window at ss_cold and ff_hot.
 
 The bias cell is a first cut. Its output current moves by -25% and +31% over the corners, because the beta multiplier runs in weak inversion and follows the poly resistor's corner. The planted fault tests/faults/bias_no_startup.patch removes the start-up device, and bias_startup catches it.
 
