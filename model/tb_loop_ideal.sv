@@ -10,10 +10,11 @@ module tb_loop_ideal;
     logic v;
     real  x1, x2;
     real  x1_peak = 0.0, x2_peak = 0.0;
-    real  amplitude, dc, phase;
+    real  amplitude, dc, phase, g, x1_start, x2_start;
     integer cycles, bin, length, out, n;
 
-    loop_ideal dut (.clk(clk), .rst(rst), .u(u), .v(v), .x1(x1), .x2(x2));
+    loop_ideal dut (.clk(clk), .rst(rst), .u(u), .g(g), .x1_start(x1_start), .x2_start(x2_start),
+                    .v(v), .x1(x1), .x2(x2));
 
     always #1953 clk = ~clk;
 
@@ -21,6 +22,9 @@ module tb_loop_ideal;
         if (!$value$plusargs("amplitude=%f", amplitude)) amplitude = 0.0;
         if (!$value$plusargs("dc=%f", dc)) dc = 0.0;
         if (!$value$plusargs("phase=%f", phase)) phase = 0.0;
+        if (!$value$plusargs("g=%f", g)) g = 0.0;
+        if (!$value$plusargs("x1_start=%f", x1_start)) x1_start = 0.0;
+        if (!$value$plusargs("x2_start=%f", x2_start)) x2_start = 0.0;
         if (!$value$plusargs("bin=%d", bin)) bin = 77;
         if (!$value$plusargs("length=%d", length)) length = 65536;
         if (!$value$plusargs("cycles=%d", cycles)) cycles = 512 + 65536;
