@@ -1,0 +1,78 @@
+#!/usr/bin/env tclsh
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root scripts bitstream.tcl]
+source [file join $root scripts loop.tcl]
+
+set g 6e-4
+set cycles 544
+set skip 32
+set dc_count 256
+if {[llength $argv] == 1} {
+    # Shorter runs check the bench itself, with windows scaled down.
+    set cycles [lindex $argv 0]
+    set skip [expr {$cycles / 4}]
+    set dc_count [expr {min(256, $cycles - $skip)}]
+    puts "note: $cycles cycles, windows shortened"
+}
+set compare_count [expr {$cycles - $skip}]
+set folder [loop::setting SIGNOFF_DIR]
+loop::prepare $folder
+
+# P2 DELAY FOR THE STEP MARKERS
+set p2_delay [loop::p2_delay $folder]
+
+# TRANSISTOR RUNS
+set inputs {neg -0.5 zero 0.0 pos 0.5}
+set decks {}
+foreach {name input} $inputs {
+    set deck [file join $folder $name.sp]
+    set window [list $skip [expr {$skip + $dc_count - 1}]]
+    loop::deck $deck "MUDSIG whole loop, DC input $input FS" \
+        [dict create input $input cycles $cycles test 0 tpol {0 1} p2_delay $p2_delay idd_window $window]
+    lappend decks $deck
+}
+loop::run $folder $decks
+
+set wrong 0
+set delays {}
+set x1_peak 0.0
+set x2_peak 0.0
+foreach {name input} $inputs {
+    set run [loop::measure $folder $name $cycles $skip $dc_count $p2_delay]
+    set bits($name) [dict get $run bits]
+    incr wrong [dict get $run wrong]
+    lappend delays [dict get $run delay_min] [dict get $run delay_max]
+    set x1_peak [expr {max($x1_peak, [dict get $run x1_peak])}]
+    set x2_peak [expr {max($x2_peak, [dict get $run x2_peak])}]
+    set error($name) [bitstream::error_pct_fs $bits($name) $input $skip $dc_count]
+}
+set idd [expr {abs([loop::log_value [file join $folder zero.log] idd_average]) * 1e6}]
+
+# IDEAL LOOP
+# Same reset (both states zero) and the same first decision as the transistor run
+set model [file join $folder model]
+file mkdir $model
+cd $model
+exec iverilog -g2012 -o tb_loop_ideal [file join $root model loop_ideal.sv] [file join $root model tb_loop_ideal.sv]
+set differences {}
+foreach {name input} $inputs {
+    set x2_start [expr {[lindex $bits($name) 0] ? 1e-9 : -1e-9}]
+    exec vvp -n tb_loop_ideal +dc=$input +cycles=$cycles +g=$g +x1_start=0 +x2_start=$x2_start
+    set ideal [bitstream::read_bits bits.txt]
+    if {[llength $ideal] != $cycles} { error "ideal loop wrote [llength $ideal] decisions" }
+    if {[lindex $ideal 0] != [lindex $bits($name) 0]} { error "ideal loop's first decision differs" }
+    lappend differences [expr {abs([bitstream::mean $bits($name) $skip $compare_count]
+                                   - [bitstream::mean $ideal $skip $compare_count]) * 100.0}]
+}
+
+# FIGURES
+puts [format "error_neg_pct_fs = %.4f" $error(neg)]
+puts [format "error_zero_pct_fs = %.4f" $error(zero)]
+puts [format "error_pos_pct_fs = %.4f" $error(pos)]
+puts [format "idd_ua = %.3f" $idd]
+puts "wrong_decisions = $wrong"
+puts [format "p2_delay_min_ns = %.2f" [expr {[tcl::mathfunc::min {*}$delays] * 1e9}]]
+puts [format "p2_delay_max_ns = %.2f" [expr {[tcl::mathfunc::max {*}$delays] * 1e9}]]
+puts [format "x1_peak_v = %.4f" $x1_peak]
+puts [format "x2_peak_v = %.4f" $x2_peak]
+puts [format "diff_pct_fs = %.4f" [bitstream::worst $differences]]

@@ -1,0 +1,331 @@
+# Whole-loop transistor runs of mudsig: decks, runs and measurements
+
+namespace eval loop {
+    variable period 3.90625e-6    ;# 256 kHz
+    variable reset_cycles 6       ;# covers the bias start-up at ss_cold
+    variable ramp 2e-6
+    variable full_scale 0.6       ;# differential volts
+    variable x2_threshold 5e-3    ;# decisions on smaller x2 are not judged
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+}
+
+proc loop::setting {name} {
+    if {![info exists ::env($name)] || $::env($name) eq ""} {
+        error "$name is not set"
+    }
+    return $::env($name)
+}
+
+# Time of the sample that shows decision k (DOUT, middle of P1)
+proc loop::sample_time {k} {
+    variable period
+    variable reset_cycles
+    return [expr {($reset_cycles + 1 + $k) * $period}]
+}
+
+# Start of the clock cycle in which decision k is made
+proc loop::cycle_start {k} {
+    variable period
+    variable reset_cycles
+    return [expr {($reset_cycles + $k) * $period}]
+}
+
+# STEP MARKERS
+# Corners 1 ns apart from 15.5 ns before P2's rise, then 0.25 ns apart from 3.5 ns before
+# to 1.25 ns after it. Each source gives four corners, at its delay and three steps later.
+proc loop::marker_lines {p2_delay} {
+    variable period
+    set rise [expr {$period / 4 + 1e-9 + $p2_delay}]
+    set starts {}
+    foreach offset {-15.5 -11.5 -7.5} { lappend starts $offset 1.0 }
+    foreach offset {-3.5 -2.5 -1.5 -0.5 0.5} { lappend starts $offset 0.25 }
+    set lines {}
+    set index 0
+    foreach {offset step} $starts {
+        incr index
+        set start [expr {$rise + $offset * 1e-9}]
+        set step [expr {$step * 1e-9}]
+        lappend lines [format "vmark%d mark%d 0 pulse(0 1 %.9g %.6g %.6g %.6g %.9g)" \
+                           $index $index $start $step $step $step $period]
+        lappend lines [format "rmark%d mark%d 0 1meg" $index $index]
+    }
+    return $lines
+}
+
+# Times at which P2's rise is inside the fine markers
+proc loop::marker_window {p2_delay} {
+    variable period
+    set rise [expr {$period / 4 + 1e-9 + $p2_delay}]
+    return [list [expr {$rise - 3.5e-9}] [expr {$rise + 1.25e-9}]]
+}
+
+# DECK
+# options: input (FS), cycles, test (0 or 1), tpol (list of cycle and level pairs, from cycle 0),
+# p2_delay (seconds, or empty for no markers), idd_window (two decision indices, or empty)
+proc loop::deck {path title options} {
+    variable period
+    variable reset_cycles
+    variable ramp
+    variable root
+    set vdd [setting SIGNOFF_VDD]
+    set input [dict get $options input]
+    set cycles [dict get $options cycles]
+
+    set lines [list $title]
+    lappend lines ".include [setting SIGNOFF_HEADER]" ".include [setting SIGNOFF_NETLIST]"
+    foreach level {integrator1 integrator2 mudsig} {
+        lappend lines ".include [file join $root spice $level.spice]"
+    }
+
+    lappend lines "" "* SUPPLY AND REFERENCES"
+    lappend lines "vdd vdd 0 pwl(0 0 $ramp $vdd)"
+    lappend lines "vrefp refp_source 0 pwl(0 0 $ramp 1.2)" "rrefp refp_source vrefp 100" "crefp vrefp 0 1n"
+    lappend lines "vrefn refn_source 0 pwl(0 0 $ramp 0.6)" "rrefn refn_source vrefn 100" "crefn vrefn 0 1n"
+
+    lappend lines "" "* INPUT"
+    lappend lines [format "vinp inp_source 0 pwl(0 0 %g %.9g)" $ramp [expr {0.9 + 0.3 * $input}]]
+    lappend lines [format "vinn inn_source 0 pwl(0 0 %g %.9g)" $ramp [expr {0.9 - 0.3 * $input}]]
+    lappend lines "rinp inp_source inp 1k" "rinn inn_source inn 1k"
+
+    # CLK is high around every multiple of the period, where DOUT is sampled.
+    lappend lines "" "* CLOCK AND CONTROLS"
+    lappend lines [format "vclk clk_source 0 pulse(%s 0 %.9g 2n 2n %.9g %.9g)" \
+                       $vdd [expr {$period / 4}] [expr {$period / 2 - 2e-9}] $period]
+    lappend lines "rclk clk_source clk 50"
+    set release [expr {$reset_cycles * $period - 0.2e-6}]
+    lappend lines [format "vrstn rstn_source 0 pwl(0 0 %.9g 0 %.9g %s)" $release [expr {$release + 2e-9}] $vdd]
+    lappend lines "rrstn rstn_source rstn 50"
+    lappend lines "vtest test 0 [expr {[dict get $options test] ? $vdd : 0}]"
+    set schedule [dict get $options tpol]
+    set points {}
+    foreach {cycle level} $schedule {
+        set volts [expr {$level ? $vdd : 0}]
+        if {$cycle == 0} {
+            lappend points 0 $volts
+        } else {
+            # switched in the middle of P2, away from P1D
+            set time [expr {[cycle_start $cycle] - $period / 2}]
+            lappend points [format %.9g $time] [lindex $points end] \
+                [format %.9g [expr {$time + 2e-9}]] $volts
+        }
+    }
+    if {[llength $schedule] == 2} {
+        lappend lines "vtpol tpol 0 [lindex $points 1]"
+    } else {
+        lappend lines "vtpol tpol 0 pwl($points)"
+    }
+
+    lappend lines "" "xdut vdd 0 inp inn vrefp vrefn clk rstn test tpol dout mudsig"
+    lappend lines "cdout dout 0 20f"
+
+    set p2_delay [dict get $options p2_delay]
+    if {$p2_delay ne ""} {
+        lappend lines "" "* STEP MARKERS"
+        lappend lines {*}[marker_lines $p2_delay]
+    }
+
+    set stop [expr {[sample_time [expr {$cycles - 1}]] + $period / 8}]
+    lappend lines "" ".control"
+    lappend lines "set num_threads=1"
+    lappend lines "save v(dout) v(clk) v(xdut.p2) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) i(vdd)"
+    # Both tstep and the largest step are the period, so linearize gives one sample a clock.
+    lappend lines [format "tran %.9g %.9g 0 %.9g" $period $stop $period]
+    set window [dict get $options idd_window]
+    if {$window ne ""} {
+        lassign $window first last
+        # whole cycles from CLK's fall, a breakpoint, since avg stops at the first point past its end
+        set fall [expr {$period / 4}]
+        lappend lines [format "meas tran idd_average avg i(vdd) from=%.9g to=%.9g" \
+                           [expr {[cycle_start $first] + $fall}] [expr {[cycle_start [expr {$last + 1}]] + $fall}]]
+        lappend lines {echo "idd_average = $&idd_average"}
+    }
+    lappend lines "set wr_singlescale" "set wr_vecnames"
+    lappend lines "let x1 = v(xdut.x1p) - v(xdut.x1n)" "let x2 = v(xdut.x2p) - v(xdut.x2n)"
+    lappend lines "wrdata [file rootname $path].wave v(clk) v(xdut.p2) x1 x2"
+    lappend lines "linearize v(dout)"
+    lappend lines "wrdata [file rootname $path].dout v(dout)"
+    lappend lines ".endc" ".end"
+
+    set channel [open $path w]
+    puts $channel [join $lines \n]
+    close $channel
+}
+
+# RUNS
+# ngspice reads .spiceinit from its working folder.
+proc loop::prepare {folder} {
+    file mkdir $folder
+    set channel [open [file join $folder .spiceinit] w]
+    puts $channel "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\nset norefvalue\nset numdgt=10"
+    close $channel
+}
+
+# Runs the decks side by side, one ngspice each, and waits for all of them
+proc loop::run {folder decks} {
+    set here [pwd]
+    cd $folder
+    set pipes {}
+    foreach deck $decks {
+        set log [file rootname $deck].log
+        lappend pipes $deck [open "|ngspice -b [file tail $deck] >& [file tail $log]" w]
+    }
+    set failures {}
+    foreach {deck pipe} $pipes {
+        if {[catch {close $pipe} message]} {
+            lappend failures "[file tail $deck]: $message"
+        }
+    }
+    cd $here
+    if {[llength $failures]} {
+        error "ngspice failed: [join $failures {; }]"
+    }
+}
+
+# Named figure echoed by a deck
+proc loop::log_value {log name} {
+    set channel [open $log r]
+    set text [read $channel]
+    close $channel
+    if {![regexp -line "^$name = (\\S+)\\s*$" $text -> value] || ![string is double -strict $value]} {
+        error "$log: no $name"
+    }
+    return $value
+}
+
+# DOUT sampled once a clock: exactly one row at each multiple of the period
+proc loop::bits {path cycles} {
+    variable period
+    variable reset_cycles
+    set vdd [setting SIGNOFF_VDD]
+    set channel [open $path r]
+    gets $channel
+    set levels {}
+    set row 0
+    while {[gets $channel line] >= 0} {
+        if {[string trim $line] eq ""} continue
+        if {[llength $line] != 2} { error "$path: not a time and a level: $line" }
+        lassign $line time volts
+        if {![string is double -strict $time] || ![string is double -strict $volts]} {
+            error "$path: garbled row: $line"
+        }
+        if {abs($time - $row * $period) > 1e-12} {
+            error "$path: row $row at $time s, not at a multiple of the period"
+        }
+        lappend levels $volts
+        incr row
+    }
+    close $channel
+    set needed [expr {$reset_cycles + 1 + $cycles}]
+    if {$row != $needed} {
+        error "$path: $row samples, expected $needed"
+    }
+    set bits {}
+    foreach volts [lrange $levels [expr {$reset_cycles + 1}] end] {
+        if {$volts > 0.8 * $vdd} {
+            lappend bits 1
+        } elseif {$volts < 0.2 * $vdd} {
+            lappend bits 0
+        } else {
+            error "$path: DOUT at $volts V in the middle of P1"
+        }
+    }
+    return $bits
+}
+
+# Linear interpolation between two rows
+proc loop::between {t0 y0 t1 y1 time} {
+    if {$t1 == $t0} { return $y1 }
+    return [expr {$y0 + ($y1 - $y0) * ($time - $t0) / ($t1 - $t0)}]
+}
+
+# P2 rises with x2 and P2's delay after CLK's fall, and the state peaks in a window.
+# Returns a dict: rises (time x2 delay triples), x1_peak, x2_peak.
+proc loop::waveform {path window_start window_end} {
+    set half [expr {[setting SIGNOFF_VDD] / 2.0}]
+    set channel [open $path r]
+    set names [gets $channel]
+    if {[llength $names] != 5} { error "$path: unexpected columns: $names" }
+    set rises {}
+    set clk_fall ""
+    set x1_peak 0.0
+    set x2_peak 0.0
+    set previous ""
+    while {[gets $channel line] >= 0} {
+        if {[llength $line] != 5} continue
+        lassign $line time clk p2 x1 x2
+        if {$time >= $window_start && $time <= $window_end} {
+            if {abs($x1) > $x1_peak} { set x1_peak [expr {abs($x1)}] }
+            if {abs($x2) > $x2_peak} { set x2_peak [expr {abs($x2)}] }
+        }
+        if {$previous ne ""} {
+            lassign $previous t0 clk0 p20 x10 x20
+            if {$clk0 >= $half && $clk < $half} {
+                set clk_fall [expr {$t0 + ($time - $t0) * ($clk0 - $half) / ($clk0 - $clk)}]
+            }
+            if {$p20 < $half && $p2 >= $half && $clk_fall ne ""} {
+                set rise [expr {$t0 + ($time - $t0) * ($half - $p20) / ($p2 - $p20)}]
+                lappend rises [list $rise [between $t0 $x20 $time $x2 $rise] [expr {$rise - $clk_fall}]]
+            }
+        }
+        set previous [list $time $clk $p2 $x1 $x2]
+    }
+    close $channel
+    if {$previous eq ""} { error "$path: no waveform" }
+    return [dict create rises $rises x1_peak $x1_peak x2_peak $x2_peak]
+}
+
+# Decisions against the sign of x2 at P2's rise, P2's delays, and marker coverage
+proc loop::judge {waveform bits p2_delay} {
+    variable period
+    variable reset_cycles
+    variable x2_threshold
+    set wrong 0
+    set delays {}
+    set judged 0
+    set cycles [llength $bits]
+    foreach rise [dict get $waveform rises] {
+        lassign $rise time x2 delay
+        set k [expr {int(floor($time / $period)) - $reset_cycles}]
+        if {$k < 0 || $k >= $cycles} continue
+        incr judged
+        lappend delays $delay
+        if {$p2_delay ne ""} {
+            lassign [marker_window $p2_delay] early late
+            set offset [expr {$time - [cycle_start $k]}]
+            if {$offset < $early || $offset > $late} {
+                error [format "P2 rises %.2f ns after CLK's fall in cycle %d, outside the step markers" \
+                           [expr {$delay * 1e9}] $k]
+            }
+        }
+        if {abs($x2) > $x2_threshold && [lindex $bits $k] != ($x2 > 0)} {
+            incr wrong
+        }
+    }
+    if {$judged != $cycles} {
+        error "found $judged P2 rises for $cycles decisions"
+    }
+    set sorted [lsort -real $delays]
+    return [dict create wrong $wrong delay_min [lindex $sorted 0] delay_max [lindex $sorted end]]
+}
+
+# P2's delay after CLK's fall, from a short run of the whole loop
+proc loop::p2_delay {folder} {
+    set deck [file join $folder delay.sp]
+    deck $deck "MUDSIG P2 delay" [dict create input 0 cycles 3 test 0 tpol {0 1} p2_delay "" idd_window ""]
+    run $folder [list $deck]
+    set bits [bits [file join $folder delay.dout] 3]
+    set waveform [waveform [file join $folder delay.wave] 0 0]
+    return [dict get [judge $waveform $bits ""] delay_max]
+}
+
+# Bits, judged decisions and state peaks of one run, the peaks over count decisions after skip
+proc loop::measure {folder name cycles skip count p2_delay} {
+    set bits [bits [file join $folder $name.dout] $cycles]
+    set waveform [waveform [file join $folder $name.wave] \
+                      [cycle_start $skip] [cycle_start [expr {$skip + $count}]]]
+    set result [judge $waveform $bits $p2_delay]
+    dict set result bits $bits
+    dict set result x1_peak [dict get $waveform x1_peak]
+    dict set result x2_peak [dict get $waveform x2_peak]
+    return $result
+}
