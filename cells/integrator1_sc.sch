@@ -5,6 +5,7 @@ V {}
 S {}
 E {}
 T {First integrator switches and capacitors, CDS} -400 -150 0 0 0.4 0.4 {}
+T {Every MIM has c1, its bottom plate, on the switch side or VSS} -400 -100 0 0 0.2 0.2 {}
 C {devices/ipin.sym} -400 0 0 0 {name=p1 lab=INP}
 C {devices/ipin.sym} -400 20 0 0 {name=p2 lab=INN}
 C {devices/ipin.sym} -400 40 0 0 {name=p3 lab=VREFP}
@@ -13,87 +14,92 @@ C {devices/iopin.sym} -400 80 0 0 {name=p5 lab=AIP}
 C {devices/iopin.sym} -400 100 0 0 {name=p6 lab=AIN}
 C {devices/iopin.sym} -400 120 0 0 {name=p7 lab=AOP}
 C {devices/iopin.sym} -400 140 0 0 {name=p8 lab=AON}
-C {devices/ipin.sym} -400 160 0 0 {name=p9 lab=IN1}
-C {devices/ipin.sym} -400 180 0 0 {name=p10 lab=IN1B}
-C {devices/ipin.sym} -400 200 0 0 {name=p11 lab=RA1}
-C {devices/ipin.sym} -400 220 0 0 {name=p12 lab=RA1B}
-C {devices/ipin.sym} -400 240 0 0 {name=p13 lab=RA0}
-C {devices/ipin.sym} -400 260 0 0 {name=p14 lab=RA0B}
-C {devices/ipin.sym} -400 280 0 0 {name=p15 lab=RB1}
-C {devices/ipin.sym} -400 300 0 0 {name=p16 lab=RB1B}
-C {devices/ipin.sym} -400 320 0 0 {name=p17 lab=RB0}
-C {devices/ipin.sym} -400 340 0 0 {name=p18 lab=RB0B}
-C {devices/ipin.sym} -400 360 0 0 {name=p19 lab=FOL}
-C {devices/ipin.sym} -400 380 0 0 {name=p20 lab=FOLB}
-C {devices/ipin.sym} -400 400 0 0 {name=p21 lab=INT}
-C {devices/ipin.sym} -400 420 0 0 {name=p22 lab=INTB}
-C {devices/ipin.sym} -400 440 0 0 {name=p23 lab=RST}
-C {devices/ipin.sym} -400 460 0 0 {name=p24 lab=RSTB}
-C {devices/iopin.sym} -400 480 0 0 {name=p25 lab=VDD}
-C {devices/iopin.sym} -400 500 0 0 {name=p26 lab=VSS}
+C {devices/ipin.sym} -400 160 0 0 {name=p9 lab=X2P}
+C {devices/ipin.sym} -400 180 0 0 {name=p10 lab=X2N}
+C {devices/ipin.sym} -400 200 0 0 {name=p11 lab=VCM}
+C {devices/ipin.sym} -400 220 0 0 {name=p12 lab=IN1}
+C {devices/ipin.sym} -400 240 0 0 {name=p13 lab=IN1B}
+C {devices/ipin.sym} -400 260 0 0 {name=p14 lab=RA1}
+C {devices/ipin.sym} -400 280 0 0 {name=p15 lab=RA1B}
+C {devices/ipin.sym} -400 300 0 0 {name=p16 lab=RA0}
+C {devices/ipin.sym} -400 320 0 0 {name=p17 lab=RA0B}
+C {devices/ipin.sym} -400 340 0 0 {name=p18 lab=RB1}
+C {devices/ipin.sym} -400 360 0 0 {name=p19 lab=RB1B}
+C {devices/ipin.sym} -400 380 0 0 {name=p20 lab=RB0}
+C {devices/ipin.sym} -400 400 0 0 {name=p21 lab=RB0B}
+C {devices/ipin.sym} -400 420 0 0 {name=p22 lab=FOL}
+C {devices/ipin.sym} -400 440 0 0 {name=p23 lab=FOLB}
+C {devices/ipin.sym} -400 460 0 0 {name=p24 lab=INT}
+C {devices/ipin.sym} -400 480 0 0 {name=p25 lab=INTB}
+C {devices/ipin.sym} -400 500 0 0 {name=p26 lab=P2}
+C {devices/ipin.sym} -400 520 0 0 {name=p27 lab=P2B}
+C {devices/ipin.sym} -400 540 0 0 {name=p28 lab=RST}
+C {devices/ipin.sym} -400 560 0 0 {name=p29 lab=RSTB}
+C {devices/iopin.sym} -400 580 0 0 {name=p30 lab=VDD}
+C {devices/iopin.sym} -400 600 0 0 {name=p31 lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=CAP0 model=cap_mim_m3_1 W=7.7 L=7.7 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 0 -30 0 0 {name=l27 lab=LAP}
-C {devices/lab_pin.sym} 0 30 0 0 {name=l28 lab=AIN}
+C {devices/lab_pin.sym} 0 -30 0 0 {name=l27 lab=AIN}
+C {devices/lab_pin.sym} 0 30 0 0 {name=l28 lab=LAP}
 T {Cs1 group A unit, 125 fF} -60 45 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 300 0 0 0 {name=CAP1 model=cap_mim_m3_1 W=7.7 L=7.7 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 300 -30 0 0 {name=l29 lab=LAP}
-C {devices/lab_pin.sym} 300 30 0 0 {name=l30 lab=AIN}
+C {devices/lab_pin.sym} 300 -30 0 0 {name=l29 lab=AIN}
+C {devices/lab_pin.sym} 300 30 0 0 {name=l30 lab=LAP}
 T {} 240 45 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 600 0 0 0 {name=CAP2 model=cap_mim_m3_1 W=7.7 L=7.7 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 600 -30 0 0 {name=l31 lab=LAP}
-C {devices/lab_pin.sym} 600 30 0 0 {name=l32 lab=AIN}
+C {devices/lab_pin.sym} 600 -30 0 0 {name=l31 lab=AIN}
+C {devices/lab_pin.sym} 600 30 0 0 {name=l32 lab=LAP}
 T {} 540 45 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 900 0 0 0 {name=CAP3 model=cap_mim_m3_1 W=7.7 L=7.7 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 900 -30 0 0 {name=l33 lab=LAP}
-C {devices/lab_pin.sym} 900 30 0 0 {name=l34 lab=AIN}
+C {devices/lab_pin.sym} 900 -30 0 0 {name=l33 lab=AIN}
+C {devices/lab_pin.sym} 900 30 0 0 {name=l34 lab=LAP}
 T {} 840 45 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 0 0 0 {name=CAP4 model=cap_mim_m3_1 W=7.7 L=7.7 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1200 -30 0 0 {name=l35 lab=LAP}
-C {devices/lab_pin.sym} 1200 30 0 0 {name=l36 lab=AIN}
+C {devices/lab_pin.sym} 1200 -30 0 0 {name=l35 lab=AIN}
+C {devices/lab_pin.sym} 1200 30 0 0 {name=l36 lab=LAP}
 T {} 1140 45 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 0 0 0 {name=CBP0 model=cap_mim_m3_1 W=7.7 L=7.7 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1500 -30 0 0 {name=l37 lab=LBP}
-C {devices/lab_pin.sym} 1500 30 0 0 {name=l38 lab=AIN}
+C {devices/lab_pin.sym} 1500 -30 0 0 {name=l37 lab=AIN}
+C {devices/lab_pin.sym} 1500 30 0 0 {name=l38 lab=LBP}
 T {Cs1 group B unit, 125 fF} 1440 45 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 200 0 0 {name=CBP1 model=cap_mim_m3_1 W=7.7 L=7.7 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 0 170 0 0 {name=l39 lab=LBP}
-C {devices/lab_pin.sym} 0 230 0 0 {name=l40 lab=AIN}
+C {devices/lab_pin.sym} 0 170 0 0 {name=l39 lab=AIN}
+C {devices/lab_pin.sym} 0 230 0 0 {name=l40 lab=LBP}
 T {} -60 245 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 300 200 0 0 {name=CBP2 model=cap_mim_m3_1 W=7.7 L=7.7 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 300 170 0 0 {name=l41 lab=LBP}
-C {devices/lab_pin.sym} 300 230 0 0 {name=l42 lab=AIN}
+C {devices/lab_pin.sym} 300 170 0 0 {name=l41 lab=AIN}
+C {devices/lab_pin.sym} 300 230 0 0 {name=l42 lab=LBP}
 T {} 240 245 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 600 200 0 0 {name=CAN0 model=cap_mim_m3_1 W=7.7 L=7.7 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 600 170 0 0 {name=l43 lab=LAN}
-C {devices/lab_pin.sym} 600 230 0 0 {name=l44 lab=AIP}
+C {devices/lab_pin.sym} 600 170 0 0 {name=l43 lab=AIP}
+C {devices/lab_pin.sym} 600 230 0 0 {name=l44 lab=LAN}
 T {Cs1 group A unit, 125 fF} 540 245 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 900 200 0 0 {name=CAN1 model=cap_mim_m3_1 W=7.7 L=7.7 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 900 170 0 0 {name=l45 lab=LAN}
-C {devices/lab_pin.sym} 900 230 0 0 {name=l46 lab=AIP}
+C {devices/lab_pin.sym} 900 170 0 0 {name=l45 lab=AIP}
+C {devices/lab_pin.sym} 900 230 0 0 {name=l46 lab=LAN}
 T {} 840 245 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 200 0 0 {name=CAN2 model=cap_mim_m3_1 W=7.7 L=7.7 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1200 170 0 0 {name=l47 lab=LAN}
-C {devices/lab_pin.sym} 1200 230 0 0 {name=l48 lab=AIP}
+C {devices/lab_pin.sym} 1200 170 0 0 {name=l47 lab=AIP}
+C {devices/lab_pin.sym} 1200 230 0 0 {name=l48 lab=LAN}
 T {} 1140 245 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 200 0 0 {name=CAN3 model=cap_mim_m3_1 W=7.7 L=7.7 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1500 170 0 0 {name=l49 lab=LAN}
-C {devices/lab_pin.sym} 1500 230 0 0 {name=l50 lab=AIP}
+C {devices/lab_pin.sym} 1500 170 0 0 {name=l49 lab=AIP}
+C {devices/lab_pin.sym} 1500 230 0 0 {name=l50 lab=LAN}
 T {} 1440 245 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 400 0 0 {name=CAN4 model=cap_mim_m3_1 W=7.7 L=7.7 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 0 370 0 0 {name=l51 lab=LAN}
-C {devices/lab_pin.sym} 0 430 0 0 {name=l52 lab=AIP}
+C {devices/lab_pin.sym} 0 370 0 0 {name=l51 lab=AIP}
+C {devices/lab_pin.sym} 0 430 0 0 {name=l52 lab=LAN}
 T {} -60 445 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 300 400 0 0 {name=CBN0 model=cap_mim_m3_1 W=7.7 L=7.7 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 300 370 0 0 {name=l53 lab=LBN}
-C {devices/lab_pin.sym} 300 430 0 0 {name=l54 lab=AIP}
+C {devices/lab_pin.sym} 300 370 0 0 {name=l53 lab=AIP}
+C {devices/lab_pin.sym} 300 430 0 0 {name=l54 lab=LBN}
 T {Cs1 group B unit, 125 fF} 240 445 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 600 400 0 0 {name=CBN1 model=cap_mim_m3_1 W=7.7 L=7.7 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 600 370 0 0 {name=l55 lab=LBN}
-C {devices/lab_pin.sym} 600 430 0 0 {name=l56 lab=AIP}
+C {devices/lab_pin.sym} 600 370 0 0 {name=l55 lab=AIP}
+C {devices/lab_pin.sym} 600 430 0 0 {name=l56 lab=LBN}
 T {} 540 445 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 900 400 0 0 {name=CBN2 model=cap_mim_m3_1 W=7.7 L=7.7 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 900 370 0 0 {name=l57 lab=LBN}
-C {devices/lab_pin.sym} 900 430 0 0 {name=l58 lab=AIP}
+C {devices/lab_pin.sym} 900 370 0 0 {name=l57 lab=AIP}
+C {devices/lab_pin.sym} 900 430 0 0 {name=l58 lab=LBN}
 T {} 840 445 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 400 0 0 {name=MINAPn W=2 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -423,3 +429,137 @@ C {devices/capa.sym} 900 1800 0 0 {name=CWCINR m=1 value=3f footprint=1206 devic
 C {devices/lab_pin.sym} 900 1770 0 0 {name=l205 lab=CINR}
 C {devices/lab_pin.sym} 900 1830 0 0 {name=l206 lab=VSS}
 T {estimated wire load} 840 1845 0 0 0.15 0.15 {}
+T {Resonator T-networks (X2P's network ends on AIN to subtract g x2)} -400 1950 0 0 0.3 0.3 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 2200 0 0 {name=CR1P model=cap_mim_m3_1 W=3.35 L=3.35 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 0 2170 0 0 {name=l1001 lab=RMP}
+C {devices/lab_pin.sym} 0 2230 0 0 {name=l1002 lab=RXP}
+T {resonator input, 25 fF} -60 2245 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 2200 0 0 {name=CR2P model=cap_mim_m3_1 W=10.06 L=10.06 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 300 2170 0 0 {name=l1003 lab=RMP}
+C {devices/lab_pin.sym} 300 2230 0 0 {name=l1004 lab=VSS}
+T {resonator shunt, 210 fF: 25 x 25 / 260 fF = 2.4 fF, g = 6e-4} 240 2245 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 2200 0 0 {name=CR3P model=cap_mim_m3_1 W=3.35 L=3.35 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 600 2170 0 0 {name=l1005 lab=AIN}
+C {devices/lab_pin.sym} 600 2230 0 0 {name=l1006 lab=RMP}
+T {resonator output, 25 fF} 540 2245 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 2200 0 0 {name=MRXPn W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 920 2170 0 0 {name=l1007 lab=X2P}
+C {devices/lab_pin.sym} 880 2200 0 0 {name=l1008 lab=P2}
+C {devices/lab_pin.sym} 920 2230 0 0 {name=l1009 lab=RXP}
+C {devices/lab_pin.sym} 920 2200 0 0 {name=l1010 lab=VSS}
+T {minimum TG: under 50 kOhm at ss_cold into 25 fF} 840 2245 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 2200 0 0 {name=MRXPp W=1 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1220 2170 0 0 {name=l1011 lab=X2P}
+C {devices/lab_pin.sym} 1180 2200 0 0 {name=l1012 lab=P2B}
+C {devices/lab_pin.sym} 1220 2230 0 0 {name=l1013 lab=RXP}
+C {devices/lab_pin.sym} 1220 2200 0 0 {name=l1014 lab=VDD}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 2200 0 0 {name=MRVPn W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1520 2170 0 0 {name=l1015 lab=VCM}
+C {devices/lab_pin.sym} 1480 2200 0 0 {name=l1016 lab=FOL}
+C {devices/lab_pin.sym} 1520 2230 0 0 {name=l1017 lab=RXP}
+C {devices/lab_pin.sym} 1520 2200 0 0 {name=l1018 lab=VSS}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 2400 0 0 {name=MRVPp W=1 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 20 2370 0 0 {name=l1019 lab=VCM}
+C {devices/lab_pin.sym} -20 2400 0 0 {name=l1020 lab=FOLB}
+C {devices/lab_pin.sym} 20 2430 0 0 {name=l1021 lab=RXP}
+C {devices/lab_pin.sym} 20 2400 0 0 {name=l1022 lab=VDD}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 2400 0 0 {name=MRMPn W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 320 2370 0 0 {name=l1023 lab=VCM}
+C {devices/lab_pin.sym} 280 2400 0 0 {name=l1024 lab=FOL}
+C {devices/lab_pin.sym} 320 2430 0 0 {name=l1025 lab=RMP}
+C {devices/lab_pin.sym} 320 2400 0 0 {name=l1026 lab=VSS}
+T {middle reset: 260 fF at 50 kOhm settles early in P1} 240 2445 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 2400 0 0 {name=MRMPp W=1 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 620 2370 0 0 {name=l1027 lab=VCM}
+C {devices/lab_pin.sym} 580 2400 0 0 {name=l1028 lab=FOLB}
+C {devices/lab_pin.sym} 620 2430 0 0 {name=l1029 lab=RMP}
+C {devices/lab_pin.sym} 620 2400 0 0 {name=l1030 lab=VDD}
+C {devices/capa.sym} 900 2400 0 0 {name=CWRXP m=1 value=3f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 900 2370 0 0 {name=l1031 lab=RXP}
+C {devices/lab_pin.sym} 900 2430 0 0 {name=l1032 lab=VSS}
+T {estimated wire load} 840 2445 0 0 0.15 0.15 {}
+C {devices/capa.sym} 1200 2400 0 0 {name=CWRMP m=1 value=3f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 1200 2370 0 0 {name=l1033 lab=RMP}
+C {devices/lab_pin.sym} 1200 2430 0 0 {name=l1034 lab=VSS}
+T {estimated wire load, lowers g by about 1%} 1140 2445 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 2600 0 0 {name=CR1N model=cap_mim_m3_1 W=3.35 L=3.35 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 0 2570 0 0 {name=l1035 lab=RMN}
+C {devices/lab_pin.sym} 0 2630 0 0 {name=l1036 lab=RXN}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 2600 0 0 {name=CR2N model=cap_mim_m3_1 W=10.06 L=10.06 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 300 2570 0 0 {name=l1037 lab=RMN}
+C {devices/lab_pin.sym} 300 2630 0 0 {name=l1038 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 2600 0 0 {name=CR3N model=cap_mim_m3_1 W=3.35 L=3.35 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 600 2570 0 0 {name=l1039 lab=AIP}
+C {devices/lab_pin.sym} 600 2630 0 0 {name=l1040 lab=RMN}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 2600 0 0 {name=MRXNn W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 920 2570 0 0 {name=l1041 lab=X2N}
+C {devices/lab_pin.sym} 880 2600 0 0 {name=l1042 lab=P2}
+C {devices/lab_pin.sym} 920 2630 0 0 {name=l1043 lab=RXN}
+C {devices/lab_pin.sym} 920 2600 0 0 {name=l1044 lab=VSS}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 2600 0 0 {name=MRXNp W=1 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1220 2570 0 0 {name=l1045 lab=X2N}
+C {devices/lab_pin.sym} 1180 2600 0 0 {name=l1046 lab=P2B}
+C {devices/lab_pin.sym} 1220 2630 0 0 {name=l1047 lab=RXN}
+C {devices/lab_pin.sym} 1220 2600 0 0 {name=l1048 lab=VDD}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 2600 0 0 {name=MRVNn W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1520 2570 0 0 {name=l1049 lab=VCM}
+C {devices/lab_pin.sym} 1480 2600 0 0 {name=l1050 lab=FOL}
+C {devices/lab_pin.sym} 1520 2630 0 0 {name=l1051 lab=RXN}
+C {devices/lab_pin.sym} 1520 2600 0 0 {name=l1052 lab=VSS}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 2800 0 0 {name=MRVNp W=1 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 20 2770 0 0 {name=l1053 lab=VCM}
+C {devices/lab_pin.sym} -20 2800 0 0 {name=l1054 lab=FOLB}
+C {devices/lab_pin.sym} 20 2830 0 0 {name=l1055 lab=RXN}
+C {devices/lab_pin.sym} 20 2800 0 0 {name=l1056 lab=VDD}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 2800 0 0 {name=MRMNn W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 320 2770 0 0 {name=l1057 lab=VCM}
+C {devices/lab_pin.sym} 280 2800 0 0 {name=l1058 lab=FOL}
+C {devices/lab_pin.sym} 320 2830 0 0 {name=l1059 lab=RMN}
+C {devices/lab_pin.sym} 320 2800 0 0 {name=l1060 lab=VSS}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 2800 0 0 {name=MRMNp W=1 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 620 2770 0 0 {name=l1061 lab=VCM}
+C {devices/lab_pin.sym} 580 2800 0 0 {name=l1062 lab=FOLB}
+C {devices/lab_pin.sym} 620 2830 0 0 {name=l1063 lab=RMN}
+C {devices/lab_pin.sym} 620 2800 0 0 {name=l1064 lab=VDD}
+C {devices/capa.sym} 900 2800 0 0 {name=CWRXN m=1 value=3f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 900 2770 0 0 {name=l1065 lab=RXN}
+C {devices/lab_pin.sym} 900 2830 0 0 {name=l1066 lab=VSS}
+C {devices/capa.sym} 1200 2800 0 0 {name=CWRMN m=1 value=3f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 1200 2770 0 0 {name=l1067 lab=RMN}
+C {devices/lab_pin.sym} 1200 2830 0 0 {name=l1068 lab=VSS}
