@@ -29,13 +29,13 @@ C {devices/ipin.sym} -400 400 0 0 {name=p21 lab=RSTB}
 C {devices/iopin.sym} -400 420 0 0 {name=p22 lab=VDD}
 C {devices/iopin.sym} -400 440 0 0 {name=p23 lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=CSXP model=cap_mim_m3_1 W=15.62 L=15.62 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 0 -30 0 0 {name=l24 lab=XLP}
-C {devices/lab_pin.sym} 0 30 0 0 {name=l25 lab=RP}
-T {Cs2x 0.5 pF, a2 = 1/2} -60 45 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 0 -30 0 0 {name=l24 lab=RP}
+C {devices/lab_pin.sym} 0 30 0 0 {name=l25 lab=XLP}
+T {Cs2x 0.5 pF, a2 = 1/2, bottom plate to the sampled side} -60 45 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 300 0 0 0 {name=CSRP model=cap_mim_m3_1 W=7.7 L=7.7 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 300 -30 0 0 {name=l26 lab=RLP}
-C {devices/lab_pin.sym} 300 30 0 0 {name=l27 lab=RP}
-T {Cs2r 125 fF, b2 = 1/8} 240 45 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 300 -30 0 0 {name=l26 lab=RP}
+C {devices/lab_pin.sym} 300 30 0 0 {name=l27 lab=RLP}
+T {Cs2r 125 fF, b2 = 1/8, bottom plate to the reference side} 240 45 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 0 0 0 {name=MSMPPn W=2 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -127,13 +127,13 @@ C {devices/lab_pin.sym} 1520 230 0 0 {name=l66 lab=AIN}
 C {devices/lab_pin.sym} 1520 200 0 0 {name=l67 lab=VDD}
 T {} 1440 245 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 400 0 0 {name=CSXN model=cap_mim_m3_1 W=15.62 L=15.62 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 0 370 0 0 {name=l68 lab=XLN}
-C {devices/lab_pin.sym} 0 430 0 0 {name=l69 lab=RN}
-T {Cs2x 0.5 pF, a2 = 1/2} -60 445 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 0 370 0 0 {name=l68 lab=RN}
+C {devices/lab_pin.sym} 0 430 0 0 {name=l69 lab=XLN}
+T {Cs2x 0.5 pF, a2 = 1/2, bottom plate to the sampled side} -60 445 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 300 400 0 0 {name=CSRN model=cap_mim_m3_1 W=7.7 L=7.7 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 300 370 0 0 {name=l70 lab=RLN}
-C {devices/lab_pin.sym} 300 430 0 0 {name=l71 lab=RN}
-T {Cs2r 125 fF, b2 = 1/8} 240 445 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 300 370 0 0 {name=l70 lab=RN}
+C {devices/lab_pin.sym} 300 430 0 0 {name=l71 lab=RLN}
+T {Cs2r 125 fF, b2 = 1/8, bottom plate to the reference side} 240 445 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 400 0 0 {name=MSMPNn W=2 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
