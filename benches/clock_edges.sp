@@ -1,74 +1,205 @@
-MUDSIG clock generator edge order
+MUDSIG clock generator edge order at its pins, whole modulator as load
+.include $ROOT/spice/integrator1.spice
+.include $ROOT/spice/integrator2.spice
+.include $ROOT/spice/mudsig.spice
 .param tclk = 3.90625u
 
+* SUPPLY, REFERENCES AND INPUT
 vdd vdd 0 {vdd}
+vrefp refp_src 0 1.2
+vrefn refn_src 0 0.6
+rrefp refp_src vrefp 100
+rrefn refn_src vrefn 100
+crefp vrefp 0 1n
+crefn vrefn 0 1n
+* +1/2 FS, so D both repeats and toggles
+vinp inp_src 0 1.05
+vinn inn_src 0 0.75
+rinp inp_src inp 1k
+rinn inn_src inn 1k
+
+* CLOCK AND RESET
 vclk clk_src 0 pulse({vdd} 0 {tclk/4} 2n 2n {tclk/2 - 2n} {tclk})
 rclk clk_src clk 50
 vrstn rstn_src 0 pwl(0 0 {tclk - 0.2u} 0 {tclk - 0.2u + 2n} {vdd})
 rrstn rstn_src rstn 50
-* D toggles shortly after each P2 rise
-vd d_src 0 pulse(0 {vdd} {tclk/4 + 60n} 2n 2n {tclk - 2n} {2 * tclk})
-rd d_src d 1k
 vtest test 0 0
-vtpol tpol 0 {vdd}
+vtpol tpol 0 0
 
-xdut vdd 0 clk rstn test tpol d p1 p1b p2 p2b in1 in1b ra1 ra1b ra0 ra0b rb1 rb1b rb0 rb0b
-+ int intb smp2 smp2b d2p d2pb d2n d2nb rst rstb clock_generator
-cl1 p1 0 50f
-cl2 p1b 0 50f
-cl3 p2 0 50f
-cl4 p2b 0 50f
-cl5 in1 0 50f
-cl6 in1b 0 50f
-cl7 ra1 0 50f
-cl8 ra1b 0 50f
-cl9 ra0 0 50f
-cl10 ra0b 0 50f
-cl11 rb1 0 50f
-cl12 rb1b 0 50f
-cl13 rb0 0 50f
-cl14 rb0b 0 50f
-cl15 int 0 50f
-cl16 intb 0 50f
-cl17 smp2 0 50f
-cl18 smp2b 0 50f
-cl19 d2p 0 50f
-cl20 d2pb 0 50f
-cl21 d2n 0 50f
-cl22 d2nb 0 50f
-cl23 rst 0 50f
-cl24 rstb 0 50f
+xdut vdd 0 inp inn vrefp vrefn clk rstn test tpol dout mudsig
+cdout dout 0 20f
 
 .control
 set num_threads=1
-tran 1n 23.4375u 0 5n
-* the fourth period, after reset
+save v(vdd) v(clk) v(xdut.p1) v(xdut.p1b) v(xdut.p2) v(xdut.p2b) v(xdut.int) v(xdut.intb)
++ v(xdut.smp2) v(xdut.smp2b) v(xdut.in1) v(xdut.in1b) v(xdut.ra1) v(xdut.ra1b) v(xdut.ra0) v(xdut.ra0b)
++ v(xdut.rb1) v(xdut.rb1b) v(xdut.rb0) v(xdut.rb0b) v(xdut.d2p) v(xdut.d2pb) v(xdut.d2n) v(xdut.d2nb) v(xdut.d)
+tran 1n 50.78125u 0 10n
 let half = v(vdd)[0] / 2
-meas tran t_p2_fall when v(p2)=0.9 fall=4
-meas tran t_int_fall when v(int)=0.9 fall=4
-meas tran t_p2dd_fall when v(xdut.p2dd)=0.9 fall=4
-meas tran t_p1_rise when v(p1)=0.9 rise=4
-meas tran t_p1_fall when v(p1)=0.9 fall=4
-meas tran t_in1_fall when v(in1)=0.9 fall=4
-meas tran t_p2_rise when v(p2)=0.9 rise=4
-meas tran idd avg i(vdd) from=7.8125u to=23.4375u
-let sep_int = (t_int_fall - t_p2_fall) * 1e9
-let sep_ref = (t_p2dd_fall - t_int_fall) * 1e9
-let sep_p1 = (t_p1_rise - t_p2dd_fall) * 1e9
-let gap_p2_end = (t_p1_rise - t_p2_fall) * 1e9
-let gap_p1_end = (t_p2_rise - t_p1_fall) * 1e9
-let sep_in1 = (t_p2_rise - t_in1_fall) * 1e9
-let gap_ns = min(gap_p2_end, gap_p1_end)
-let min_sep_ns = min(min(sep_int, sep_ref), min(sep_p1, sep_in1))
-let idd_ua = abs(idd) * 1e6
-echo "sep_int_ns = $&sep_int"
-echo "sep_ref_ns = $&sep_ref"
-echo "sep_p1_ns = $&sep_p1"
-echo "sep_in1_ns = $&sep_in1"
-echo "gap_p2_end_ns = $&gap_p2_end"
-echo "gap_p1_end_ns = $&gap_p1_end"
+let tclk = 3.90625u
+
+* EDGE ORDER, PERIODS 3 TO 12
+* A switch opens at the later edge of its pair and closes at the earlier one. Every
+* result is preset to -1, since a failed measure keeps its old value.
+let worst = 1
+let worst_gap = 1
+let bad = 0
+let k = 3
+repeat 10
+  let tcf = (k + 0.25) * tclk
+  let tcr = (k + 0.75) * tclk
+
+  * end of P2
+  let t_p2 = -1
+  let t_p2b = -1
+  let t_int = -1
+  let t_intb = -1
+  let t_smp = -1
+  let t_smpb = -1
+  let t_p1 = -1
+  let t_p1b = -1
+  meas tran t_p2 when v(xdut.p2)=$&half fall=1 td=$&tcr
+  meas tran t_p2b when v(xdut.p2b)=$&half rise=1 td=$&tcr
+  meas tran t_int when v(xdut.int)=$&half fall=1 td=$&tcr
+  meas tran t_intb when v(xdut.intb)=$&half rise=1 td=$&tcr
+  meas tran t_smp when v(xdut.smp2)=$&half fall=1 td=$&tcr
+  meas tran t_smpb when v(xdut.smp2b)=$&half rise=1 td=$&tcr
+  meas tran t_p1 when v(xdut.p1)=$&half rise=1 td=$&tcr
+  meas tran t_p1b when v(xdut.p1b)=$&half fall=1 td=$&tcr
+  let window = tcr - 0.3u
+  meas tran ra1_high find v(xdut.ra1) at=$&window
+  let t_ref = -1
+  let t_refb = -1
+  let t_ref2 = -1
+  let t_ref2b = -1
+  if ra1_high > half
+    meas tran t_ref when v(xdut.ra1)=$&half fall=1 td=$&tcr
+    meas tran t_refb when v(xdut.ra1b)=$&half rise=1 td=$&tcr
+    meas tran t_ref2 when v(xdut.rb1)=$&half fall=1 td=$&tcr
+    meas tran t_ref2b when v(xdut.rb1b)=$&half rise=1 td=$&tcr
+  else
+    meas tran t_ref when v(xdut.ra0)=$&half fall=1 td=$&tcr
+    meas tran t_refb when v(xdut.ra0b)=$&half rise=1 td=$&tcr
+    meas tran t_ref2 when v(xdut.rb0)=$&half fall=1 td=$&tcr
+    meas tran t_ref2b when v(xdut.rb0b)=$&half rise=1 td=$&tcr
+  end
+  let p2_open = max(t_p2, t_p2b)
+  let sampling_first = min(min(t_int, t_intb), min(t_smp, t_smpb))
+  let sampling_open = max(max(t_int, t_intb), max(t_smp, t_smpb))
+  let ref_first = min(min(t_ref, t_refb), min(t_ref2, t_ref2b))
+  let ref_open = max(max(t_ref, t_refb), max(t_ref2, t_ref2b))
+  let p1_close = min(t_p1, t_p1b)
+  let s1 = sampling_first - p2_open
+  let s2 = ref_first - sampling_open
+  let s3 = p1_close - ref_open
+  let gap2 = t_p1 - t_p2
+  if min(min(t_p2, t_p2b), min(min(t_int, t_intb), min(t_smp, t_smpb))) < 0
+    let bad = bad + 1
+  end
+  if min(min(t_ref, t_refb), min(min(t_ref2, t_ref2b), min(t_p1, t_p1b))) < 0
+    let bad = bad + 1
+  end
+
+  * end of P1
+  let t_f1 = -1
+  let t_f1b = -1
+  let t_in = -1
+  let t_inb = -1
+  let t_q2 = -1
+  let t_q2b = -1
+  meas tran t_f1 when v(xdut.p1)=$&half fall=1 td=$&tcf
+  meas tran t_f1b when v(xdut.p1b)=$&half rise=1 td=$&tcf
+  meas tran t_in when v(xdut.in1)=$&half fall=1 td=$&tcf
+  meas tran t_inb when v(xdut.in1b)=$&half rise=1 td=$&tcf
+  meas tran t_q2 when v(xdut.p2)=$&half rise=1 td=$&tcf
+  meas tran t_q2b when v(xdut.p2b)=$&half fall=1 td=$&tcf
+  let window = tcf - 0.5u
+  meas tran d2p_high find v(xdut.d2p) at=$&window
+  let t_dd = -1
+  let t_ddb = -1
+  if d2p_high > half
+    meas tran t_dd when v(xdut.d2p)=$&half fall=1 td=$&tcf
+    meas tran t_ddb when v(xdut.d2pb)=$&half rise=1 td=$&tcf
+  else
+    meas tran t_dd when v(xdut.d2n)=$&half fall=1 td=$&tcf
+    meas tran t_ddb when v(xdut.d2nb)=$&half rise=1 td=$&tcf
+  end
+  let p1_open = max(t_f1, t_f1b)
+  let delayed_first = min(min(t_in, t_inb), min(t_dd, t_ddb))
+  let delayed_open = max(max(t_in, t_inb), max(t_dd, t_ddb))
+  let p2_close = min(t_q2, t_q2b)
+  let s4 = delayed_first - p1_open
+  let s5 = p2_close - delayed_open
+  let gap1 = t_q2 - t_f1
+  if min(min(min(t_f1, t_f1b), min(t_in, t_inb)), min(min(t_dd, t_ddb), min(t_q2, t_q2b))) < 0
+    let bad = bad + 1
+  end
+
+  let sep = min(min(min(s1, s2), min(s3, s4)), s5)
+  if sep < worst
+    let worst = sep
+  end
+  if min(gap1, gap2) < worst_gap
+    let worst_gap = min(gap1, gap2)
+  end
+  if k = 3
+    let sep_int_ns = s1 * 1e9
+    let sep_ref_ns = s2 * 1e9
+    let sep_p1_ns = s3 * 1e9
+    let sep_in1_ns = s4 * 1e9
+    let sep_p2_ns = s5 * 1e9
+    let gap_p2_end_ns = gap2 * 1e9
+    let gap_p1_end_ns = gap1 * 1e9
+    let p2_delay_ns = (t_q2 - tcf) * 1e9
+  end
+  let k = k + 1
+end
+
+* GLITCHES ON THE DATA-GATED CONTROLS
+* Ten periods make ten reference pulses and ten D2 pulses; any more rising edge is a glitch.
+let tstart = 3.25 * tclk
+let tstop = 13.25 * tclk
+let rises = 0
+foreach node xdut.ra1 xdut.ra0 xdut.rb1 xdut.rb0 xdut.d2p xdut.d2n
+  let count = 0
+  let more = 1
+  let index = 1
+  while more > 0
+    let edge = -1
+    meas tran edge when v($node)=$&half rise=$&index
+    if edge < 0
+      let more = 0
+    else
+      if edge > tstop
+        let more = 0
+      else
+        if edge > tstart
+          let count = count + 1
+        end
+        let index = index + 1
+      end
+    end
+  end
+  let rises = rises + count
+end
+let glitches = rises - 30
+
+if bad > 0
+  echo "edge measurement failed in $&bad places"
+  quit 1
+end
+let min_sep_ns = worst * 1e9
+let gap_ns = worst_gap * 1e9
+echo "sep_int_ns = $&sep_int_ns"
+echo "sep_ref_ns = $&sep_ref_ns"
+echo "sep_p1_ns = $&sep_p1_ns"
+echo "sep_in1_ns = $&sep_in1_ns"
+echo "sep_p2_ns = $&sep_p2_ns"
+echo "gap_p2_end_ns = $&gap_p2_end_ns"
+echo "gap_p1_end_ns = $&gap_p1_end_ns"
+echo "p2_delay_ns = $&p2_delay_ns"
 echo "gap_ns = $&gap_ns"
 echo "min_sep_ns = $&min_sep_ns"
-echo "idd_ua = $&idd_ua"
+echo "glitches = $&glitches"
 .endc
 .end
