@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work. Each finding below names its failing case, its fix and the test or run that answers it. None of the answering runs exists yet, so every finding is still open.
+The plan was read by three independent reviews before design work, and again after the resonator was added and after the first cut's netlists and benches landed. Each finding below gives its failing case, its severity, the fix taken and the test or run that answers it. A run named here is one of the project's own, and the status column says whether it has been run.
 
 .. list-table::
    :header-rows: 1
@@ -10,44 +10,84 @@ The plan was reviewed before design work. Each finding below names its failing c
      - Failing case
      - Severity
      - Fix
-     - Test or run
+     - Test or run, status
    * - R1 SNDR margin
      - equal reference weights in both integrators give 78.4 dB with ideal blocks
      - serious
      - separate reference capacitor in the second integrator, b2 = a1·a2
-     - ideal loop run and the model bench at every corner (open, not built)
+     - the ideal run (run, see the README); the model bench at every corner (not built)
    * - R2 x1 range
      - a1 = 1/2 drives x1 to ±0.40 V a side at -3 dBFS
      - serious
      - a1 = 1/4 (Ci1 = 4 pF), a2 = 1/2, b2 = 1/8
-     - ideal run state peaks and loop bench peaks (open, not built)
+     - the ideal run's state peaks (run); the loop benches print the peaks of x1 and x2
    * - R3 CI time
-     - one 288-cycle loop run estimated at 13 minutes
+     - one 288-cycle loop run estimated at 13 minutes, CI at 350 to 430 core-minutes
      - serious
-     - measure loop run time first, lean clock generator, 2 ns edges, save only measured nodes
-     - recorded run times (open, not measured)
+     - loop run time measured before benches are added, lean clock generator, 2 ns edges, only measured nodes saved, the agreement decks run side by side
+     - the run-time record in the README
    * - R4 switch resistance in the OTA loop
-     - 100 kOhm in FOL or INT at ss_cold costs about 20 degrees
+     - 100 kOhm in FOL or INT at ss_cold costs about 20 degrees of phase margin
      - moderate
-     - FOL and INT switches at most 30 kOhm at ss_cold (integrator1_sc sizes them W 4 um NMOS with W 8 um PMOS)
-     - ota1_ac at ss_cold (open, not built)
+     - FOL and INT switches at most 30 kOhm at ss_cold
+     - ota1_ac keeps the real switches and capacitors of the first integrator
    * - R5 race at the end of P2
      - INT and the reference switches opening on the same edge
      - moderate
      - reference switches on P2DD, order VCM2, then INT and SMP2, then P2DD
-     - int1_step edge separation (open, not built)
+     - clock_edges at its pins with the modulator as load; int1_step prints the worst edge separation
    * - R6 window residue
-     - the 256-cycle mean leaves up to 1.2% FS depending on start state
+     - the 256-cycle mean leaves up to 1.2% FS depending on the start state
      - moderate
-     - the agreement bench runs the model with the transistor run's reset and lead-in
-     - ideal run residues (open, not built)
+     - the agreement bench runs the model with the transistor run's reset and lead-in; offset and gain error together under 0.5% FS
+     - the ideal run's residues from reset and from 16 random start states (run)
    * - R7 power-up order
      - references present before VDD forward-bias the VREFP switch wells
      - moderate
      - references ramp with the supply, RSTN released while CLK is high
-     - bias_start ramps references with the supply (run); loop benches (open)
+     - bias_start ramps the references with the supply (run); the loop benches release RSTN in P1
    * - R8 feedback factors
      - OTA2 holds x2 near β = 0.9, stricter than integrating at 0.58
      - moderate
-     - OTA2 rows take the worse phase, the model takes gain against swing
-     - ota2_ac (open, not built)
+     - OTA2's rows take the worse phase; the model takes gain against swing
+     - ota2_ac prints both phases
+   * - R9 loop short of 80 dB with kT/C
+     - four 2kT/C events of 1 pF at 85 C take the loop without resonator to 78.1 to 80.3 dB
+     - serious
+     - resonator path g = 6e-4 from x2 into the first integrator by a T-network of MIM units
+     - the ideal run with g = 0 and g = 6e-4 (run); int1_step measures g and its sign; the model's SNDR (not built)
+   * - R10 bias start-up judged against its own final value
+     - a bias that stays off until 60 us prints about 10 us
+     - serious
+     - final value from the conducting operating point at static vdd, 0.5 to 2 uA, last entry into 2%
+     - bias_start at the three corners and the planted start-up fault (run)
+   * - R11 agreement row fails with an accurate model
+     - two 256-cycle means one decision apart differ by 0.78% FS, two by 1.56% FS
+     - serious
+     - agreement over 512 cycles after the same 32, same reset and first decision
+     - agree prints diff_pct_fs against the ideal loop until the model exists
+   * - R12 CI's CPU budget
+     - 24 loop runs at 8 minutes leave 8 of 200 core-minutes
+     - moderate
+     - the DC rows read the first 288 cycles of the agreement runs, 6624 loop cycles in all
+     - the run-time record in the README
+   * - R13 int1_step blind to the follower phase
+     - a reference run that lengthens only P2 shares the unsettled follower
+     - moderate
+     - reference runs lengthen P1 and P2 separately, a second case ends at x1's peak
+     - int1_step
+   * - R14 no margin in the noise budget
+     - 0.22 + 0.31 + 0.35 nV² in band leaves 80.1 dB
+     - moderate
+     - OTA1's thermal and residual 1/f noise under 0.2 nV², g between 5e-4 and 8e-4
+     - cds_noise and the model's noise parameters (not built)
+   * - R15 wrong decisions in a loop transient
+     - a 20 ns step spans the StrongARM's regeneration and 8 to 10 of 38 decisions disagree with x2
+     - serious
+     - bench-only step markers around each P2 rise, timed from P2's measured delay
+     - every loop bench prints wrong_decisions, held at 0 by an own row
+   * - R16 bottom plates on summing nodes
+     - Cs1, Cs2x and Cs2r put the MIM bottom plate on the OTA input side
+     - moderate
+     - every bottom plate faces the driven side
+     - integrator1_sc and integrator2_sc swapped (netlists); the extracted int1_step and ota1_ac (layout not drawn)
