@@ -4,7 +4,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS := $(patsubst cells/%.sch,build/netlist/%.spice,$(wildcard cells/*.sch))
 CONFIG  := signoff/mudsig.toml
 
-.PHONY: all netlist ideal loop test clean
+.PHONY: all netlist ideal loop test clean plot-loop
 
 all: loop
 
@@ -34,3 +34,7 @@ test: netlist
 
 ideal:
 	tclsh scripts/ideal_run.tcl
+
+# PLOTS
+plot-loop: netlist
+	tclsh scripts/plot_loop.tcl

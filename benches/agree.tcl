@@ -15,6 +15,7 @@ if {[llength $argv] == 1} {
     puts "note: $cycles cycles, windows shortened"
 }
 set compare_count [expr {$cycles - $skip}]
+loop::from_environment
 set folder [loop::setting SIGNOFF_DIR]
 loop::prepare $folder
 

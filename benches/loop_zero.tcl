@@ -13,6 +13,7 @@ if {[llength $argv] == 1} {
     set count [expr {$cycles - $skip}]
     puts "note: $cycles cycles, window shortened"
 }
+loop::from_environment
 set folder [loop::setting SIGNOFF_DIR]
 loop::prepare $folder
 set p2_delay [loop::p2_delay $folder]

@@ -15,6 +15,7 @@ if {[llength $argv] == 1} {
     puts "note: $half cycles a polarity, windows shortened"
 }
 set cycles [expr {2 * $half}]
+loop::from_environment
 set folder [loop::setting SIGNOFF_DIR]
 loop::prepare $folder
 set p2_delay [loop::p2_delay $folder]

@@ -4,6 +4,7 @@ namespace eval loop {
     variable period 3.90625e-6    ;# 256 kHz
     variable reset_cycles 6       ;# covers the bias start-up at ss_cold
     variable ramp 2e-6
+    variable max_step 50e-9       ;# longer trapezoidal steps can flip the comparator latch in P2
     variable full_scale 0.6       ;# differential volts
     variable x2_threshold 5e-3    ;# decisions on smaller x2 are not judged
     variable root [file dirname [file dirname [file normalize [info script]]]]
@@ -14,6 +15,13 @@ proc loop::setting {name} {
         error "$name is not set"
     }
     return $::env($name)
+}
+
+# Models, cells and supply of a command bench
+proc loop::from_environment {} {
+    variable header ".include [setting SIGNOFF_HEADER]"
+    variable netlist [setting SIGNOFF_NETLIST]
+    variable vdd [setting SIGNOFF_VDD]
 }
 
 # Time of the sample that shows decision k (DOUT, middle of P1)
@@ -61,18 +69,22 @@ proc loop::marker_window {p2_delay} {
 
 # DECK
 # options: input (FS), cycles, test (0 or 1), tpol (list of cycle and level pairs, from cycle 0),
-# p2_delay (seconds, or empty for no markers), idd_window (two decision indices, or empty)
+# p2_delay (seconds, or empty for no markers), idd_window (two decision indices, or empty),
+# held (optional, 1 keeps RSTN low and makes cycles a count of periods)
 proc loop::deck {path title options} {
     variable period
+    variable max_step
     variable reset_cycles
     variable ramp
     variable root
-    set vdd [setting SIGNOFF_VDD]
+    variable header
+    variable netlist
+    variable vdd
     set input [dict get $options input]
     set cycles [dict get $options cycles]
 
     set lines [list $title]
-    lappend lines ".include [setting SIGNOFF_HEADER]" ".include [setting SIGNOFF_NETLIST]"
+    lappend lines $header ".include $netlist"
     foreach level {integrator1 integrator2 mudsig} {
         lappend lines ".include [file join $root spice $level.spice]"
     }
@@ -92,8 +104,13 @@ proc loop::deck {path title options} {
     lappend lines [format "vclk clk_source 0 pulse(%s 0 %.9g 2n 2n %.9g %.9g)" \
                        $vdd [expr {$period / 4}] [expr {$period / 2 - 2e-9}] $period]
     lappend lines "rclk clk_source clk 50"
-    set release [expr {$reset_cycles * $period - 0.2e-6}]
-    lappend lines [format "vrstn rstn_source 0 pwl(0 0 %.9g 0 %.9g %s)" $release [expr {$release + 2e-9}] $vdd]
+    set held [expr {[dict exists $options held] && [dict get $options held]}]
+    if {$held} {
+        lappend lines "vrstn rstn_source 0 0"
+    } else {
+        set release [expr {$reset_cycles * $period - 0.2e-6}]
+        lappend lines [format "vrstn rstn_source 0 pwl(0 0 %.9g 0 %.9g %s)" $release [expr {$release + 2e-9}] $vdd]
+    }
     lappend lines "rrstn rstn_source rstn 50"
     lappend lines "vtest test 0 [expr {[dict get $options test] ? $vdd : 0}]"
     set schedule [dict get $options tpol]
@@ -123,13 +140,31 @@ proc loop::deck {path title options} {
         lappend lines "" "* STEP MARKERS"
         lappend lines {*}[marker_lines $p2_delay]
     }
+    if {$held} {
+        # Steps of 0.25 ns through the last two periods' P2 rise, wherever it falls at the corner
+        lappend lines "" "* STEP MARKERS FOR THE DELAY"
+        set points {}
+        set level 0
+        foreach cycle [list [expr {$cycles - 2}] [expr {$cycles - 1}]] {
+            set fall [expr {$cycle * $period + $period / 4}]
+            for {set step 60} {$step <= 420} {incr step} {
+                lappend points [format %.9g [expr {$fall + $step * 0.25e-9}]] $level
+                set level [expr {1 - $level}]
+            }
+        }
+        lappend lines "vprobe probe 0 pwl(0 0 $points)" "rprobe probe 0 1meg"
+    }
 
-    set stop [expr {[sample_time [expr {$cycles - 1}]] + $period / 8}]
+    if {$held} {
+        set stop [expr {($cycles + 0.125) * $period}]
+    } else {
+        set stop [expr {[sample_time [expr {$cycles - 1}]] + $period / 8}]
+    }
     lappend lines "" ".control"
     lappend lines "set num_threads=1"
     lappend lines "save v(dout) v(clk) v(xdut.p2) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) i(vdd)"
-    # Both tstep and the largest step are the period, so linearize gives one sample a clock.
-    lappend lines [format "tran %.9g %.9g 0 %.9g" $period $stop $period]
+    # tstep is the period, so linearize gives one sample a clock.
+    lappend lines [format "tran %.9g %.9g 0 %.9g" $period $stop $max_step]
     set window [dict get $options idd_window]
     if {$window ne ""} {
         lassign $window first last
@@ -141,7 +176,7 @@ proc loop::deck {path title options} {
     }
     lappend lines "set wr_singlescale" "set wr_vecnames"
     lappend lines "let x1 = v(xdut.x1p) - v(xdut.x1n)" "let x2 = v(xdut.x2p) - v(xdut.x2n)"
-    lappend lines "wrdata [file rootname $path].wave v(clk) v(xdut.p2) x1 x2"
+    lappend lines "wrdata [file rootname $path].wave v(clk) v(xdut.p2) x1 x2 v(dout)"
     lappend lines "linearize v(dout)"
     lappend lines "wrdata [file rootname $path].dout v(dout)"
     lappend lines ".endc" ".end"
@@ -196,7 +231,7 @@ proc loop::log_value {log name} {
 proc loop::bits {path cycles} {
     variable period
     variable reset_cycles
-    set vdd [setting SIGNOFF_VDD]
+    variable vdd
     set channel [open $path r]
     gets $channel
     set levels {}
@@ -241,17 +276,18 @@ proc loop::between {t0 y0 t1 y1 time} {
 # P2 rises with x2 and P2's delay after CLK's fall, and the state peaks in a window.
 # Returns a dict: rises (time x2 delay triples), x1_peak, x2_peak.
 proc loop::waveform {path window_start window_end} {
-    set half [expr {[setting SIGNOFF_VDD] / 2.0}]
+    variable vdd
+    set half [expr {$vdd / 2.0}]
     set channel [open $path r]
     set names [gets $channel]
-    if {[llength $names] != 5} { error "$path: unexpected columns: $names" }
+    if {[llength $names] != 6} { error "$path: unexpected columns: $names" }
     set rises {}
     set clk_fall ""
     set x1_peak 0.0
     set x2_peak 0.0
     set previous ""
     while {[gets $channel line] >= 0} {
-        if {[llength $line] != 5} continue
+        if {[llength $line] != 6} continue
         lassign $line time clk p2 x1 x2
         if {$time >= $window_start && $time <= $window_end} {
             if {abs($x1) > $x1_peak} { set x1_peak [expr {abs($x1)}] }
@@ -308,14 +344,17 @@ proc loop::judge {waveform bits p2_delay} {
     return [dict create wrong $wrong delay_min [lindex $sorted 0] delay_max [lindex $sorted end]]
 }
 
-# P2's delay after CLK's fall, from a short run of the whole loop
+# P2's delay after CLK's fall, from a short run of the whole loop held in reset
 proc loop::p2_delay {folder} {
     set deck [file join $folder delay.sp]
-    deck $deck "MUDSIG P2 delay" [dict create input 0 cycles 3 test 0 tpol {0 1} p2_delay "" idd_window ""]
+    deck $deck "MUDSIG P2 delay" [dict create input 0 cycles 5 test 0 tpol {0 1} p2_delay "" idd_window "" held 1]
     run $folder [list $deck]
-    set bits [bits [file join $folder delay.dout] 3]
-    set waveform [waveform [file join $folder delay.wave] 0 0]
-    return [dict get [judge $waveform $bits ""] delay_max]
+    set rises [dict get [waveform [file join $folder delay.wave] 0 0] rises]
+    if {[llength $rises] < 3} { error "delay run: [llength $rises] P2 rises" }
+    lassign [lindex $rises end-1] time x2 before
+    lassign [lindex $rises end] time x2 delay
+    if {abs($delay - $before) > 0.25e-9} { error "delay run: P2's delay still moving" }
+    return $delay
 }
 
 # Bits, judged decisions and state peaks of one run, the peaks over count decisions after skip
