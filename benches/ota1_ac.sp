@@ -173,38 +173,38 @@ meas ac tc_re10 find tc_re at=10
 * A loop that is positive at low frequency is unstable whatever its phase
 * at crossover, so its margin is taken a full turn lower.
 let pm_deg = 180 + ph_loop
-if ta_re10 < 0
+if ta_re10 lt 0
   let pm_deg = ph_loop - 180
 end
 let follower_pm_deg = 180 + ph_follower
-if tf_re10 < 0
+if tf_re10 lt 0
   let follower_pm_deg = ph_follower - 180
 end
 let cm_pm_deg = 180 + ph_cm
-if tc_re10 < 0
+if tc_re10 lt 0
   let cm_pm_deg = ph_cm - 180
 end
 
 * FIGURES
-if gain_db > -1e29
+if gain_db gt -1e29
   print gain_db
 end
-if ugf_hz > 0
+if ugf_hz gt 0
   print ugf_hz
 end
-if ph_loop > -1e29 and ta_re10 > -1e29
+if ph_loop gt -1e29 and ta_re10 gt -1e29
   print pm_deg
 end
-if ugf_follower_hz > 0
+if ugf_follower_hz gt 0
   print ugf_follower_hz
 end
-if ph_follower > -1e29 and tf_re10 > -1e29
+if ph_follower gt -1e29 and tf_re10 gt -1e29
   print follower_pm_deg
 end
-if ugf_cm_hz > 0
+if ugf_cm_hz gt 0
   print ugf_cm_hz
 end
-if ph_cm > -1e29 and tc_re10 > -1e29
+if ph_cm gt -1e29 and tc_re10 gt -1e29
   print cm_pm_deg
 end
 .endc
