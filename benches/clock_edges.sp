@@ -1,8 +1,8 @@
-MUDSIG clock generator edge order at its pins, whole modulator as load
+MUDSIG clock generator edge order at its pins, with the integrators and comparator as load
 .include $ROOT/spice/integrator1.spice
 .include $ROOT/spice/integrator2.spice
-.include $ROOT/spice/mudsig.spice
 .param tclk = 3.90625u
+.param dshift = 40n
 
 * SUPPLY, REFERENCES AND INPUT
 vdd vdd 0 {vdd}
@@ -12,7 +12,6 @@ rrefp refp_src vrefp 100
 rrefn refn_src vrefn 100
 crefp vrefp 0 1n
 crefn vrefn 0 1n
-* +1/2 FS, so D both repeats and toggles
 vinp inp_src 0 1.05
 vinn inn_src 0 0.75
 rinp inp_src inp 1k
@@ -26,15 +25,58 @@ rrstn rstn_src rstn 50
 vtest test 0 0
 vtpol tpol 0 0
 
-xdut vdd 0 inp inn vrefp vrefn clk rstn test tpol dout mudsig
+* DECISIONS
+* D moves 2 ns after P2's rise, the comparator's fastest, with repeats and toggles. The
+* shift is P2's delay after CLK's fall, measured by a first short run.
+vd d_src 0 pwl(0 0
++ {2.25*tclk+dshift+2n} 0 {2.25*tclk+dshift+4n} {vdd}
++ {4.25*tclk+dshift+2n} {vdd} {4.25*tclk+dshift+4n} 0
++ {6.25*tclk+dshift+2n} 0 {6.25*tclk+dshift+4n} {vdd}
++ {7.25*tclk+dshift+2n} {vdd} {7.25*tclk+dshift+4n} 0
++ {8.25*tclk+dshift+2n} 0 {8.25*tclk+dshift+4n} {vdd}
++ {11.25*tclk+dshift+2n} {vdd} {11.25*tclk+dshift+4n} 0
++ {13.25*tclk+dshift+2n} 0 {13.25*tclk+dshift+4n} {vdd})
+rd d_src d 100
+
+* MODULATOR WITHOUT ITS COMPARATOR OUTPUT
+xbias vdd 0 vrefp vrefn ib1 ib2 vcm bias
+xclock vdd 0 clk rstn test tpol d p1 p1b p2 p2b in1 in1b ra1 ra1b ra0 ra0b rb1 rb1b rb0 rb0b
++ int intb smp2 smp2b d2p d2pb d2n d2nb rst rstb clock_generator
+xint1 vdd 0 inp inn vrefp vrefn vcm ib1 x1p x1n x2p x2n
++ p1 p1b p2 p2b in1 in1b ra1 ra1b ra0 ra0b rb1 rb1b rb0 rb0b int intb rst rstb integrator1
+xint2 vdd 0 x1p x1n vrefp vrefn vcm ib2 x2p x2n
++ p1 p1b p2 p2b smp2 smp2b d2p d2pb d2n d2nb rst rstb integrator2
+xcomp vdd 0 x2p x2n p2 rstn dcomp dcompb dout comparator
 cdout dout 0 20f
+
+* wire loads as in the modulator
+cwx1p x1p 0 20f
+cwx1n x1n 0 20f
+cwx2p x2p 0 10f
+cwx2n x2n 0 10f
+cwvcm vcm 0 30f
+cwd d 0 10f
 
 .control
 set num_threads=1
-save v(vdd) v(clk) v(xdut.p1) v(xdut.p1b) v(xdut.p2) v(xdut.p2b) v(xdut.int) v(xdut.intb)
-+ v(xdut.smp2) v(xdut.smp2b) v(xdut.in1) v(xdut.in1b) v(xdut.ra1) v(xdut.ra1b) v(xdut.ra0) v(xdut.ra0b)
-+ v(xdut.rb1) v(xdut.rb1b) v(xdut.rb0) v(xdut.rb0b) v(xdut.d2p) v(xdut.d2pb) v(xdut.d2n) v(xdut.d2nb) v(xdut.d)
-tran 1n 50.78125u 0 10n
+let tclk = 3.90625u
+
+* P2'S DELAY
+tran 1n 6u 0 10n
+let half = v(vdd)[0] / 2
+let t_first = -1
+meas tran t_first when v(p2)=$&half rise=1 td=4.5u
+if t_first < 0
+  echo "no P2 rise in the first run"
+  quit 1
+end
+let shift = t_first - 1.25 * tclk
+alterparam dshift = $&shift
+reset
+
+save v(vdd) v(p1) v(p1b) v(p2) v(p2b) v(int) v(intb) v(smp2) v(smp2b) v(in1) v(in1b)
++ v(ra1) v(ra1b) v(ra0) v(ra0b) v(rb1) v(rb1b) v(rb0) v(rb0b) v(d2p) v(d2pb) v(d2n) v(d2nb)
+tran 1n 54.6875u 0 10n
 let half = v(vdd)[0] / 2
 let tclk = 3.90625u
 
@@ -58,30 +100,30 @@ repeat 10
   let t_smpb = -1
   let t_p1 = -1
   let t_p1b = -1
-  meas tran t_p2 when v(xdut.p2)=$&half fall=1 td=$&tcr
-  meas tran t_p2b when v(xdut.p2b)=$&half rise=1 td=$&tcr
-  meas tran t_int when v(xdut.int)=$&half fall=1 td=$&tcr
-  meas tran t_intb when v(xdut.intb)=$&half rise=1 td=$&tcr
-  meas tran t_smp when v(xdut.smp2)=$&half fall=1 td=$&tcr
-  meas tran t_smpb when v(xdut.smp2b)=$&half rise=1 td=$&tcr
-  meas tran t_p1 when v(xdut.p1)=$&half rise=1 td=$&tcr
-  meas tran t_p1b when v(xdut.p1b)=$&half fall=1 td=$&tcr
+  meas tran t_p2 when v(p2)=$&half fall=1 td=$&tcr
+  meas tran t_p2b when v(p2b)=$&half rise=1 td=$&tcr
+  meas tran t_int when v(int)=$&half fall=1 td=$&tcr
+  meas tran t_intb when v(intb)=$&half rise=1 td=$&tcr
+  meas tran t_smp when v(smp2)=$&half fall=1 td=$&tcr
+  meas tran t_smpb when v(smp2b)=$&half rise=1 td=$&tcr
+  meas tran t_p1 when v(p1)=$&half rise=1 td=$&tcr
+  meas tran t_p1b when v(p1b)=$&half fall=1 td=$&tcr
   let window = tcr - 0.3u
-  meas tran ra1_high find v(xdut.ra1) at=$&window
+  meas tran ra1_high find v(ra1) at=$&window
   let t_ref = -1
   let t_refb = -1
   let t_ref2 = -1
   let t_ref2b = -1
   if ra1_high > half
-    meas tran t_ref when v(xdut.ra1)=$&half fall=1 td=$&tcr
-    meas tran t_refb when v(xdut.ra1b)=$&half rise=1 td=$&tcr
-    meas tran t_ref2 when v(xdut.rb1)=$&half fall=1 td=$&tcr
-    meas tran t_ref2b when v(xdut.rb1b)=$&half rise=1 td=$&tcr
+    meas tran t_ref when v(ra1)=$&half fall=1 td=$&tcr
+    meas tran t_refb when v(ra1b)=$&half rise=1 td=$&tcr
+    meas tran t_ref2 when v(rb1)=$&half fall=1 td=$&tcr
+    meas tran t_ref2b when v(rb1b)=$&half rise=1 td=$&tcr
   else
-    meas tran t_ref when v(xdut.ra0)=$&half fall=1 td=$&tcr
-    meas tran t_refb when v(xdut.ra0b)=$&half rise=1 td=$&tcr
-    meas tran t_ref2 when v(xdut.rb0)=$&half fall=1 td=$&tcr
-    meas tran t_ref2b when v(xdut.rb0b)=$&half rise=1 td=$&tcr
+    meas tran t_ref when v(ra0)=$&half fall=1 td=$&tcr
+    meas tran t_refb when v(ra0b)=$&half rise=1 td=$&tcr
+    meas tran t_ref2 when v(rb0)=$&half fall=1 td=$&tcr
+    meas tran t_ref2b when v(rb0b)=$&half rise=1 td=$&tcr
   end
   let p2_open = max(t_p2, t_p2b)
   let sampling_first = min(min(t_int, t_intb), min(t_smp, t_smpb))
@@ -107,22 +149,22 @@ repeat 10
   let t_inb = -1
   let t_q2 = -1
   let t_q2b = -1
-  meas tran t_f1 when v(xdut.p1)=$&half fall=1 td=$&tcf
-  meas tran t_f1b when v(xdut.p1b)=$&half rise=1 td=$&tcf
-  meas tran t_in when v(xdut.in1)=$&half fall=1 td=$&tcf
-  meas tran t_inb when v(xdut.in1b)=$&half rise=1 td=$&tcf
-  meas tran t_q2 when v(xdut.p2)=$&half rise=1 td=$&tcf
-  meas tran t_q2b when v(xdut.p2b)=$&half fall=1 td=$&tcf
+  meas tran t_f1 when v(p1)=$&half fall=1 td=$&tcf
+  meas tran t_f1b when v(p1b)=$&half rise=1 td=$&tcf
+  meas tran t_in when v(in1)=$&half fall=1 td=$&tcf
+  meas tran t_inb when v(in1b)=$&half rise=1 td=$&tcf
+  meas tran t_q2 when v(p2)=$&half rise=1 td=$&tcf
+  meas tran t_q2b when v(p2b)=$&half fall=1 td=$&tcf
   let window = tcf - 0.5u
-  meas tran d2p_high find v(xdut.d2p) at=$&window
+  meas tran d2p_high find v(d2p) at=$&window
   let t_dd = -1
   let t_ddb = -1
   if d2p_high > half
-    meas tran t_dd when v(xdut.d2p)=$&half fall=1 td=$&tcf
-    meas tran t_ddb when v(xdut.d2pb)=$&half rise=1 td=$&tcf
+    meas tran t_dd when v(d2p)=$&half fall=1 td=$&tcf
+    meas tran t_ddb when v(d2pb)=$&half rise=1 td=$&tcf
   else
-    meas tran t_dd when v(xdut.d2n)=$&half fall=1 td=$&tcf
-    meas tran t_ddb when v(xdut.d2nb)=$&half rise=1 td=$&tcf
+    meas tran t_dd when v(d2n)=$&half fall=1 td=$&tcf
+    meas tran t_ddb when v(d2nb)=$&half rise=1 td=$&tcf
   end
   let p1_open = max(t_f1, t_f1b)
   let delayed_first = min(min(t_in, t_inb), min(t_dd, t_ddb))
@@ -160,7 +202,7 @@ end
 let tstart = 3.25 * tclk
 let tstop = 13.25 * tclk
 let rises = 0
-foreach node xdut.ra1 xdut.ra0 xdut.rb1 xdut.rb0 xdut.d2p xdut.d2n
+foreach node ra1 ra0 rb1 rb0 d2p d2n
   let count = 0
   let more = 1
   let index = 1
