@@ -1,11 +1,8 @@
-# Whole-loop transistor runs of mudsig: decks, runs and measurements
-
 namespace eval loop {
     variable period 3.90625e-6    ;# 256 kHz
     variable reset_cycles 6       ;# covers the bias start-up at ss_cold
     variable ramp 2e-6
     variable max_step 50e-9       ;# longer trapezoidal steps can flip the comparator latch in P2
-    variable full_scale 0.6       ;# differential volts
     variable x2_threshold 5e-3    ;# decisions on smaller x2 are not judged
     variable root [file dirname [file dirname [file normalize [info script]]]]
 }
