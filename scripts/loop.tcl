@@ -85,6 +85,8 @@ proc loop::deck {path title options} {
     foreach level {integrator1 integrator2 mudsig} {
         lappend lines ".include [file join $root spice $level.spice]"
     }
+    # KLU factors this matrix in two thirds of the time Sparse takes. No .noise analysis is run here.
+    lappend lines ".options klu"
 
     lappend lines "" "* SUPPLY AND REFERENCES"
     lappend lines "vdd vdd 0 pwl(0 0 $ramp $vdd)"
