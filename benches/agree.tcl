@@ -35,6 +35,7 @@ foreach {name input} $inputs {
 loop::run $folder $decks
 
 set wrong 0
+set offsets {}
 set delays {}
 set x1_peak 0.0
 set x2_peak 0.0
@@ -42,6 +43,7 @@ foreach {name input} $inputs {
     set run [loop::measure $folder $name $cycles $skip $dc_count $p2_delay]
     set bits($name) [dict get $run bits]
     incr wrong [dict get $run wrong]
+    lappend offsets [expr {abs([dict get $run offset]) * 1e3}]
     lappend delays [dict get $run delay_min] [dict get $run delay_max]
     set x1_peak [expr {max($x1_peak, [dict get $run x1_peak])}]
     set x2_peak [expr {max($x2_peak, [dict get $run x2_peak])}]
@@ -72,6 +74,7 @@ puts [format "error_zero_pct_fs = %.4f" $error(zero)]
 puts [format "error_pos_pct_fs = %.4f" $error(pos)]
 puts [format "idd_ua = %.3f" $idd]
 puts "wrong_decisions = $wrong"
+puts [format "comparator_offset_mv = %.2f" [tcl::mathfunc::max {*}$offsets]]
 puts [format "p2_delay_min_ns = %.2f" [expr {[tcl::mathfunc::min {*}$delays] * 1e9}]]
 puts [format "p2_delay_max_ns = %.2f" [expr {[tcl::mathfunc::max {*}$delays] * 1e9}]]
 puts [format "x1_peak_v = %.4f" $x1_peak]

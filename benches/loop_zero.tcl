@@ -26,6 +26,7 @@ set run [loop::measure $folder zero $cycles $skip $count $p2_delay]
 
 puts [format "error_pct_fs = %.4f" [bitstream::error_pct_fs [dict get $run bits] 0 $skip $count]]
 puts "wrong_decisions = [dict get $run wrong]"
+puts [format "comparator_offset_mv = %.2f" [expr {abs([dict get $run offset]) * 1e3}]]
 puts [format "p2_delay_min_ns = %.2f" [expr {[dict get $run delay_min] * 1e9}]]
 puts [format "p2_delay_max_ns = %.2f" [expr {[dict get $run delay_max] * 1e9}]]
 puts [format "x1_peak_v = %.4f" [dict get $run x1_peak]]

@@ -33,5 +33,6 @@ puts [format "error_high_pct_fs = %.4f" $high]
 puts [format "error_low_pct_fs = %.4f" $low]
 puts [format "error_pct_fs = %.4f" [bitstream::worst [list $high $low]]]
 puts "wrong_decisions = [dict get $run wrong]"
+puts [format "comparator_offset_mv = %.2f" [expr {abs([dict get $run offset]) * 1e3}]]
 puts [format "p2_delay_min_ns = %.2f" [expr {[dict get $run delay_min] * 1e9}]]
 puts [format "p2_delay_max_ns = %.2f" [expr {[dict get $run delay_max] * 1e9}]]

@@ -3,7 +3,8 @@ namespace eval loop {
     variable reset_cycles 6       ;# covers the bias start-up at ss_cold
     variable ramp 2e-6
     variable max_step 50e-9       ;# longer trapezoidal steps can flip the comparator latch in P2
-    variable x2_threshold 5e-3    ;# decisions on smaller x2 are not judged
+    variable x2_threshold 5e-3    ;# decisions this close to the comparator offset are not judged
+    variable max_offset 25e-3     ;# a larger comparator offset counts as wrong decisions
     variable root [file dirname [file dirname [file normalize [info script]]]]
 }
 
@@ -309,38 +310,72 @@ proc loop::waveform {path window_start window_end} {
     return [dict create rises $rises x1_peak $x1_peak x2_peak $x2_peak]
 }
 
-# Decisions against the sign of x2 at P2's rise, P2's delays, and marker coverage
+# Comparator offset: the threshold on x2 that the decisions follow best, within max_offset.
+# A band of equally good thresholds gives its middle.
+proc loop::offset {decisions} {
+    variable max_offset
+    set sorted [lsort -real -index 0 $decisions]
+    set errors 0
+    foreach pair $sorted {
+        if {![lindex $pair 1]} { incr errors }
+    }
+    set best ""
+    set previous -inf
+    foreach pair [concat $sorted {{inf 0}}] {
+        lassign $pair x2 bit
+        set low [expr {max($previous, -$max_offset)}]
+        set high [expr {min($x2, $max_offset)}]
+        if {$low <= $high} {
+            if {$best eq "" || $errors < [lindex $best 0]} {
+                set best [list $errors $low $high]
+            } elseif {$errors == [lindex $best 0] && $low == [lindex $best 2]} {
+                lset best 2 $high
+            }
+        }
+        if {$x2 == inf} break
+        incr errors [expr {$bit ? 1 : -1}]
+        set previous $x2
+    }
+    return [expr {([lindex $best 1] + [lindex $best 2]) / 2.0}]
+}
+
+# Decisions against the sign of x2 at P2's rise, less the comparator offset, P2's delays,
+# and marker coverage
 proc loop::judge {waveform bits p2_delay} {
     variable period
     variable reset_cycles
     variable x2_threshold
-    set wrong 0
     set delays {}
-    set judged 0
+    set decisions {}
     set cycles [llength $bits]
     foreach rise [dict get $waveform rises] {
         lassign $rise time x2 delay
         set k [expr {int(floor($time / $period)) - $reset_cycles}]
         if {$k < 0 || $k >= $cycles} continue
-        incr judged
+        lappend decisions [list $x2 [lindex $bits $k]]
         lappend delays $delay
         if {$p2_delay ne ""} {
             lassign [marker_window $p2_delay] early late
-            set offset [expr {$time - [cycle_start $k]}]
-            if {$offset < $early || $offset > $late} {
+            set position [expr {$time - [cycle_start $k]}]
+            if {$position < $early || $position > $late} {
                 error [format "P2 rises %.2f ns after CLK's fall in cycle %d, outside the step markers" \
                            [expr {$delay * 1e9}] $k]
             }
         }
-        if {abs($x2) > $x2_threshold && [lindex $bits $k] != ($x2 > 0)} {
+    }
+    if {[llength $decisions] != $cycles} {
+        error "found [llength $decisions] P2 rises for $cycles decisions"
+    }
+    set offset [offset $decisions]
+    set wrong 0
+    foreach pair $decisions {
+        lassign $pair x2 bit
+        if {abs($x2 - $offset) > $x2_threshold && $bit != ($x2 > $offset)} {
             incr wrong
         }
     }
-    if {$judged != $cycles} {
-        error "found $judged P2 rises for $cycles decisions"
-    }
     set sorted [lsort -real $delays]
-    return [dict create wrong $wrong delay_min [lindex $sorted 0] delay_max [lindex $sorted end]]
+    return [dict create wrong $wrong offset $offset delay_min [lindex $sorted 0] delay_max [lindex $sorted end]]
 }
 
 # P2's delay after CLK's fall, from a short run of the whole loop held in reset

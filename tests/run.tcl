@@ -72,5 +72,17 @@ check spur_out_of_band {dict get [spectrum::figures [spectrum::power [tones 1024
 check odd_length {spectrum::power [lrepeat 1000 0.0]} error
 check silent_input {spectrum::figures [spectrum::power [lrepeat 1024 0.0]] 77 3 256} error
 
+# LOOP MEASUREMENTS
+source [file join $root scripts loop.tcl]
+set loop::vdd 1.8
+check offset_separable {loop::offset {{-0.1 0} {-0.002 0} {0.004 0} {0.006 1} {0.2 1}}} 0.005
+check offset_one_outlier {loop::offset {{-0.1 0} {-0.05 1} {-0.002 0} {0.004 1} {0.2 1}}} 0.001
+check offset_bounded {loop::offset {{-0.1 0} {0.05 0} {0.2 1}}} 0.0
+set case [file join $root tests cases dout_four_decisions.txt]
+check dout_ones {tcl::mathop::+ {*}[loop::bits $::case 4]} 3
+check dout_first {lindex [loop::bits $::case 4] 0} 1
+check dout_count {loop::bits $::case 5} error
+check dout_off_grid {loop::bits [file join $::root tests cases dout_off_grid.txt] 4} error
+
 puts "tests: $passed passed, $failed failed"
 exit [expr {$failed > 0}]
