@@ -2,7 +2,7 @@ namespace eval loop {
     variable period 3.90625e-6    ;# 256 kHz
     variable reset_cycles 6       ;# covers the bias start-up at ss_cold
     variable ramp 2e-6
-    variable max_step 50e-9       ;# longer trapezoidal steps can flip the comparator latch in P2
+    variable max_step 50e-9       ;# longer steps let the comparator latch flip in P2
     variable x2_threshold 5e-3    ;# decisions this close to the comparator offset are not judged
     variable max_offset 25e-3     ;# a larger comparator offset counts as wrong decisions
     variable root [file dirname [file dirname [file normalize [info script]]]]
@@ -87,7 +87,8 @@ proc loop::deck {path title options} {
         lappend lines ".include [file join $root spice $level.spice]"
     }
     # KLU factors this matrix in two thirds of the time Sparse takes. No .noise analysis is run here.
-    lappend lines ".options klu"
+    # Gear integration because trapezoidal steps flipped the comparator latch in the hold part of P2.
+    lappend lines ".options klu method=gear"
 
     lappend lines "" "* SUPPLY AND REFERENCES"
     lappend lines "vdd vdd 0 pwl(0 0 $ramp $vdd)"
