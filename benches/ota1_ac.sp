@@ -54,7 +54,9 @@ lfan oan yap 1T
 * The SC CMFB node has no DC path with the phases held. The servo through
 * 1 TH gives it the level that the refresh settles to (sense capacitors
 * holding VCM less the IBIAS level) and is open at every frequency of the sweep.
-bsa sa 0 v=v(iba)+(v(oap)+v(oan))/2-v(vcm)
+* The servo is held within the rails. Below ground it turns on the refresh
+* switch to IBIAS and pulls the bias into a false operating point (ff_hot).
+bsa sa 0 v=max(0, min(v(vdd), v(iba)+(v(oap)+v(oan))/2-v(vcm)))
 lsa sa xa.cmfb 1T
 
 * FOLLOWER PHASE, DIFFERENTIAL LOOP
@@ -74,7 +76,7 @@ vlfa lfa vcm 0
 vlfb lfb vcm 0
 vlfc lfc vcm 0
 vlfd lfd vcm 0
-bsf sf 0 v=v(ibf)+(v(ofp)+v(ofn))/2-v(vcm)
+bsf sf 0 v=max(0, min(v(vdd), v(ibf)+(v(ofp)+v(ofn))/2-v(vcm)))
 lsf sf xf.cmfb 1T
 
 * INTEGRATING PHASE, COMMON-MODE LOOP
@@ -94,7 +96,7 @@ vlcc lcc vcm 0
 vlcd lcd vcm 0
 lfcp ocp ycn 1T
 lfcn ocn ycp 1T
-bsc sc 0 v=v(ibc)+(v(ocp)+v(ocn))/2-v(vcm)
+bsc sc 0 v=max(0, min(v(vdd), v(ibc)+(v(ocp)+v(ocn))/2-v(vcm)))
 lsc sc xc.cmfb 1T
 vcmi cmi 0 dc 0 ac 0
 ccmi cmi xc.cmfb 1

@@ -49,7 +49,9 @@ crain oain 0 25f
 * less the IBIAS level). Both paths are open at every frequency of the sweep.
 lfaip oaip yain 1T
 lfain oain yaip 1T
-bsai sai 0 v=v(ibai)+(v(oaip)+v(oain))/2-v(vcm)
+* The servo is held within the rails. Below ground it turns on the refresh
+* switch to IBIAS and pulls the bias into a false operating point (ff_hot).
+bsai sai 0 v=max(0, min(v(vdd), v(ibai)+(v(oaip)+v(oain))/2-v(vcm)))
 lsai sai xai.cmfb 1T
 
 * HOLDING PHASE (P2), DIFFERENTIAL LOOP
@@ -71,7 +73,7 @@ crahp oahp 0 25f
 crahn oahn 0 25f
 lfahp oahp yahn 1T
 lfahn oahn yahp 1T
-bsah sah 0 v=v(ibah)+(v(oahp)+v(oahn))/2-v(vcm)
+bsah sah 0 v=max(0, min(v(vdd), v(ibah)+(v(oahp)+v(oahn))/2-v(vcm)))
 lsah sah xah.cmfb 1T
 
 * INTEGRATING PHASE, COMMON-MODE LOOP
@@ -89,7 +91,7 @@ crcip ocip 0 25f
 crcin ocin 0 25f
 lfcip ocip ycin 1T
 lfcin ocin ycip 1T
-bsci sci 0 v=v(ibci)+(v(ocip)+v(ocin))/2-v(vcm)
+bsci sci 0 v=max(0, min(v(vdd), v(ibci)+(v(ocip)+v(ocin))/2-v(vcm)))
 lsci sci xci.cmfb 1T
 vcmii cmii 0 dc 0 ac 0
 ccmii cmii xci.cmfb 1
@@ -113,7 +115,7 @@ crchp ochp 0 25f
 crchn ochn 0 25f
 lfchp ochp ychn 1T
 lfchn ochn ychp 1T
-bsch sch 0 v=v(ibch)+(v(ochp)+v(ochn))/2-v(vcm)
+bsch sch 0 v=max(0, min(v(vdd), v(ibch)+(v(ochp)+v(ochn))/2-v(vcm)))
 lsch sch xch.cmfb 1T
 vcmih cmih 0 dc 0 ac 0
 ccmih cmih xch.cmfb 1

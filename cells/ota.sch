@@ -52,7 +52,7 @@ C {devices/lab_pin.sym} 800 430 0 0 {name=l14 lab=tail}
 C {devices/lab_pin.sym} 760 400 0 0 {name=l15 lab=INN}
 C {devices/lab_pin.sym} 800 400 0 1 {name=l16 lab=VSS}
 T {weak inversion for gm, area for 1/f} 800 330 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1040 400 0 0 {name=MP1 W=2 L=2 nf=1 mult=7 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 1040 400 0 0 {name=MP1 W=8 L=2 nf=1 mult=7 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -60,8 +60,8 @@ C {devices/lab_pin.sym} 1060 370 0 0 {name=l17 lab=VDD}
 C {devices/lab_pin.sym} 1060 430 0 0 {name=l18 lab=fp}
 C {devices/lab_pin.sym} 1020 400 0 0 {name=l19 lab=vbp}
 C {devices/lab_pin.sym} 1060 400 0 1 {name=l20 lab=VDD}
-T {source, 3.5 IBIAS, long for low gm} 1060 330 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1300 400 0 0 {name=MP2 W=2 L=2 nf=1 mult=7 model=pfet_01v8 spiceprefix=X
+T {3.5 IBIAS, wide for headroom, long for low gm} 1060 330 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 400 0 0 {name=MP2 W=8 L=2 nf=1 mult=7 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -69,8 +69,8 @@ C {devices/lab_pin.sym} 1320 370 0 0 {name=l21 lab=VDD}
 C {devices/lab_pin.sym} 1320 430 0 0 {name=l22 lab=fn}
 C {devices/lab_pin.sym} 1280 400 0 0 {name=l23 lab=vbp}
 C {devices/lab_pin.sym} 1320 400 0 1 {name=l24 lab=VDD}
-T {source, 3.5 IBIAS, long for low gm} 1320 330 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1560 400 0 0 {name=MPC1 W=3 L=1 nf=1 mult=3 model=pfet_01v8_lvt spiceprefix=X
+T {3.5 IBIAS, wide for headroom, long for low gm} 1320 330 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1560 400 0 0 {name=MPC1 W=3 L=1 nf=1 mult=12 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -78,8 +78,8 @@ C {devices/lab_pin.sym} 1580 370 0 0 {name=l25 lab=fp}
 C {devices/lab_pin.sym} 1580 430 0 0 {name=l26 lab=OUTP}
 C {devices/lab_pin.sym} 1540 400 0 0 {name=l27 lab=vbpc}
 C {devices/lab_pin.sym} 1580 400 0 1 {name=l28 lab=VDD}
-T {long enough for gain, folding pole well above GBW} 1580 330 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1820 400 0 0 {name=MPC2 W=3 L=1 nf=1 mult=3 model=pfet_01v8_lvt spiceprefix=X
+T {weak inversion for headroom, L=1 for gain} 1580 330 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1820 400 0 0 {name=MPC2 W=3 L=1 nf=1 mult=12 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -87,8 +87,8 @@ C {devices/lab_pin.sym} 1840 370 0 0 {name=l29 lab=fn}
 C {devices/lab_pin.sym} 1840 430 0 0 {name=l30 lab=OUTN}
 C {devices/lab_pin.sym} 1800 400 0 0 {name=l31 lab=vbpc}
 C {devices/lab_pin.sym} 1840 400 0 1 {name=l32 lab=VDD}
-T {long enough for gain, folding pole well above GBW} 1840 330 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2080 400 0 0 {name=MNC1 W=3 L=1 nf=1 mult=3 model=nfet_01v8 spiceprefix=X
+T {weak inversion for headroom, L=1 for gain} 1840 330 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2080 400 0 0 {name=MNC1 W=3 L=1 nf=1 mult=6 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -97,7 +97,7 @@ C {devices/lab_pin.sym} 2100 430 0 0 {name=l34 lab=sp}
 C {devices/lab_pin.sym} 2060 400 0 0 {name=l35 lab=vbnc}
 C {devices/lab_pin.sym} 2100 400 0 1 {name=l36 lab=VSS}
 T {weak inversion for headroom, L=1 for gain} 2100 330 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2340 400 0 0 {name=MNC2 W=3 L=1 nf=1 mult=3 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 2340 400 0 0 {name=MNC2 W=3 L=1 nf=1 mult=6 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -133,7 +133,7 @@ C {devices/lab_pin.sym} 540 690 0 0 {name=l50 lab=VSS}
 C {devices/lab_pin.sym} 500 660 0 0 {name=l51 lab=IBIAS}
 C {devices/lab_pin.sym} 540 660 0 1 {name=l52 lab=VSS}
 T {half IBIAS} 540 590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 780 660 0 0 {name=MPB1 W=2 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 780 660 0 0 {name=MPB1 W=8 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -142,7 +142,7 @@ C {devices/lab_pin.sym} 800 690 0 0 {name=l54 lab=b1}
 C {devices/lab_pin.sym} 760 660 0 0 {name=l55 lab=vbp}
 C {devices/lab_pin.sym} 800 660 0 1 {name=l56 lab=VDD}
 T {one source unit} 800 590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1040 660 0 0 {name=MPB1C W=3 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1040 660 0 0 {name=MPB1C W=3 L=1 nf=1 mult=4 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -160,7 +160,7 @@ C {devices/lab_pin.sym} 1320 690 0 0 {name=l62 lab=VSS}
 C {devices/lab_pin.sym} 1280 660 0 0 {name=l63 lab=IBIAS}
 C {devices/lab_pin.sym} 1320 660 0 1 {name=l64 lab=VSS}
 T {half IBIAS} 1320 590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1560 660 0 0 {name=MPB2 W=0.42 L=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1560 660 0 0 {name=MPB2 W=0.42 L=1.2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -168,8 +168,8 @@ C {devices/lab_pin.sym} 1580 630 0 0 {name=l65 lab=VDD}
 C {devices/lab_pin.sym} 1580 690 0 0 {name=l66 lab=vbpc}
 C {devices/lab_pin.sym} 1540 660 0 0 {name=l67 lab=vbpc}
 C {devices/lab_pin.sym} 1580 660 0 1 {name=l68 lab=VDD}
-T {narrow and long, sources saturated} 1580 590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1820 660 0 0 {name=MPB3 W=2 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+T {narrow, sources just saturated at ss_cold} 1580 590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1820 660 0 0 {name=MPB3 W=8 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -177,8 +177,8 @@ C {devices/lab_pin.sym} 1840 630 0 0 {name=l69 lab=VDD}
 C {devices/lab_pin.sym} 1840 690 0 0 {name=l70 lab=vbnc}
 C {devices/lab_pin.sym} 1800 660 0 0 {name=l71 lab=vbp}
 C {devices/lab_pin.sym} 1840 660 0 1 {name=l72 lab=VDD}
-T {one source unit} 1840 590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2080 660 0 0 {name=MNB3 W=0.42 L=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+T {one source unit, nmos cascode bias} 1840 590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2080 660 0 0 {name=MNB3 W=0.42 L=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -186,7 +186,7 @@ C {devices/lab_pin.sym} 2100 630 0 0 {name=l73 lab=vbnc}
 C {devices/lab_pin.sym} 2100 690 0 0 {name=l74 lab=VSS}
 C {devices/lab_pin.sym} 2060 660 0 0 {name=l75 lab=vbnc}
 C {devices/lab_pin.sym} 2100 660 0 1 {name=l76 lab=VSS}
-T {narrow and long, sinks saturated} 2100 590 0 0 0.2 0.2 {}
+T {narrow and long, sinks just saturated} 2100 590 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2340 660 0 0 {name=MS1N W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
