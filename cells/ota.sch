@@ -88,7 +88,7 @@ C {devices/lab_pin.sym} 1840 430 0 0 {name=l30 lab=OUTN}
 C {devices/lab_pin.sym} 1800 400 0 0 {name=l31 lab=vbpc}
 C {devices/lab_pin.sym} 1840 400 0 1 {name=l32 lab=VDD}
 T {weak inversion for headroom, L=1 for gain} 1840 330 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2080 400 0 0 {name=MNC1 W=3 L=1 nf=1 mult=6 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 2080 400 0 0 {name=MNC1 W=3 L=1 nf=1 mult=3 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -97,7 +97,7 @@ C {devices/lab_pin.sym} 2100 430 0 0 {name=l34 lab=sp}
 C {devices/lab_pin.sym} 2060 400 0 0 {name=l35 lab=vbnc}
 C {devices/lab_pin.sym} 2100 400 0 1 {name=l36 lab=VSS}
 T {weak inversion for headroom, L=1 for gain} 2100 330 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2340 400 0 0 {name=MNC2 W=3 L=1 nf=1 mult=6 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 2340 400 0 0 {name=MNC2 W=3 L=1 nf=1 mult=3 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -295,14 +295,14 @@ C {devices/lab_pin.sym} 20 1210 0 0 {name=l122 lab=rnb}
 C {devices/lab_pin.sym} -20 1180 0 0 {name=l123 lab=P2}
 C {devices/lab_pin.sym} 20 1180 0 1 {name=l124 lab=VSS}
 T {minimum, low node} 20 1110 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 260 1180 0 0 {name=CS1 model=cap_mim_m3_1 W=8.5 L=8.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 260 1180 0 0 {name=CS1 model=cap_mim_m3_1 W=6.9 L=6.9 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 260 1150 0 0 {name=l125 lab=cmfb}
 C {devices/lab_pin.sym} 260 1210 0 0 {name=l126 lab=OUTP}
-T {sense, 0.15 pF} 280 1110 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 520 1180 0 0 {name=CS2 model=cap_mim_m3_1 W=8.5 L=8.5 MF=1 spiceprefix=X}
+T {sense, 0.1 pF} 280 1110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 520 1180 0 0 {name=CS2 model=cap_mim_m3_1 W=6.9 L=6.9 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 520 1150 0 0 {name=l127 lab=cmfb}
 C {devices/lab_pin.sym} 520 1210 0 0 {name=l128 lab=OUTN}
-T {sense, 0.15 pF} 540 1110 0 0 0.2 0.2 {}
+T {sense, 0.1 pF} 540 1110 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 780 1180 0 0 {name=CR1 model=cap_mim_m3_1 W=4.85 L=4.85 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 780 1150 0 0 {name=l129 lab=rpb}
 C {devices/lab_pin.sym} 780 1210 0 0 {name=l130 lab=rp}
