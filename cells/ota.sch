@@ -25,7 +25,7 @@ C {devices/lab_pin.sym} 20 430 0 0 {name=l2 lab=VSS}
 C {devices/lab_pin.sym} -20 400 0 0 {name=l3 lab=IBIAS}
 C {devices/lab_pin.sym} 20 400 0 1 {name=l4 lab=VSS}
 T {bias diode, two mirror units} 20 330 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 260 400 0 0 {name=MT W=2 L=2 nf=1 mult=8 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 260 400 0 0 {name=MT W=2 L=2 nf=1 mult=10 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -33,7 +33,7 @@ C {devices/lab_pin.sym} 280 370 0 0 {name=l5 lab=tail}
 C {devices/lab_pin.sym} 280 430 0 0 {name=l6 lab=VSS}
 C {devices/lab_pin.sym} 240 400 0 0 {name=l7 lab=IBIAS}
 C {devices/lab_pin.sym} 280 400 0 1 {name=l8 lab=VSS}
-T {tail, 4 IBIAS} 280 330 0 0 0.2 0.2 {}
+T {tail, 5 IBIAS, most of the current for gm} 280 330 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 520 400 0 0 {name=M1 W=20 L=1 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -70,7 +70,7 @@ C {devices/lab_pin.sym} 1320 430 0 0 {name=l22 lab=fn}
 C {devices/lab_pin.sym} 1280 400 0 0 {name=l23 lab=vbp}
 C {devices/lab_pin.sym} 1320 400 0 1 {name=l24 lab=VDD}
 T {3.5 IBIAS, wide for headroom, long for low gm} 1320 330 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1560 400 0 0 {name=MPC1 W=3 L=1 nf=1 mult=12 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1560 400 0 0 {name=MPC1 W=3 L=1 nf=1 mult=8 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -79,7 +79,7 @@ C {devices/lab_pin.sym} 1580 430 0 0 {name=l26 lab=OUTP}
 C {devices/lab_pin.sym} 1540 400 0 0 {name=l27 lab=vbpc}
 C {devices/lab_pin.sym} 1580 400 0 1 {name=l28 lab=VDD}
 T {weak inversion for headroom, L=1 for gain} 1580 330 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1820 400 0 0 {name=MPC2 W=3 L=1 nf=1 mult=12 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1820 400 0 0 {name=MPC2 W=3 L=1 nf=1 mult=8 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -88,7 +88,7 @@ C {devices/lab_pin.sym} 1840 430 0 0 {name=l30 lab=OUTN}
 C {devices/lab_pin.sym} 1800 400 0 0 {name=l31 lab=vbpc}
 C {devices/lab_pin.sym} 1840 400 0 1 {name=l32 lab=VDD}
 T {weak inversion for headroom, L=1 for gain} 1840 330 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2080 400 0 0 {name=MNC1 W=3 L=1 nf=1 mult=3 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 2080 400 0 0 {name=MNC1 W=3 L=1 nf=1 mult=2 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -97,7 +97,7 @@ C {devices/lab_pin.sym} 2100 430 0 0 {name=l34 lab=sp}
 C {devices/lab_pin.sym} 2060 400 0 0 {name=l35 lab=vbnc}
 C {devices/lab_pin.sym} 2100 400 0 1 {name=l36 lab=VSS}
 T {weak inversion for headroom, L=1 for gain} 2100 330 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2340 400 0 0 {name=MNC2 W=3 L=1 nf=1 mult=3 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 2340 400 0 0 {name=MNC2 W=3 L=1 nf=1 mult=2 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -106,7 +106,7 @@ C {devices/lab_pin.sym} 2360 430 0 0 {name=l38 lab=sn}
 C {devices/lab_pin.sym} 2320 400 0 0 {name=l39 lab=vbnc}
 C {devices/lab_pin.sym} 2360 400 0 1 {name=l40 lab=VSS}
 T {weak inversion for headroom, L=1 for gain} 2360 330 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 660 0 0 {name=MNS1 W=2 L=2 nf=1 mult=3 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 0 660 0 0 {name=MNS1 W=2 L=2 nf=1 mult=2 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -114,8 +114,8 @@ C {devices/lab_pin.sym} 20 630 0 0 {name=l41 lab=sp}
 C {devices/lab_pin.sym} 20 690 0 0 {name=l42 lab=VSS}
 C {devices/lab_pin.sym} -20 660 0 0 {name=l43 lab=cmfb}
 C {devices/lab_pin.sym} 20 660 0 1 {name=l44 lab=VSS}
-T {sink, 1.5 IBIAS, density of MB0} 20 590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 260 660 0 0 {name=MNS2 W=2 L=2 nf=1 mult=3 model=nfet_01v8 spiceprefix=X
+T {sink, 1 IBIAS, density of MB0} 20 590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 260 660 0 0 {name=MNS2 W=2 L=2 nf=1 mult=2 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -123,7 +123,7 @@ C {devices/lab_pin.sym} 280 630 0 0 {name=l45 lab=sn}
 C {devices/lab_pin.sym} 280 690 0 0 {name=l46 lab=VSS}
 C {devices/lab_pin.sym} 240 660 0 0 {name=l47 lab=cmfb}
 C {devices/lab_pin.sym} 280 660 0 1 {name=l48 lab=VSS}
-T {sink, 1.5 IBIAS, density of MB0} 280 590 0 0 0.2 0.2 {}
+T {sink, 1 IBIAS, density of MB0} 280 590 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 520 660 0 0 {name=MNB1 W=2 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
