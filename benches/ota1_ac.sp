@@ -39,10 +39,12 @@ vtap xap yap dc 0 ac 1
 vtan xan yan dc 0 ac 1 180
 itap 0 xap dc 0 ac 0
 itan 0 xan dc 0 ac 0 180
+* estimated wire loads
 cwap yap 0 5f
 cwan yan 0 5f
 cwop oap 0 20f
 cwon oan 0 20f
+* OTA nodes of the load integrator held at VCM
 vlda lda vcm 0
 vldb ldb vcm 0
 vldc ldc vcm 0
@@ -68,10 +70,12 @@ vtfp xfp yfp dc 0 ac 1
 vtfn xfn yfn dc 0 ac 1 180
 itfp 0 xfp dc 0 ac 0
 itfn 0 xfn dc 0 ac 0 180
+* estimated wire loads
 cwfp yfp 0 5f
 cwfn yfn 0 5f
 cwofp ofp 0 20f
 cwofn ofn 0 20f
+* OTA nodes of the load integrator held at VCM
 vlfa lfa vcm 0
 vlfb lfb vcm 0
 vlfc lfc vcm 0
@@ -86,10 +90,12 @@ lsf sf xf.cmfb 1T
 xc vdd 0 ycp ycn ocp ocn ibc vcm lo hi hi lo ota
 xic inp inn vrefp vrefn ycp ycn ocp ocn lo hi hi lo lo hi hi lo lo hi lo hi hi lo lo hi vdd 0 integrator1_sc
 xlc ocp ocn vrefp vrefn vcm lca lcb lcc lcd hi lo hi lo lo hi lo hi lo hi lo hi vdd 0 integrator2_sc
+* estimated wire loads
 cwcp ycp 0 5f
 cwcn ycn 0 5f
 cwocp ocp 0 20f
 cwocn ocn 0 20f
+* OTA nodes of the load integrator held at VCM
 vlca lca vcm 0
 vlcb lcb vcm 0
 vlcc lcc vcm 0

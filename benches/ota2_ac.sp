@@ -38,10 +38,12 @@ vtaip xaip yaip dc 0 ac 1
 vtain xain yain dc 0 ac 1 180
 itaip 0 xaip dc 0 ac 0
 itain 0 xain dc 0 ac 0 180
+* estimated wire loads
 cwaip yaip 0 5f
 cwain yain 0 5f
 cwoaip oaip 0 20f
 cwoain oain 0 20f
+* resonator input plates
 craip oaip 0 25f
 crain oain 0 25f
 * The inputs take their DC level from the outputs through 1 TH, and the CMFB
@@ -65,10 +67,12 @@ vtahp xahp yahp dc 0 ac 1
 vtahn xahn yahn dc 0 ac 1 180
 itahp 0 xahp dc 0 ac 0
 itahn 0 xahn dc 0 ac 0 180
+* estimated wire loads
 cwahp yahp 0 5f
 cwahn yahn 0 5f
 cwoahp oahp 0 20f
 cwoahn oahn 0 20f
+* resonator input plates
 crahp oahp 0 25f
 crahn oahn 0 25f
 lfahp oahp yahn 1T
@@ -83,10 +87,12 @@ lsah sah xah.cmfb 1T
 xci vdd 0 ycip ycin ocip ocin ibci vcm hi lo lo hi ota
 xnci vcm vcm vrefp vrefn vcm ycip ycin ocip ocin lo hi lo hi hi lo hi lo lo hi lo hi vdd 0 integrator2_sc
 xkci vdd 0 ocip ocin lo hi dci dbci doutci comparator
+* estimated wire loads
 cwcip ycip 0 5f
 cwcin ycin 0 5f
 cwocip ocip 0 20f
 cwocin ocin 0 20f
+* resonator input plates
 crcip ocip 0 25f
 crcin ocin 0 25f
 lfcip ocip ycin 1T
@@ -107,10 +113,12 @@ lsri sri xri.cmfb 1T
 xch vdd 0 ychp ychn ochp ochn ibch vcm lo hi hi lo ota
 xnch vcm vcm vrefp vrefn vcm ychp ychn ochp ochn hi lo hi lo lo hi lo hi lo hi lo hi vdd 0 integrator2_sc
 xkch vdd 0 ochp ochn lo hi dch dbch doutch comparator
+* estimated wire loads
 cwchp ychp 0 5f
 cwchn ychn 0 5f
 cwochp ochp 0 20f
 cwochn ochn 0 20f
+* resonator input plates
 crchp ochp 0 25f
 crchn ochn 0 25f
 lfchp ochp ychn 1T
