@@ -29,11 +29,12 @@ xmbc ibc nref vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.
 xmbr ibr nref vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1
 
 * INTEGRATING PHASE, DIFFERENTIAL LOOP
-* P2 with D high: INT closed, Cs1 on the references, Cs2x of the second
-* integrator sampling x1. Middlebrook's injection sits between the switch
-* network's summing node (ya*) and the OTA pin (xa*).
+* P2 with D high: INT closed, Cs1 on the references, the resonator plates on
+* x2 (held at VCM), Cs2x of the second integrator sampling x1. Middlebrook's
+* injection sits between the switch network's summing node (ya*) and the OTA
+* pin (xa*).
 xa vdd 0 xap xan oap oan iba vcm lo hi hi lo ota
-xia inp inn vrefp vrefn yap yan oap oan lo hi hi lo lo hi hi lo lo hi lo hi hi lo lo hi vdd 0 integrator1_sc
+xia inp inn vrefp vrefn yap yan oap oan vcm vcm vcm lo hi hi lo lo hi hi lo lo hi lo hi hi lo hi lo lo hi vdd 0 integrator1_sc
 xla oap oan vrefp vrefn vcm lda ldb ldc ldd hi lo hi lo lo hi lo hi lo hi lo hi vdd 0 integrator2_sc
 vtap xap yap dc 0 ac 1
 vtan xan yan dc 0 ac 1 180
@@ -64,7 +65,7 @@ lsa sa xa.cmfb 1T
 * FOLLOWER PHASE, DIFFERENTIAL LOOP
 * P1: FOL and IN1 closed, Cs1 on the inputs, the second integrator holding.
 xf vdd 0 xfp xfn ofp ofn ibf vcm hi lo lo hi ota
-xif inp inn vrefp vrefn yfp yfn ofp ofn hi lo lo hi lo hi lo hi lo hi hi lo lo hi lo hi vdd 0 integrator1_sc
+xif inp inn vrefp vrefn yfp yfn ofp ofn vcm vcm vcm hi lo lo hi lo hi lo hi lo hi hi lo lo hi lo hi lo hi vdd 0 integrator1_sc
 xlf ofp ofn vrefp vrefn vcm lfa lfb lfc lfd lo hi lo hi hi lo hi lo lo hi lo hi vdd 0 integrator2_sc
 vtfp xfp yfp dc 0 ac 1
 vtfn xfn yfn dc 0 ac 1 180
@@ -88,7 +89,7 @@ lsf sf xf.cmfb 1T
 * xr, whose inputs and outputs copy xc's, returns the signal on its own node
 * with the node's full load.
 xc vdd 0 ycp ycn ocp ocn ibc vcm lo hi hi lo ota
-xic inp inn vrefp vrefn ycp ycn ocp ocn lo hi hi lo lo hi hi lo lo hi lo hi hi lo lo hi vdd 0 integrator1_sc
+xic inp inn vrefp vrefn ycp ycn ocp ocn vcm vcm vcm lo hi hi lo lo hi hi lo lo hi lo hi hi lo hi lo lo hi vdd 0 integrator1_sc
 xlc ocp ocn vrefp vrefn vcm lca lcb lcc lcd hi lo hi lo lo hi lo hi lo hi lo hi vdd 0 integrator2_sc
 * estimated wire loads
 cwcp ycp 0 5f
