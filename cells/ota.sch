@@ -16,7 +16,7 @@ C {devices/ipin.sym} -300 320 0 0 {name=p9 lab=P1}
 C {devices/ipin.sym} -300 360 0 0 {name=p10 lab=P1B}
 C {devices/ipin.sym} -300 400 0 0 {name=p11 lab=P2}
 C {devices/ipin.sym} -300 440 0 0 {name=p12 lab=P2B}
-C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=MB0 W=2 L=2 nf=1 mult=2 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=MB0 W=1 L=4 nf=1 mult=2 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -24,8 +24,8 @@ C {devices/lab_pin.sym} 20 370 0 0 {name=l1 lab=IBIAS}
 C {devices/lab_pin.sym} 20 430 0 0 {name=l2 lab=VSS}
 C {devices/lab_pin.sym} -20 400 0 0 {name=l3 lab=IBIAS}
 C {devices/lab_pin.sym} 20 400 0 1 {name=l4 lab=VSS}
-T {bias diode, two mirror units} 20 330 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 260 400 0 0 {name=MT W=2 L=2 nf=1 mult=10 model=nfet_01v8 spiceprefix=X
+T {bias diode, two mirror units, narrow and long for low noise} 20 330 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 260 400 0 0 {name=MT W=1 L=4 nf=1 mult=10 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -106,7 +106,7 @@ C {devices/lab_pin.sym} 2360 430 0 0 {name=l38 lab=sn}
 C {devices/lab_pin.sym} 2320 400 0 0 {name=l39 lab=vbnc}
 C {devices/lab_pin.sym} 2360 400 0 1 {name=l40 lab=VSS}
 T {weak inversion for headroom, L=1 for gain} 2360 330 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 660 0 0 {name=MNS1 W=2 L=2 nf=1 mult=2 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 0 660 0 0 {name=MNS1 W=1 L=4 nf=1 mult=2 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -114,8 +114,8 @@ C {devices/lab_pin.sym} 20 630 0 0 {name=l41 lab=sp}
 C {devices/lab_pin.sym} 20 690 0 0 {name=l42 lab=VSS}
 C {devices/lab_pin.sym} -20 660 0 0 {name=l43 lab=cmfb}
 C {devices/lab_pin.sym} 20 660 0 1 {name=l44 lab=VSS}
-T {sink, 1 IBIAS, density of MB0} 20 590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 260 660 0 0 {name=MNS2 W=2 L=2 nf=1 mult=2 model=nfet_01v8 spiceprefix=X
+T {sink, 1 IBIAS, unit of MB0 for low noise} 20 590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 260 660 0 0 {name=MNS2 W=1 L=4 nf=1 mult=2 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -123,8 +123,8 @@ C {devices/lab_pin.sym} 280 630 0 0 {name=l45 lab=sn}
 C {devices/lab_pin.sym} 280 690 0 0 {name=l46 lab=VSS}
 C {devices/lab_pin.sym} 240 660 0 0 {name=l47 lab=cmfb}
 C {devices/lab_pin.sym} 280 660 0 1 {name=l48 lab=VSS}
-T {sink, 1 IBIAS, density of MB0} 280 590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 520 660 0 0 {name=MNB1 W=2 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+T {sink, 1 IBIAS, unit of MB0 for low noise} 280 590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 520 660 0 0 {name=MNB1 W=1 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -151,7 +151,7 @@ C {devices/lab_pin.sym} 1060 690 0 0 {name=l58 lab=vbp}
 C {devices/lab_pin.sym} 1020 660 0 0 {name=l59 lab=vbpc}
 C {devices/lab_pin.sym} 1060 660 0 1 {name=l60 lab=VDD}
 T {cascode at core density} 1060 590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1300 660 0 0 {name=MNB2 W=2 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1300 660 0 0 {name=MNB2 W=1 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -178,7 +178,7 @@ C {devices/lab_pin.sym} 1840 690 0 0 {name=l70 lab=vbnc}
 C {devices/lab_pin.sym} 1800 660 0 0 {name=l71 lab=vbp}
 C {devices/lab_pin.sym} 1840 660 0 1 {name=l72 lab=VDD}
 T {one source unit, nmos cascode bias} 1840 590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2080 660 0 0 {name=MNB3 W=0.42 L=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 2080 660 0 0 {name=MNB3 W=0.42 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
