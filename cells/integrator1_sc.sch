@@ -437,7 +437,7 @@ T {resonator input, 25 fF} -60 2245 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 300 2200 0 0 {name=CR2P model=cap_mim_m3_1 W=10.06 L=10.06 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 300 2170 0 0 {name=l1003 lab=RMP}
 C {devices/lab_pin.sym} 300 2230 0 0 {name=l1004 lab=VSS}
-T {resonator shunt, 210 fF: 25 x 25 / 260 fF = 2.4 fF, g = 6e-4} 240 2245 0 0 0.15 0.15 {}
+T {resonator shunt, 210 fF (2.4 fF effective, g = 6e-4)} 240 2245 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 600 2200 0 0 {name=CR3P model=cap_mim_m3_1 W=3.35 L=3.35 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 600 2170 0 0 {name=l1005 lab=AIN}
 C {devices/lab_pin.sym} 600 2230 0 0 {name=l1006 lab=RMP}
@@ -450,7 +450,7 @@ C {devices/lab_pin.sym} 920 2170 0 0 {name=l1007 lab=X2P}
 C {devices/lab_pin.sym} 880 2200 0 0 {name=l1008 lab=P2}
 C {devices/lab_pin.sym} 920 2230 0 0 {name=l1009 lab=RXP}
 C {devices/lab_pin.sym} 920 2200 0 0 {name=l1010 lab=VSS}
-T {minimum TG: under 50 kOhm at ss_cold into 25 fF} 840 2245 0 0 0.15 0.15 {}
+T {minimum TG, under 50 kOhm at ss_cold} 840 2245 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 2200 0 0 {name=MRXPp W=1 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -483,7 +483,7 @@ C {devices/lab_pin.sym} 320 2370 0 0 {name=l1023 lab=VCM}
 C {devices/lab_pin.sym} 280 2400 0 0 {name=l1024 lab=FOL}
 C {devices/lab_pin.sym} 320 2430 0 0 {name=l1025 lab=RMP}
 C {devices/lab_pin.sym} 320 2400 0 0 {name=l1026 lab=VSS}
-T {middle reset: 260 fF at 50 kOhm settles early in P1} 240 2445 0 0 0.15 0.15 {}
+T {middle reset, minimum TG, 13 ns into 260 fF at ss_cold} 240 2445 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 2400 0 0 {name=MRMPp W=1 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
