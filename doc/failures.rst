@@ -12,3 +12,36 @@ No model for a long PMOS
 
 Comparator wrong on 1 mV decisions
   The first comparator drove a NAND SR latch straight from the StrongARM outputs, and it made two wrong decisions on ±1 mV at tt. One output fed a three-input NAND and the other a two-input one, so the latch nodes saw unequal, state-dependent loads, and small decisions were skewed. Identical buffer inverters now follow both outputs, ahead of a NOR SR latch, and the bench shows no wrong decision at tt, ss_cold or ff_hot.
+
+Start-up bench judged against its own final value
+  bias_start took IB1's final value from the end of its own run, so a bias that stayed off until the run ended would have printed the ramp time and passed. The final value now comes from the operating point at static vdd, which must lie between 0.5 and 2 uA, and the figure is the last entry of IB1 into 2% of it. A first try placed a .nodeset on the core to force the conducting point, but ngspice also applied it as the initial state of the uic transient, so the start-up fault started anyway. The bench now relies on the operating point alone, and a point outside the band prints 1000.
+
+Edge bench loads and decisions
+  The first clock_edges timed internal nodes at a fixed 0.9 V into 50 fF loads. Rebuilt with the whole modulator as load, it showed D moving at P2's end, because the transient steps spanned the comparator's regeneration and the decisions went wrong. The bench now drives D itself, 2 ns after P2's rise as measured by a first short run, and keeps the integrators, OTAs and comparator as gate loads.
+
+Draft OTA did not simulate
+  The tail and sinks of the draft OTA fell into model bins with a negative Dsub or Pclm, and ngspice stopped at the parameter check. Every mirror device is now a repeated unit of a size that loads at tt, ss and ff.
+
+OTA gain 64 dB on the first cut
+  The 0.5 um cascodes had too little output resistance. Both cascodes are now L = 1 um, which gives 70 dB.
+
+OTA output range short at ss_cold
+  With PMOS sources of W/L 7 and narrow cascodes, the gain fell below 60 dB above 1.19 to 1.22 V. The sources are now W/L 28 with 12 cascode units and a shorter vbpc diode, and the range at ss_cold is 0.49 to 1.32 V.
+
+False operating point in ota2_ac at ff_hot
+  The bench's CMFB servo drove the CMFB node below ground, which opened the off refresh switch towards IBIAS. IBIAS fell to -40 mV and the OTA sat unbiased with 29 dB of gain. The servo is clamped within the rails.
+
+OTA2 common-mode margin while holding
+  With 0.15 pF sense capacitors, their feedthrough was a large part of the light holding load, and the margin was 52 degrees. The sense capacitors are now 0.1 pF, which gives 58 to 61 degrees.
+
+OTA sinks out of saturation at ff_hot
+  Narrow, long NMOS sink units, chosen for lower noise, pushed the gain at ff_hot down to 65.9 dB. A longer cascode bias diode (L 4 um) raises the cascode gate.
+
+Resonator coefficient read low
+  With x1 read at the OTA output at P2's fall, g came out about 15% low. The x2 switch opens with P2 and its charge reaches Ci1 before INT opens. int1_step now reads x1 on Ci1 20 ns after INT opens.
+
+Settling figure blurred by default tolerances
+  At reltol 1e-3 and chgtol 1e-14 the floating summing nodes drifted by about 0.3 mV during P2, which is the size of the 0.1% error being measured. int1_step sets reltol = 1e-4 and chgtol = 1e-18.
+
+Resonator coefficient biased by offset drift after reset
+  With x2 at +0.5 V and then -0.5 V, g read 5.35e-4, because x1's offset per cycle was still falling as the CMFB settled. Four cycles with x2 at +, -, -, + cancel a linear drift and give 5.92e-4.
