@@ -21,8 +21,7 @@ clean:
 
 # MAIN JOB
 loop: netlist
-	@echo "The whole loop is not assembled yet; signoff/pending lists what stands open."
-	@exit 1
+	tclsh scripts/convert.tcl
 
 # TESTS AND SIGN-OFF
 test: netlist

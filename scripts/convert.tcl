@@ -1,0 +1,53 @@
+#!/usr/bin/env tclsh
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root scripts bitstream.tcl]
+source [file join $root scripts loop.tcl]
+
+set input 0.5
+set cycles 288
+set skip 32
+set count 256
+
+set folder [file join $root build convert]
+loop::prepare $folder
+set cells [file join $folder cells.spice]
+set channel [open $cells w]
+foreach path [lsort [glob [file join $root build netlist *.spice]]] {
+    set source [open $path r]
+    puts $channel [read $source]
+    close $source
+}
+close $channel
+
+# TYPICAL CORNER, THE KIT'S CONTINUOUS MODELS
+set models [file join $env(PDK_ROOT) sky130A libs.tech combined]
+set header {}
+foreach file {continuous/parameters_fet_tt.spice continuous/parameters_res_nom.spice continuous/parameters_cap_nom.spice
+              continuous/models_global.spice continuous/models_fet.spice continuous/models_bjt.spice
+              continuous/models_diodes.spice continuous/models_resistors.spice continuous/models_capacitors.spice
+              corners/tt.spice corners/tt/specialized_cells.spice rescap/res_typical__cap_typical.spice
+              rescap/res_typical__cap_typical__lin.spice} {
+    lappend header ".include [file join $models $file]"
+}
+foreach parameter {MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1} {
+    lappend header ".param $parameter"
+}
+lappend header ".temp 27"
+set loop::header [join $header \n]
+set loop::netlist $cells
+set loop::vdd 1.8
+
+set p2_delay [loop::p2_delay $folder]
+set deck [file join $folder convert.sp]
+loop::deck $deck "MUDSIG whole loop converting $input FS at tt" \
+    [dict create input $input cycles $cycles test 0 tpol {0 1} p2_delay $p2_delay idd_window [list $skip [expr {$skip + $count - 1}]]]
+loop::run $folder [list $deck]
+
+set run [loop::measure $folder convert $cycles $skip $count $p2_delay]
+set bits [dict get $run bits]
+puts "input: $input FS, tt, 1.8 V, 27 C, schematic"
+puts "decisions: [llength $bits], counted [expr {$skip + 1}] to [expr {$skip + $count}]"
+puts [format "bitstream mean: %.4f" [bitstream::mean $bits $skip $count]]
+puts [format "error: %.4f %%FS" [bitstream::error_pct_fs $bits $input $skip $count]]
+puts "wrong decisions: [dict get $run wrong]"
+puts [format "supply current: %.2f uA" [expr {abs([loop::log_value [file join $folder convert.log] idd_average]) * 1e6}]]
