@@ -29,20 +29,23 @@ xmbc ibc nref vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.
 xmbr ibr nref vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1
 
 * INTEGRATING PHASE, DIFFERENTIAL LOOP
-* P2 with D high: INT closed, Cs1 on the references, Cs2x of the second
-* integrator sampling x1. Middlebrook's injection sits between the switch
-* network's summing node (ya*) and the OTA pin (xa*).
+* P2 with D high: INT closed, Cs1 on the references, the resonator plates on
+* x2 (held at VCM), Cs2x of the second integrator sampling x1. Middlebrook's
+* injection sits between the switch network's summing node (ya*) and the OTA
+* pin (xa*).
 xa vdd 0 xap xan oap oan iba vcm lo hi hi lo ota
-xia inp inn vrefp vrefn yap yan oap oan lo hi hi lo lo hi hi lo lo hi lo hi hi lo lo hi vdd 0 integrator1_sc
+xia inp inn vrefp vrefn yap yan oap oan vcm vcm vcm lo hi hi lo lo hi hi lo lo hi lo hi hi lo hi lo lo hi vdd 0 integrator1_sc
 xla oap oan vrefp vrefn vcm lda ldb ldc ldd hi lo hi lo lo hi lo hi lo hi lo hi vdd 0 integrator2_sc
 vtap xap yap dc 0 ac 1
 vtan xan yan dc 0 ac 1 180
 itap 0 xap dc 0 ac 0
 itan 0 xan dc 0 ac 0 180
+* estimated wire loads
 cwap yap 0 5f
 cwan yan 0 5f
 cwop oap 0 20f
 cwon oan 0 20f
+* OTA nodes of the load integrator held at VCM
 vlda lda vcm 0
 vldb ldb vcm 0
 vldc ldc vcm 0
@@ -54,27 +57,31 @@ lfan oan yap 1T
 * The SC CMFB node has no DC path with the phases held. The servo through
 * 1 TH gives it the level that the refresh settles to (sense capacitors
 * holding VCM less the IBIAS level) and is open at every frequency of the sweep.
-bsa sa 0 v=v(iba)+(v(oap)+v(oan))/2-v(vcm)
+* The servo is held within the rails. Below ground it turns on the refresh
+* switch to IBIAS and pulls the bias into a false operating point (ff_hot).
+bsa sa 0 v=max(0, min(v(vdd), v(iba)+(v(oap)+v(oan))/2-v(vcm)))
 lsa sa xa.cmfb 1T
 
 * FOLLOWER PHASE, DIFFERENTIAL LOOP
 * P1: FOL and IN1 closed, Cs1 on the inputs, the second integrator holding.
 xf vdd 0 xfp xfn ofp ofn ibf vcm hi lo lo hi ota
-xif inp inn vrefp vrefn yfp yfn ofp ofn hi lo lo hi lo hi lo hi lo hi hi lo lo hi lo hi vdd 0 integrator1_sc
+xif inp inn vrefp vrefn yfp yfn ofp ofn vcm vcm vcm hi lo lo hi lo hi lo hi lo hi hi lo lo hi lo hi lo hi vdd 0 integrator1_sc
 xlf ofp ofn vrefp vrefn vcm lfa lfb lfc lfd lo hi lo hi hi lo hi lo lo hi lo hi vdd 0 integrator2_sc
 vtfp xfp yfp dc 0 ac 1
 vtfn xfn yfn dc 0 ac 1 180
 itfp 0 xfp dc 0 ac 0
 itfn 0 xfn dc 0 ac 0 180
+* estimated wire loads
 cwfp yfp 0 5f
 cwfn yfn 0 5f
 cwofp ofp 0 20f
 cwofn ofn 0 20f
+* OTA nodes of the load integrator held at VCM
 vlfa lfa vcm 0
 vlfb lfb vcm 0
 vlfc lfc vcm 0
 vlfd lfd vcm 0
-bsf sf 0 v=v(ibf)+(v(ofp)+v(ofn))/2-v(vcm)
+bsf sf 0 v=max(0, min(v(vdd), v(ibf)+(v(ofp)+v(ofn))/2-v(vcm)))
 lsf sf xf.cmfb 1T
 
 * INTEGRATING PHASE, COMMON-MODE LOOP
@@ -82,19 +89,21 @@ lsf sf xf.cmfb 1T
 * xr, whose inputs and outputs copy xc's, returns the signal on its own node
 * with the node's full load.
 xc vdd 0 ycp ycn ocp ocn ibc vcm lo hi hi lo ota
-xic inp inn vrefp vrefn ycp ycn ocp ocn lo hi hi lo lo hi hi lo lo hi lo hi hi lo lo hi vdd 0 integrator1_sc
+xic inp inn vrefp vrefn ycp ycn ocp ocn vcm vcm vcm lo hi hi lo lo hi hi lo lo hi lo hi hi lo hi lo lo hi vdd 0 integrator1_sc
 xlc ocp ocn vrefp vrefn vcm lca lcb lcc lcd hi lo hi lo lo hi lo hi lo hi lo hi vdd 0 integrator2_sc
+* estimated wire loads
 cwcp ycp 0 5f
 cwcn ycn 0 5f
 cwocp ocp 0 20f
 cwocn ocn 0 20f
+* OTA nodes of the load integrator held at VCM
 vlca lca vcm 0
 vlcb lcb vcm 0
 vlcc lcc vcm 0
 vlcd lcd vcm 0
 lfcp ocp ycn 1T
 lfcn ocn ycp 1T
-bsc sc 0 v=v(ibc)+(v(ocp)+v(ocn))/2-v(vcm)
+bsc sc 0 v=max(0, min(v(vdd), v(ibc)+(v(ocp)+v(ocn))/2-v(vcm)))
 lsc sc xc.cmfb 1T
 vcmi cmi 0 dc 0 ac 0
 ccmi cmi xc.cmfb 1
