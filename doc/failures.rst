@@ -45,3 +45,15 @@ Settling figure blurred by default tolerances
 
 Resonator coefficient biased by offset drift after reset
   With x2 at +0.5 V and then -0.5 V, g read 5.35e-4, because x1's offset per cycle was still falling as the CMFB settled. Four cycles with x2 at +, -, -, + cancel a linear drift and give 5.92e-4.
+
+Comparator latch flipped in the hold part of P2
+  With trapezoidal integration, the StrongARM and its SR latch flipped within one time step hundreds of ns after a correct decision, with x2 steady at 12 to 59 mV, and the nodes rang from point to point afterwards. Shorter largest steps only thinned the flips out (2 in 3234 decisions at 50 ns, 1 in 576 at 20 ns). The loop decks now integrate with gear, which gave no flip in 726 decisions for 45% more iterations.
+
+P2 delay read from an unmarked run
+  Without breakpoints the steps across P2's edge were several ns long, and the delay scattered by 4 ns from cycle to cycle. The delay run now puts breakpoints 0.25 ns apart from 15 to 105 ns after CLK's fall, and its last two delays must agree within 0.25 ns.
+
+Comparator offset counted as wrong decisions
+  At mismatch seeds 1 and 3, decisions on x2 of +5 to +13 mV went the other way because of comparator offsets of 7.9 and 12.8 mV, not because of the simulator. Decisions are now judged against the best-fitting threshold within ±25 mV, which each loop bench prints as comparator_offset_mv.
+
+First decision after reset not fixed
+  At the first P2 after RSTN rises, x2 is only about ±35 uV and its sign follows the input, so the first decision is 0 at -1/2 and 0 FS and 1 at +1/2 FS at tt. agree starts the ideal loop with each run's own first decision.
