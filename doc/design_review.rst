@@ -15,27 +15,27 @@ The plan was read by three independent reviews before design work, and again aft
      - equal reference weights in both integrators give 78.4 dB with ideal blocks
      - serious
      - separate reference capacitor in the second integrator, b2 = a1·a2
-     - the ideal run (run, see the README); the model bench at every corner (not built)
+     - the ideal run gives 79.49 dB with g = 0 (run); the model bench at every corner (not built)
    * - R2 x1 range
      - a1 = 1/2 drives x1 to ±0.40 V a side at -3 dBFS
      - serious
      - a1 = 1/4 (Ci1 = 4 pF), a2 = 1/2, b2 = 1/8
-     - the ideal run's state peaks (run); the loop benches print the peaks of x1 and x2
+     - the ideal run's state peaks, 0.62 FS and 0.78 FS (run); agree prints the peaks of x1 and x2 (run)
    * - R3 CI time
      - one 288-cycle loop run estimated at 13 minutes, CI at 350 to 430 core-minutes
      - serious
      - loop run time measured before benches are added, lean clock generator, 2 ns edges, only measured nodes saved, the agreement decks run side by side
-     - the run-time record in the README
+     - the run-time record in the README (run): 3.65 s a cycle at tt and 3.74 s at ss_cold, over budget and listed as ci_time in the pending list
    * - R4 switch resistance in the OTA loop
      - 100 kOhm in FOL or INT at ss_cold costs about 20 degrees of phase margin
      - moderate
      - FOL and INT switches at most 30 kOhm at ss_cold
-     - ota1_ac keeps the real switches and capacitors of the first integrator
+     - ota1_ac keeps the real switches and capacitors of the first integrator (run at three corners, phase margin at least 83.5 degrees)
    * - R5 race at the end of P2
      - INT and the reference switches opening on the same edge
      - moderate
      - reference switches on P2DD, order VCM2, then INT and SMP2, then P2DD
-     - clock_edges at its pins with the modulator as load; int1_step prints the worst edge separation
+     - clock_edges at its pins with the integrators, OTAs and comparator as load, and int1_step's edge separation (run at three corners, at least 10.4 ns)
    * - R6 window residue
      - the 256-cycle mean leaves up to 1.2% FS depending on the start state
      - moderate
@@ -65,27 +65,27 @@ The plan was read by three independent reviews before design work, and again aft
      - two 256-cycle means one decision apart differ by 0.78% FS, two by 1.56% FS
      - serious
      - agreement over 512 cycles after the same 32, same reset and first decision
-     - agree prints diff_pct_fs against the ideal loop until the model exists
+     - agree prints diff_pct_fs against the ideal loop until the model exists (run)
    * - R12 CI's CPU budget
      - 24 loop runs at 8 minutes leave 8 of 200 core-minutes
      - moderate
      - the DC rows read the first 288 cycles of the agreement runs, 6624 loop cycles in all
-     - the run-time record in the README
+     - the run-time record in the README (run, over budget, see R3)
    * - R13 int1_step blind to the follower phase
      - a reference run that lengthens only P2 shares the unsettled follower
      - moderate
      - reference runs lengthen P1 and P2 separately, a second case ends at x1's peak
-     - int1_step
+     - int1_step at three corners (run); a 0.42/20 um FOL switch, tried outside CI, gave a 0.58% error, so the lengthened-P1 reference sees the follower
    * - R14 no margin in the noise budget
      - 0.22 + 0.31 + 0.35 nV² in band leaves 80.1 dB
      - moderate
      - OTA1's thermal and residual 1/f noise under 0.2 nV², g between 5e-4 and 8e-4
-     - cds_noise and the model's noise parameters (not built)
+     - cds_noise, about 16 dB of 1/f reduction as an estimate from .noise (run); the model's noise parameters (not built)
    * - R15 wrong decisions in a loop transient
      - a 20 ns step spans the StrongARM's regeneration and 8 to 10 of 38 decisions disagree with x2
      - serious
      - bench-only step markers around each P2 rise, timed from P2's measured delay
-     - every loop bench prints wrong_decisions, held at 0 by an own row
+     - every loop bench prints wrong_decisions, held at 0 by own rows (run); trapezoidal steps also flipped the latch in P2, so the decks integrate with gear
    * - R16 bottom plates on summing nodes
      - Cs1, Cs2x and Cs2r put the MIM bottom plate on the OTA input side
      - moderate
