@@ -10,32 +10,7 @@ set count 256
 
 set folder [file join $root build convert]
 loop::prepare $folder
-set cells [file join $folder cells.spice]
-set channel [open $cells w]
-foreach path [lsort [glob [file join $root build netlist *.spice]]] {
-    set source [open $path r]
-    puts $channel [read $source]
-    close $source
-}
-close $channel
-
-# TYPICAL CORNER, THE KIT'S CONTINUOUS MODELS
-set models [file join $env(PDK_ROOT) sky130A libs.tech combined]
-set header {}
-foreach file {continuous/parameters_fet_tt.spice continuous/parameters_res_nom.spice continuous/parameters_cap_nom.spice
-              continuous/models_global.spice continuous/models_fet.spice continuous/models_bjt.spice
-              continuous/models_diodes.spice continuous/models_resistors.spice continuous/models_capacitors.spice
-              corners/tt.spice corners/tt/specialized_cells.spice rescap/res_typical__cap_typical.spice
-              rescap/res_typical__cap_typical__lin.spice} {
-    lappend header ".include [file join $models $file]"
-}
-foreach parameter {MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1} {
-    lappend header ".param $parameter"
-}
-lappend header ".temp 27"
-set loop::header [join $header \n]
-set loop::netlist $cells
-set loop::vdd 1.8
+loop::typical $folder
 
 set p2_delay [loop::p2_delay $folder]
 set deck [file join $folder convert.sp]

@@ -22,6 +22,35 @@ proc loop::from_environment {} {
     variable vdd [setting SIGNOFF_VDD]
 }
 
+# Outside signoff: the built netlists and the kit's continuous models at tt, as signoff uses them
+proc loop::typical {folder} {
+    variable root
+    variable header
+    variable netlist [file join $folder cells.spice]
+    variable vdd 1.8
+    set channel [open $netlist w]
+    foreach path [lsort [glob [file join $root build netlist *.spice]]] {
+        set source [open $path r]
+        puts $channel [read $source]
+        close $source
+    }
+    close $channel
+    set models [file join $::env(PDK_ROOT) sky130A libs.tech combined]
+    set lines {}
+    foreach file {continuous/parameters_fet_tt.spice continuous/parameters_res_nom.spice
+                  continuous/parameters_cap_nom.spice continuous/models_global.spice continuous/models_fet.spice
+                  continuous/models_bjt.spice continuous/models_diodes.spice continuous/models_resistors.spice
+                  continuous/models_capacitors.spice corners/tt.spice corners/tt/specialized_cells.spice
+                  rescap/res_typical__cap_typical.spice rescap/res_typical__cap_typical__lin.spice} {
+        lappend lines ".include [file join $models $file]"
+    }
+    foreach parameter {MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1} {
+        lappend lines ".param $parameter"
+    }
+    lappend lines ".temp 27"
+    set header [join $lines \n]
+}
+
 # Time of the sample that shows decision k (DOUT, middle of P1)
 proc loop::sample_time {k} {
     variable period

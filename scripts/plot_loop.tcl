@@ -9,18 +9,7 @@ set shown 6
 
 set folder [file join $root build plot_loop]
 loop::prepare $folder
-set cells [file join $folder cells.spice]
-set channel [open $cells w]
-foreach path [lsort [glob [file join $root build netlist *.spice]]] {
-    set source [open $path r]
-    puts $channel [read $source]
-    close $source
-}
-close $channel
-
-set loop::header ".lib $env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice tt\n.temp 27"
-set loop::netlist $cells
-set loop::vdd 1.8
+loop::typical $folder
 set p2_delay [loop::p2_delay $folder]
 set deck [file join $folder plot.sp]
 loop::deck $deck "MUDSIG whole loop for the waveform plot, DC input $input FS" \
