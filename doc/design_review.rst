@@ -85,7 +85,7 @@ The plan was read by three independent reviews before design work, and again aft
      - a 20 ns step spans the StrongARM's regeneration and 8 to 10 of 38 decisions disagree with x2
      - serious
      - bench-only step markers around each P2 rise, timed from P2's measured delay
-     - every loop bench prints wrong_decisions, held at 0 by own rows (run); trapezoidal steps also flipped the latch in P2, so the decks integrate with gear
+     - every loop bench prints wrong_decisions, held at 0 by own rows (run); trapezoidal steps also flipped the latch in P2, so the decks integrate with gear; the CI run shows 0 of 1632 wrong at tt and ff_hot and 1 at ss_cold, which stays open
    * - R16 bottom plates on summing nodes
      - Cs1, Cs2x and Cs2r put the MIM bottom plate on the OTA input side
      - moderate
