@@ -80,7 +80,7 @@ The plan was read by three independent reviews before design work, and again aft
      - 0.22 + 0.31 + 0.35 nV² in band leaves 80.1 dB
      - moderate
      - OTA1's thermal and residual 1/f noise under 0.2 nV², g between 5e-4 and 8e-4
-     - cds_noise, about 16 dB of 1/f reduction as an estimate from .noise (run); the model's noise parameters (not built)
+     - cds_noise, 20.2 to 20.7 dB of 1/f reduction at the three corners in the CI run, an estimate from .noise; the model's noise parameters (not built)
    * - R15 wrong decisions in a loop transient
      - a 20 ns step spans the StrongARM's regeneration and 8 to 10 of 38 decisions disagree with x2
      - serious
