@@ -3,8 +3,10 @@ CELLS   := ota integrator1_sc integrator2_sc comparator bias clock_generator
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS := $(patsubst cells/%.sch,build/netlist/%.spice,$(wildcard cells/*.sch))
 CONFIG  := signoff/mudsig.toml
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
 
-.PHONY: all netlist ideal loop test clean plot-loop
+.PHONY: all netlist layout ideal loop test clean plot-loop
 
 all: loop
 
@@ -15,6 +17,15 @@ build/netlist/%.spice: cells/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
 	  -o $(abspath $(@D)) -N $(@F) $(abspath $<) >/dev/null
 	@grep -q '^\.subckt $*' $@ || { echo "netlist of $* has no .subckt line"; rm -f $@; exit 1; }
+
+# LAYOUT
+layout: $(LAYOUTS)
+
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p $(@D)
+	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) </dev/null >$*.log 2>&1 \
+	  || { tail -20 $*.log; exit 1; }
+	@test -s $@ || { echo "layout script of $* wrote no $@"; exit 1; }
 
 clean:
 	rm -rf build
