@@ -117,7 +117,8 @@ proc loop::deck {path title options} {
     }
     # KLU factors this matrix in two thirds of the time Sparse takes. No .noise analysis is run here.
     # Gear integration because trapezoidal steps flipped the comparator latch in the hold part of P2.
-    lappend lines ".options klu method=gear"
+    # Bypass skips devices whose terminals did not move, a quarter of the load time at rest.
+    lappend lines ".options klu method=gear bypass=1"
 
     lappend lines "" "* SUPPLY AND REFERENCES"
     lappend lines "vdd vdd 0 pwl(0 0 $ramp $vdd)"
@@ -340,33 +341,33 @@ proc loop::waveform {path window_start window_end} {
     return [dict create rises $rises x1_peak $x1_peak x2_peak $x2_peak]
 }
 
-# Comparator offset: the threshold on x2 that the decisions follow best, within max_offset.
-# A band of equally good thresholds gives its middle.
-proc loop::offset {decisions} {
+# Decisions on the wrong side of a comparator threshold within max_offset, where x2 is more
+# than x2_threshold from it, counted at the threshold that leaves fewest (the one nearest zero
+# among equals). A fitted threshold taken from the middle of a wide band of equally good ones
+# judged decisions against a threshold that the data did not support.
+proc loop::wrong_decisions {decisions} {
     variable max_offset
-    set sorted [lsort -real -index 0 $decisions]
-    set errors 0
-    foreach pair $sorted {
-        if {![lindex $pair 1]} { incr errors }
+    variable x2_threshold
+    set candidates [list 0.0 [expr {-$max_offset}] $max_offset]
+    foreach pair $decisions {
+        set x2 [lindex $pair 0]
+        foreach candidate [list $x2 [expr {$x2 - $x2_threshold}] [expr {$x2 + $x2_threshold}]] {
+            if {abs($candidate) <= $max_offset} { lappend candidates $candidate }
+        }
     }
     set best ""
-    set previous -inf
-    foreach pair [concat $sorted {{inf 0}}] {
-        lassign $pair x2 bit
-        set low [expr {max($previous, -$max_offset)}]
-        set high [expr {min($x2, $max_offset)}]
-        if {$low <= $high} {
-            if {$best eq "" || $errors < [lindex $best 0]} {
-                set best [list $errors $low $high]
-            } elseif {$errors == [lindex $best 0] && $low == [lindex $best 2]} {
-                lset best 2 $high
-            }
+    foreach threshold [lsort -real -unique $candidates] {
+        set wrong 0
+        foreach pair $decisions {
+            lassign $pair x2 bit
+            if {abs($x2 - $threshold) > $x2_threshold && $bit != ($x2 > $threshold)} { incr wrong }
         }
-        if {$x2 == inf} break
-        incr errors [expr {$bit ? 1 : -1}]
-        set previous $x2
+        if {$best eq "" || $wrong < [lindex $best 0]
+            || ($wrong == [lindex $best 0] && abs($threshold) < abs([lindex $best 1]))} {
+            set best [list $wrong $threshold]
+        }
     }
-    return [expr {([lindex $best 1] + [lindex $best 2]) / 2.0}]
+    return $best
 }
 
 # Decisions against the sign of x2 at P2's rise, less the comparator offset, P2's delays,
@@ -374,7 +375,6 @@ proc loop::offset {decisions} {
 proc loop::judge {waveform bits p2_delay} {
     variable period
     variable reset_cycles
-    variable x2_threshold
     set delays {}
     set decisions {}
     set cycles [llength $bits]
@@ -396,14 +396,7 @@ proc loop::judge {waveform bits p2_delay} {
     if {[llength $decisions] != $cycles} {
         error "found [llength $decisions] P2 rises for $cycles decisions"
     }
-    set offset [offset $decisions]
-    set wrong 0
-    foreach pair $decisions {
-        lassign $pair x2 bit
-        if {abs($x2 - $offset) > $x2_threshold && $bit != ($x2 > $offset)} {
-            incr wrong
-        }
-    }
+    lassign [wrong_decisions $decisions] wrong offset
     set sorted [lsort -real $delays]
     return [dict create wrong $wrong offset $offset delay_min [lindex $sorted 0] delay_max [lindex $sorted end]]
 }

@@ -1,5 +1,4 @@
 #!/usr/bin/env tclsh
-# Unit tests of the project's own measurements
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root scripts bitstream.tcl]
@@ -75,9 +74,14 @@ check silent_input {spectrum::figures [spectrum::power [lrepeat 1024 0.0]] 77 3 
 # LOOP MEASUREMENTS
 source [file join $root scripts loop.tcl]
 set loop::vdd 1.8
-check offset_separable {loop::offset {{-0.1 0} {-0.002 0} {0.004 0} {0.006 1} {0.2 1}}} 0.005
-check offset_one_outlier {loop::offset {{-0.1 0} {-0.05 1} {-0.002 0} {0.004 1} {0.2 1}}} 0.001
-check offset_bounded {loop::offset {{-0.1 0} {0.05 0} {0.2 1}}} 0.0
+check wrong_none {lindex [loop::wrong_decisions {{-0.1 0} {-0.002 0} {0.004 0} {0.006 1} {0.2 1}}] 0} 0
+check offset_none_needed {lindex [loop::wrong_decisions {{-0.1 0} {-0.002 0} {0.004 0} {0.006 1} {0.2 1}}] 1} 0.0
+check offset_found {lindex [loop::wrong_decisions {{-0.1 0} {0.008 0} {0.012 0} {0.02 1} {0.2 1}}] 1} 0.007
+check offset_found_reversed {lindex [loop::wrong_decisions {{0.2 1} {0.02 1} {0.012 0} {0.008 0} {-0.1 0}}] 1} 0.007
+check offset_negative {lindex [loop::wrong_decisions {{-0.2 0} {-0.02 0} {-0.012 1} {-0.008 1} {0.1 1}}] 1} -0.007
+check wrong_outlier {lindex [loop::wrong_decisions {{-0.1 0} {-0.05 1} {0.0 0} {0.1 1}}] 0} 1
+check wrong_beyond_bound {lindex [loop::wrong_decisions {{-0.1 0} {0.05 0} {0.2 1}}] 0} 1
+check wrong_flipped_bits {lindex [loop::wrong_decisions {{-0.1 1} {-0.05 1} {0.05 0} {0.1 0}}] 0} 4
 set case [file join $root tests cases dout_four_decisions.txt]
 check dout_ones {tcl::mathop::+ {*}[loop::bits $::case 4]} 3
 check dout_first {lindex [loop::bits $::case 4] 0} 1

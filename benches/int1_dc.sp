@@ -1,0 +1,155 @@
+MUDSIG first integrator DC error at -1/2, 0 and +1/2 FS
+.include $ROOT/spice/integrator1.spice
+
+.param tclk = 3.90625u
+.param half = {tclk / 2}
+* P2's delay after CLK's fall, set from .control after a first short run
+.param tp2d = 40n
+
+* SUPPLY, REFERENCES AND VCM
+vdd vdd 0 {vdd}
+vrefp refp_src 0 1.2
+vrefn refn_src 0 0.6
+rrefp refp_src vrefp 100
+rrefn refn_src vrefn 100
+crefp vrefp 0 1n
+crefn vrefn 0 1n
+vvcm vcm_src 0 0.9
+rvcm vcm_src vcm 100
+cvcm vcm 0 1n
+ibias vdd ib1 1u
+
+* CLOCK AND RESET
+* CLK is high in P1 of cycle k from k tclk, and falls for P2 at k tclk + half.
+vclk clk_src 0 pulse({vdd} 0 {half - 1n} 2n 2n {half - 2n} {tclk})
+rclk clk_src clk 50
+* RSTN rises in the middle of P1 of cycle 2
+vrstn rstn_src 0 pwl(0 0 {2 * tclk + half / 2 - 1n} 0 {2 * tclk + half / 2 + 1n} {vdd})
+rrstn rstn_src rstn 50
+vtest test 0 0
+vtpol tpol 0 0
+
+* DECISIONS
+* D stands in for the comparator and moves 2 ns after P2's rise. Cycle 2 leaves x1 at -FS/8, and
+* in each block of four cycles the decisions cancel the input exactly while x1 stays near the
+* loop's own mean: 0111 at +1/2 FS, 0101 at 0 and 0010 at -1/2 FS.
+vd d_src 0 pwl(0 0 {2 * tclk + half + tp2d + 1n} 0 {2 * tclk + half + tp2d + 3n} {vdd}
++ {3 * tclk + half + tp2d + 1n} {vdd} {3 * tclk + half + tp2d + 3n} 0 {4 * tclk + half + tp2d + 1n} 0
++ {4 * tclk + half + tp2d + 3n} {vdd} {7 * tclk + half + tp2d + 1n} {vdd} {7 * tclk + half + tp2d + 3n} 0
++ {8 * tclk + half + tp2d + 1n} 0 {8 * tclk + half + tp2d + 3n} {vdd} {9 * tclk + half + tp2d + 1n} {vdd}
++ {9 * tclk + half + tp2d + 3n} 0 {10 * tclk + half + tp2d + 1n} 0 {10 * tclk + half + tp2d + 3n} {vdd}
++ {11 * tclk + half + tp2d + 1n} {vdd} {11 * tclk + half + tp2d + 3n} 0 {13 * tclk + half + tp2d + 1n} 0
++ {13 * tclk + half + tp2d + 3n} {vdd} {14 * tclk + half + tp2d + 1n} {vdd} {14 * tclk + half + tp2d + 3n} 0)
+rd d_src d 1k
+
+* INPUT, 1 kOhm a side
+* +1/2 FS in cycles 3 to 6, 0 in cycles 7 to 10, -1/2 FS in cycles 11 to 14, each set in the
+* middle of the P2 before
+vinp inp_src 0 pwl(0 1.05 {6 * tclk + 3 * half / 2 - 1n} 1.05 {6 * tclk + 3 * half / 2 + 1n} 0.9
++ {10 * tclk + 3 * half / 2 - 1n} 0.9 {10 * tclk + 3 * half / 2 + 1n} 0.75)
+vinn inn_src 0 pwl(0 0.75 {6 * tclk + 3 * half / 2 - 1n} 0.75 {6 * tclk + 3 * half / 2 + 1n} 0.9
++ {10 * tclk + 3 * half / 2 - 1n} 0.9 {10 * tclk + 3 * half / 2 + 1n} 1.05)
+rinp inp_src inp 1k
+rinn inn_src inn 1k
+
+* SECOND INTEGRATOR OUTPUT AT VCM
+vx2 x2_src 0 0.9
+rx2p x2_src x2p 1k
+rx2n x2_src x2n 1k
+vai2 ai2 0 0.9
+
+* BLOCKS
+xclock vdd 0 clk rstn test tpol d p1 p1b p2 p2b in1 in1b ra1 ra1b ra0 ra0b rb1 rb1b rb0 rb0b
++ int intb smp2 smp2b d2p d2pb d2n d2nb rst rstb clock_generator
+xint1 vdd 0 inp inn vrefp vrefn vcm ib1 x1p x1n x2p x2n
++ p1 p1b p2 p2b in1 in1b ra1 ra1b ra0 ra0b rb1 rb1b rb0 rb0b int intb rst rstb integrator1
+xload x1p x1n vrefp vrefn vcm ai2 ai2 x2p x2n smp2 smp2b p2 p2b p1 p1b d2p d2pb d2n d2nb
++ rst rstb vdd 0 integrator2_sc
+
+* Errors of 0.1% FS leave 0.15 mV on x1 a cycle, which the default tolerances blur.
+.options reltol=1e-4 chgtol=1e-18
+
+* estimated wire loads between blocks
+cwx1p x1p 0 20f
+cwx1n x1n 0 20f
+cwx2p x2p 0 10f
+cwx2n x2n 0 10f
+
+.control
+set num_threads=1
+save v(vdd) v(clk) v(p2) v(int) v(vrefp) v(vrefn)
++ v(xint1.xsc.cipl) v(xint1.xsc.cipr) v(xint1.xsc.cinl) v(xint1.xsc.cinr)
+set ok = 1
+
+* P2'S DELAY AFTER CLK'S FALL
+tran 1n 6.5u 0 10n
+let vmid = v(vdd)[0] / 2
+let clk_fall = -1
+let p2_rise = -1
+meas tran clk_fall when v(clk)=$&vmid fall=2
+meas tran p2_rise when v(p2)=$&vmid rise=1 td=$&clk_fall
+if clk_fall < 0 or p2_rise < clk_fall
+  set ok = 0
+end
+let p2_delay = p2_rise - clk_fall
+set p2_delay = $&p2_delay
+alterparam tp2d = $p2_delay
+
+* MAIN RUN
+reset
+tran 1n 58.8u 0 10n
+let tend = time[length(time) - 1]
+if tend < 58.8u * 0.999
+  set ok = 0
+end
+let vmid = v(vdd)[0] / 2
+let x1 = v(xint1.xsc.cipr) - v(xint1.xsc.cipl) - v(xint1.xsc.cinr) + v(xint1.xsc.cinl)
+let ref = v(vrefp) - v(vrefn)
+
+* x1 at the end of cycles 2, 6, 7, 8, 10 and 14
+* x1 is read on Ci1 20 ns after INT opens, so that it holds the charge left by every switch that
+* opens at P2's end.
+set x1s = ( )
+foreach k 2 6 7 8 10 14
+  let kn = $k + 1
+  let clk_rise = -1
+  let int_end = -1
+  let x1_end = -99
+  meas tran clk_rise when v(clk)=$&vmid rise=$&kn
+  let look = clk_rise - 1u
+  meas tran int_end when v(int)=$&vmid fall=1 td=$&look
+  let held = int_end + 20n
+  meas tran x1_end find x1 at=$&held
+  if clk_rise < 0 or int_end < look or x1_end < -9
+    set ok = 0
+  end
+  set x1s = ( $x1s $&x1_end )
+end
+let ref7 = -99
+meas tran ref7 find ref at=33u
+if ref7 < 0.5
+  set ok = 0
+end
+
+* FIGURES
+* List position 1 holds cycle 2. a1 comes from cycle 8 (u = 0, v = +1), then each block's
+* change of x1 gives its input-referred error.
+if $ok = 1
+  let a1 = ($x1s[3] - $x1s[4]) / ref7
+  let scale = 100 / (4 * a1 * ref7)
+  let error_pos = ($x1s[2] - $x1s[1]) * scale
+  let error_zero = ($x1s[5] - $x1s[2]) * scale
+  let error_neg = ($x1s[6] - $x1s[5]) * scale
+  let error_pct_fs = max(abs(error_pos), max(abs(error_zero), abs(error_neg)))
+  let offset_mv = abs(error_zero) * ref7 * 10
+  echo "error_pct_fs = $&error_pct_fs"
+  echo "error_pos_pct_fs = $&error_pos"
+  echo "error_zero_pct_fs = $&error_zero"
+  echo "error_neg_pct_fs = $&error_neg"
+  echo "offset_mv = $&offset_mv"
+  echo "a1 = $&a1"
+else
+  echo "int1_dc: a run or a measurement failed, so no figure is printed"
+end
+.endc
+.end
