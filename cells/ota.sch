@@ -311,23 +311,3 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1040 1180 0 0 {name=CR2 model=cap_mim_m3_1 W=4
 C {devices/lab_pin.sym} 1040 1150 0 0 {name=l131 lab=rnb}
 C {devices/lab_pin.sym} 1040 1210 0 0 {name=l132 lab=rn}
 T {refresh, 50 fF} 1060 1110 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1300 1180 0 0 {name=CWOP m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1300 1150 0 0 {name=l133 lab=OUTP}
-C {devices/lab_pin.sym} 1300 1210 0 0 {name=l134 lab=VSS}
-T {estimated wire load} 1320 1110 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1560 1180 0 0 {name=CWON m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1560 1150 0 0 {name=l135 lab=OUTN}
-C {devices/lab_pin.sym} 1560 1210 0 0 {name=l136 lab=VSS}
-T {estimated wire load} 1580 1110 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1820 1180 0 0 {name=CWFP m=1 value=3f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1820 1150 0 0 {name=l137 lab=fp}
-C {devices/lab_pin.sym} 1820 1210 0 0 {name=l138 lab=VSS}
-T {estimated wire load} 1840 1110 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2080 1180 0 0 {name=CWFN m=1 value=3f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 2080 1150 0 0 {name=l139 lab=fn}
-C {devices/lab_pin.sym} 2080 1210 0 0 {name=l140 lab=VSS}
-T {estimated wire load} 2100 1110 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2340 1180 0 0 {name=CWCM m=1 value=3f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 2340 1150 0 0 {name=l141 lab=cmfb}
-C {devices/lab_pin.sym} 2340 1210 0 0 {name=l142 lab=VSS}
-T {estimated wire load} 2360 1110 0 0 0.2 0.2 {}

@@ -118,7 +118,10 @@ set xmid 0.0
 mos MN nfet_01v8 1 4 8 2 $xmid [expr {$y0 + 0.3 + 2.33}]
 set y0 [expr {[rtop MN] + 0.4}]
 gatebar MN 0 7 [gbot MN 0]
-gatebar MN 0 7 [gtop MN 1]
+gatebar MN 1 6 [gtop MN 1]
+foreach i {0 7} {
+    rect metal1 [expr {[gatex MN $i] - 0.115}] [gtop MN 1] [expr {[gatex MN $i] + 0.115}] [rtop MN]
+}
 rect metal1 [colx MN 0] [expr {[rowy MN 1] - 0.115}] [colx MN 1] [expr {[rowy MN 1] + 0.115}]
 rect metal1 [colx MN 7] [expr {[rowy MN 1] - 0.115}] [colx MN 8] [expr {[rowy MN 1] + 0.115}]
 v1 [gatex MN 3] [gbot MN 0] 1
@@ -158,8 +161,10 @@ gatebar XM 3 6 [gbot XM]
 drop INP [gatex XM 1] [gtop XM] ch1 1
 drop INP [gatex XM 8] [gtop XM] ch1 1
 drop INN [gatex XM 4] [gbot XM] ch0 1
-foreach i {0 9} {
-    rect metal1 [expr {[gatex XM $i] - 0.115}] [rbot XM] [expr {[gatex XM $i] + 0.115}] [gbot XM]
+# Dummy gates tie to their own diffusion, which is the tail.
+foreach {i k} {0 0 9 10} {
+    rect metal1 [colx XM $k] [expr {[gbot XM] - 0.115}] [gatex XM $i] [expr {[gbot XM] + 0.115}]
+    rect metal1 [expr {[colx XM $k] - 0.115}] [gbot XM] [expr {[colx XM $k] + 0.115}] [rowy XM]
 }
 drop VSS [expr {[colx XM 0] - 0.5}] [rbot XM] ch0 1
 
@@ -248,9 +253,7 @@ set x [expr {$x + [halfwidth 4 1] + [halfwidth 1 1.2]}]
 mos XMPB2 pfet_01v8_lvt 0.42 1.2 1 1 $x $yP1
 drop vbpc [gatex XMPB2 0] [gbot XMPB2] ch2 1
 sd XMPB2 0 0 vbpc ch2
-v1 [colx XMPB2 1] [rowy XMPB2]
-set yr [ring XMPB2 top [colx XMPB2 1]]
-local VDD [colx XMPB2 1] [rowy XMPB2] $yr
+sd XMPB2 1 0 VDD ch3
 
 # PMOS switches, gates up, channels down
 set hsp [halfwidth 1 0.35]
@@ -268,7 +271,7 @@ set y0 [expr {[rtop XMPC1] + 0.4}]
 # PMOS SOURCE ROW
 # XMP1 (fp) and XMP2 (fn) interdigitated on one diffusion, 14 fingers
 # (L 2 um, W 8 um), drains A B A B A B A B; XMPB1 and XMPB3 share a source.
-channel ch3 {fp fn b1 P1B P2B}
+channel ch3 {fp fn b1 P1B P2B VDD}
 channel ch3u {fp fn b1 vbp vbnc OUTP OUTN rp rn cmfb rpb rnb}
 set yP0 [expr {$y0 + 0.6 + (8 + 0.64 + 0.33) / 2.0 + 0.345}]
 mos XMP pfet_01v8 8 2 14 1 $xmid $yP0
@@ -346,9 +349,11 @@ foreach d $drops {
 set busy {}
 foreach s $m4segs {lappend busy [lindex $s 1]}
 set xr [expr {$xmin + 0.3}]
-foreach net {VSS IBIAS vbp vbpc sp sn fp fn b1 cmfb vbnc OUTP OUTN rp rn rpb rnb} {
+foreach net {VSS IBIAS vbp vbpc sp sn fp fn b1 cmfb vbnc OUTP OUTN rp rn rpb rnb VDD} {
     set keys [lsort [array names track *,$net]]
     if {[llength $keys] < 2} continue
+    # VDD rises at the right-hand edge, past the capacitors.
+    if {$net eq "VDD"} {set xr [expr {$xmax + 0.8}]}
     while {1} {
         set clear 1
         foreach b $busy {if {abs($b - $xr) < 0.9} {set clear 0}}
