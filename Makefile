@@ -27,6 +27,10 @@ build/layout/%.gds: layout/%.tcl
 	  || { tail -20 $*.log; exit 1; }
 	@test -s $@ || { echo "layout script of $* wrote no $@"; exit 1; }
 
+# Magic's PNM plot draws no fill colours without a display, so KLayout renders the GDS.
+doc/%_layout.png: build/layout/%.gds
+	klayout -b -r scripts/layout_png.py -rd gds=$< -rd png=$@
+
 clean:
 	rm -rf build
 
