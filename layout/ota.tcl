@@ -98,7 +98,7 @@ proc ring {name side x} {
 }
 
 set y0 0.0
-set pitch 0.8
+set pitch 0.64
 proc channel {name nets} {
     global y0 pitch track
     set y [expr {$y0 + 0.6}]
@@ -324,10 +324,10 @@ foreach d $drops {
     lassign $d net x y channel layer start
     set y2 $track($channel,$net)
     if {$layer eq "m4"} {
-        pad metal4 $x [expr {($y + $y2) / 2.0}] 0.46 [expr {abs($y - $y2)}]
-        pad metal4 $x $y2 0.46 0.46
+        pad metal4 $x [expr {($y + $y2) / 2.0}] 0.34 [expr {abs($y - $y2)}]
+        pad metal4 $x $y2 0.34 0.34
         pad via3 $x $y2 0.32 0.32
-        pad metal3 $x $y2 0.46 0.46
+        pad metal3 $x $y2 0.52 0.34
         lappend m4segs [list $net $x [expr {min($y, $y2)}] [expr {max($y, $y2)}]]
     } else {
         set ext1 [expr {$y < $y2 ? $start : 0.23}]
@@ -336,7 +336,7 @@ foreach d $drops {
             [expr {$x + 0.13}] [expr {max($y, $y2) + $ext2}]
         pad metal2 $x $y2 0.28 0.48
         pad via2 $x $y2 0.28 0.28
-        pad metal3 $x $y2 0.46 0.46
+        pad metal3 $x $y2 0.34 0.34
         lappend m2segs [list $net $x [expr {min($y, $y2) - $ext1}] [expr {max($y, $y2) + $ext2}]]
     }
     lappend span($channel,$net) $x
@@ -356,7 +356,7 @@ foreach net {VSS IBIAS vbp vbpc sp sn fp fn b1 cmfb vbnc OUTP OUTN rp rn rpb rnb
     if {$net eq "VDD"} {set xr [expr {$xmax + 0.8}]}
     while {1} {
         set clear 1
-        foreach b $busy {if {abs($b - $xr) < 0.9} {set clear 0}}
+        foreach b $busy {if {abs($b - $xr) < 0.7} {set clear 0}}
         if {$clear} break
         set xr [expr {$xr + 0.3}]
     }
@@ -366,14 +366,14 @@ foreach net {VSS IBIAS vbp vbpc sp sn fp fn b1 cmfb vbnc OUTP OUTN rp rn rpb rnb
         lappend ys $yt
         lappend span([lindex [split $key ,] 0],$net) $xr
         pad via3 $xr $yt 0.32 0.32
-        pad metal3 $xr $yt 0.46 0.46
+        pad metal3 $xr $yt 0.52 0.34
     }
     set ys [lsort -real $ys]
-    rect metal4 [expr {$xr - 0.23}] [expr {[lindex $ys 0] - 0.23}] \
-        [expr {$xr + 0.23}] [expr {[lindex $ys end] + 0.23}]
+    rect metal4 [expr {$xr - 0.17}] [expr {[lindex $ys 0] - 0.17}] \
+        [expr {$xr + 0.17}] [expr {[lindex $ys end] + 0.17}]
     lappend m4segs [list $net $xr [lindex $ys 0] [lindex $ys end]]
     lappend busy $xr
-    set xr [expr {$xr + 1.0}]
+    set xr [expr {$xr + 0.7}]
 }
 
 # Port tracks run to the cell's left edge for their labels.
@@ -386,12 +386,12 @@ foreach key [array names track] {
     set xs [lsort -real $span($key)]
     set x1 [lindex $xs 0]
     if {$net in $ports} {set x1 $xedge}
-    rect metal3 [expr {$x1 - 0.23}] [expr {$y - 0.23}] [expr {[lindex $xs end] + 0.23}] [expr {$y + 0.23}]
+    rect metal3 [expr {$x1 - 0.17}] [expr {$y - 0.17}] [expr {[lindex $xs end] + 0.17}] [expr {$y + 0.17}]
 }
 foreach net $ports {
     foreach key [lsort [array names track *,$net]] {
         set y $track($key)
-        box values [u $xedge] [u [expr {$y - 0.21}]] [u [expr {$xedge + 0.42}]] [u [expr {$y + 0.21}]]
+        box values [u $xedge] [u [expr {$y - 0.17}]] [u [expr {$xedge + 0.34}]] [u [expr {$y + 0.17}]]
         label $net c metal3
         port make
         break
@@ -419,7 +419,7 @@ proc overlap {segs space label} {
     }
 }
 overlap $m2segs 0.41 m2
-overlap $m4segs 0.77 m4
+overlap $m4segs 0.65 m4
 
 # OUTPUT
 select top cell
