@@ -348,20 +348,15 @@ foreach d $drops {
 # the capacitor drops.
 set busy {}
 foreach s $m4segs {lappend busy [lindex $s 1]}
-set xr [expr {$xmin + 0.3}]
-foreach net {VSS IBIAS vbp vbpc sp sn fp fn b1 cmfb vbnc OUTP OUTN rp rn rpb rnb VDD} {
-    set keys [lsort [array names track *,$net]]
-    if {[llength $keys] < 2} continue
-    # VDD rises at the right-hand edge, past the capacitors.
-    if {$net eq "VDD"} {set xr [expr {$xmax + 0.8}]}
-    while {1} {
-        set clear 1
-        foreach b $busy {if {abs($b - $xr) < 0.7} {set clear 0}}
-        if {$clear} break
-        set xr [expr {$xr + 0.3}]
-    }
+proc clear {x} {
+    global busy
+    foreach b $busy {if {abs($b - $x) < 0.7} {return 0}}
+    return 1
+}
+proc riser {net xr} {
+    global track span busy m4segs
     set ys {}
-    foreach key $keys {
+    foreach key [lsort [array names track *,$net]] {
         set yt $track($key)
         lappend ys $yt
         lappend span([lindex [split $key ,] 0],$net) $xr
@@ -373,8 +368,27 @@ foreach net {VSS IBIAS vbp vbpc sp sn fp fn b1 cmfb vbnc OUTP OUTN rp rn rpb rnb
         [expr {$xr + 0.17}] [expr {[lindex $ys end] + 0.17}]
     lappend m4segs [list $net $xr [lindex $ys 0] [lindex $ys end]]
     lappend busy $xr
+}
+
+# Differential nets rise in mirrored pairs about the centre line.
+set offset 0.5
+foreach {netp netn} {fp fn sp sn OUTP OUTN rp rn rpb rnb} {
+    while {![clear [expr {$xmid - $offset}]] || ![clear [expr {$xmid + $offset}]]} {
+        set offset [expr {$offset + 0.1}]
+    }
+    riser $netp [expr {$xmid - $offset}]
+    riser $netn [expr {$xmid + $offset}]
+    set offset [expr {$offset + 0.7}]
+}
+set xr [expr {$xmin + 0.3}]
+foreach net {VSS IBIAS vbp vbpc b1 cmfb vbnc} {
+    while {![clear $xr]} {set xr [expr {$xr + 0.1}]}
+    riser $net $xr
     set xr [expr {$xr + 0.7}]
 }
+
+# VDD rises at the right-hand edge, past the capacitors.
+riser VDD [expr {$xmax + 0.8}]
 
 # Port tracks run to the cell's left edge for their labels.
 set ports {VDD VSS INP INN OUTP OUTN IBIAS VCM P1 P1B P2 P2B}
