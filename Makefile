@@ -23,6 +23,7 @@ layout: $(LAYOUTS)
 
 build/layout/%.gds: layout/%.tcl
 	@mkdir -p $(@D)
+	@rm -f $@
 	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) </dev/null >$*.log 2>&1 \
 	  || { tail -20 $*.log; exit 1; }
 	@test -s $@ || { echo "layout script of $* wrote no $@"; exit 1; }

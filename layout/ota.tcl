@@ -192,7 +192,7 @@ local VSS [colx XMNB3 1] [rowy XMNB3] $yr
 drop VSS [expr {[colx XMNB3 1] + 0.6}] $yr ch0 1
 
 # CASCODE AND SWITCH ROW
-channel ch1 {INP fn fp cmfb vbnc sp sn P1 P2}
+channel ch1 {INP fn fp cmfb vbnc sp sn P1 P2 VSS}
 set hc [halfwidth 2 1]
 set hw [halfwidth 1 0.15]
 set yN2 [expr {$y0 + 0.3 + (3 + 0.55 + 0.33) / 2.0 + 0.345}]
@@ -229,6 +229,11 @@ foreach {name d g s} {
     sd $name 1 0 $d ch2
     sd $name 0 0 $s ch2
     set x [expr {$x - 2 * $hw}]
+}
+
+# Rings of the cascode and switch row to VSS
+foreach name {XMNC1 XMNC2 XMS5N XMS1N XMS3 XMS7 XMS6N XMS2N XMS4 XMS8} {
+    drop VSS [p $name x] [rbot $name] ch1 1
 }
 
 # PMOS CASCODE ROW
