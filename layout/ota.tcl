@@ -423,7 +423,6 @@ set yw2 [expr {[rtop XMP] + 0.5}]
 rect nwell [expr {[left XMS5P] - 0.3}] $yw1 [expr {max([right XMPB2], [right XMP]) + 0.3}] $yw2
 
 # CONFLICT CHECK
-foreach key [lsort [array names track]] {puts "TRACK $key $track($key)"}
 proc overlap {segs space label} {
     set n [llength $segs]
     for {set i 0} {$i < $n} {incr i} {
@@ -442,7 +441,6 @@ overlap $m4segs 0.65 m4
 
 # OUTPUT
 select top cell
-puts "BBOX [box values]"
 drc on
 drc style drc(full)
 drc check
