@@ -242,17 +242,28 @@ set yP1 [expr {$y0 + 0.6 + (3 + 0.64 + 0.33) / 2.0 + 0.345}]
 set hpc [halfwidth 8 1]
 mos XMPC1 pfet_01v8_lvt 3 1 8 1 [expr {$xmid - $hpc}] $yP1
 mos XMPC2 pfet_01v8_lvt 3 1 8 1 [expr {$xmid + $hpc}] $yP1
-foreach {name s d} {XMPC1 fp OUTP XMPC2 fn OUTN} {
+# The outer source columns of the cascodes, and the middle b1 column of
+# XMPB1C, join their neighbours on metal2 instead of dropping, to stay
+# clear of the PMOS source drains dropping from above.
+proc strap {name k1 k2} {
+    set y [expr {[rowy $name] + 1.0}]
+    v1 [colx $name $k1] $y
+    v1 [colx $name $k2] $y
+    rect metal2 [colx $name $k1] [expr {$y - 0.13}] [colx $name $k2] [expr {$y + 0.13}]
+}
+foreach {name s d outer inner} {XMPC1 fp OUTP 0 2 XMPC2 fn OUTN 8 6} {
     gatebar $name 0 7 [gbot $name]
     drop vbpc [gatex $name 3] [gbot $name] ch2 1
-    foreach k {0 2 4 6 8} {sd $name $k 0 $s ch3}
+    foreach k {0 2 4 6 8} {if {$k != $outer} {sd $name $k 0 $s ch3}}
+    strap $name $outer $inner
     foreach k {1 3 5 7} {sd $name $k 0 $d ch2}
 }
 set x [expr {$xmid + 2 * $hpc + [halfwidth 4 1]}]
 mos XMPB1C pfet_01v8_lvt 3 1 4 1 $x $yP1
 gatebar XMPB1C 0 3 [gbot XMPB1C]
 drop vbpc [gatex XMPB1C 1] [gbot XMPB1C] ch2 1
-foreach k {0 2 4} {sd XMPB1C $k 0 b1 ch3}
+foreach k {0 4} {sd XMPB1C $k 0 b1 ch3}
+strap XMPB1C 2 4
 foreach k {1 3} {sd XMPB1C $k 0 vbp ch2}
 set x [expr {$x + [halfwidth 4 1] + [halfwidth 1 1.2]}]
 mos XMPB2 pfet_01v8_lvt 0.42 1.2 1 1 $x $yP1
@@ -276,19 +287,18 @@ set y0 [expr {[rtop XMPC1] + 0.4}]
 # PMOS SOURCE ROW
 # XMP1 (fp) and XMP2 (fn) interdigitated on one diffusion, 14 fingers
 # (L 2 um, W 8 um), drains A B A B A B A B; XMPB1 and XMPB3 share a source.
-channel ch3 {fp fn b1 P1B P2B VDD}
-channel ch3u {fp fn b1 vbp vbnc OUTP OUTN rp rn cmfb rpb rnb}
+channel ch3 {P1B P2B VDD fp fn b1 vbp vbnc OUTP OUTN rp rn cmfb rpb rnb}
 set yP0 [expr {$y0 + 0.6 + (8 + 0.64 + 0.33) / 2.0 + 0.345}]
 mos XMP pfet_01v8 8 2 14 1 $xmid $yP0
 mos XMPB pfet_01v8 8 2 2 1 [expr {$xmid - [halfwidth 14 2] - [halfwidth 2 2]}] $yP0
 gatebar XMP 0 13 [gbot XMP]
-drop vbp [gatex XMP 6] [gbot XMP] ch3u 1
-foreach {k net} {0 fp 2 fn 4 fp 6 fn 8 fp 10 fn 12 fp 14 fn} {sd XMP $k 0 $net ch3u}
+drop vbp [gatex XMP 6] [gbot XMP] ch3 1
+foreach {k net} {0 fp 2 fn 4 fp 6 fn 8 fp 10 fn 12 fp 14 fn} {sd XMP $k 0 $net ch3}
 foreach k {1 3 5 7 9 11 13} {sd XMP $k 0 VDD chT}
 gatebar XMPB 0 1 [gbot XMPB]
-drop vbp [gatex XMPB 0] [gbot XMPB] ch3u 1
-sd XMPB 0 0 b1 ch3u
-sd XMPB 2 0 vbnc ch3u
+drop vbp [gatex XMPB 0] [gbot XMPB] ch3 1
+sd XMPB 0 0 b1 ch3
+sd XMPB 2 0 vbnc ch3
 sd XMPB 1 0 VDD chT
 set y0 [expr {[rtop XMP] + 0.4}]
 
@@ -305,8 +315,8 @@ proc mim {name side net_top net_bottom x y} {
     set half [expr {$side / 2.0}]
     set xtop [expr {$x - 0.73}]
     set xbot [expr {$x + $half + 0.67}]
-    lappend drops [list $net_top $xtop [expr {$y - $half + 0.4}] ch3u m4]
-    lappend drops [list $net_bottom $xbot [expr {$y - $half + 0.2}] ch3u m4]
+    lappend drops [list $net_top $xtop [expr {$y - $half + 0.4}] ch3 m4]
+    lappend drops [list $net_bottom $xbot [expr {$y - $half + 0.2}] ch3 m4]
 }
 set x [expr {[colx XMP 0] - 0.3}]
 foreach {name side top bottom} {
@@ -330,7 +340,7 @@ foreach d $drops {
     set y2 $track($channel,$net)
     if {$layer eq "m4"} {
         pad metal4 $x [expr {($y + $y2) / 2.0}] 0.34 [expr {abs($y - $y2)}]
-        pad metal4 $x $y2 0.34 0.34
+        pad metal4 $x $y2 0.34 0.72
         pad via3 $x $y2 0.32 0.32
         pad metal3 $x $y2 0.52 0.34
         lappend m4segs [list $net $x [expr {min($y, $y2)}] [expr {max($y, $y2)}]]
@@ -360,6 +370,7 @@ proc clear {x} {
 }
 proc riser {net xr} {
     global track span busy m4segs
+    if {[llength [array names track *,$net]] < 2} return
     set ys {}
     foreach key [lsort [array names track *,$net]] {
         set yt $track($key)
