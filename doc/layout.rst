@@ -4,7 +4,7 @@ Layout
 OTA
 ---
 
-The OTA is drawn by layout/ota.tcl, which places the kit's Magic device generators and wires them with plain paint commands. ``make build/layout/ota.gds`` writes the GDS, and ``make doc/ota_layout.png`` draws the plot below. The cell measures 46.8 um by 70.2 um (3288 um²).
+The OTA is drawn by layout/ota.tcl, which places the kit's Magic device generators and wires them with plain paint commands. ``make build/layout/ota.gds`` writes the GDS, and ``make doc/ota_layout.png`` draws the plot below. The cell measures 46.8 um by 67.5 um (3160 um²).
 
 .. image:: ota_layout.png
    :width: 300
@@ -37,7 +37,7 @@ Checks, from ``signoff run signoff/ota.toml``:
    * - lvs (Magic and netgen against build/netlist/ota.spice)
      - match
    * - pex (capacitance only)
-     - 558 fF of wiring capacitance
+     - 542 fF of wiring capacitance
    * - faults (tests/faults/ota_open_drain.patch)
      - caught by lvs
 
@@ -56,17 +56,17 @@ Extracted figures of ota1_ac, with the OTA extracted and both integrators still 
    * - tt
      - 69.50
      - 83.0
-     - 80.6
-     - 87.4
+     - 80.5
+     - 86.8
    * - ss_cold
      - 69.41
      - 83.5
      - 86.3
-     - 88.4
+     - 87.8
    * - ff_hot
      - 68.35
      - 82.1
-     - 78.5
-     - 87.5
+     - 78.4
+     - 87.0
 
 The row ota1_gain_drawn stays open in signoff/pending until the integrators are drawn, since signoff judges a row whose bench holds undrawn blocks as met on the schematic only. Mismatch was not simulated.
