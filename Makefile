@@ -23,9 +23,14 @@ layout: $(LAYOUTS)
 
 build/layout/%.gds: layout/%.tcl
 	@mkdir -p $(@D)
+	@rm -f $@
 	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) </dev/null >$*.log 2>&1 \
 	  || { tail -20 $*.log; exit 1; }
 	@test -s $@ || { echo "layout script of $* wrote no $@"; exit 1; }
+
+# Magic's PNM plot draws no fill colours without a display, so KLayout renders the GDS.
+doc/%_layout.png: build/layout/%.gds
+	klayout -b -r scripts/layout_png.py -rd gds=$< -rd png=$@
 
 clean:
 	rm -rf build
