@@ -69,4 +69,4 @@ Extracted figures of ota1_ac, with the OTA extracted and both integrators still 
      - 78.4
      - 87.0
 
-The row ota1_gain_drawn stays open in signoff/pending until the integrators are drawn, since signoff judges a row whose bench holds undrawn blocks as met on the schematic only. Mismatch was not simulated.
+In signoff/ota.toml the OTA is the only listed cell, and the two integrators that load it in ota1_ac come from their schematics through the configuration's SPICE includes, so the row ota1_gain_drawn is judged on the extracted OTA. Mismatch was not simulated.
