@@ -3,6 +3,7 @@ CELLS   := ota integrator1_sc integrator2_sc comparator bias clock_generator
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS := $(patsubst cells/%.sch,build/netlist/%.spice,$(wildcard cells/*.sch))
 CONFIG  := signoff/mudsig.toml
+CONFIGS := $(filter-out %.limits.toml $(CONFIG),$(wildcard signoff/*.toml)) $(CONFIG)
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
 
@@ -40,10 +41,10 @@ loop: netlist
 	tclsh scripts/convert.tcl
 
 # TESTS AND SIGN-OFF
-test: netlist
+test: netlist layout
 	tclsh tests/run.tcl
 	tclsh scripts/ideal_run.tcl
-	signoff run $(CONFIG)
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
