@@ -57,3 +57,9 @@ Comparator offset counted as wrong decisions
 
 First decision after reset not fixed
   At the first P2 after RSTN rises, x2 is only about ±35 uV and its sign follows the input, so the first decision is 0 at -1/2 and 0 FS and 1 at +1/2 FS at tt. agree starts the ideal loop with each run's own first decision.
+
+Wrong decisions judged against the middle of a wide band
+  In a 12-cycle run at tt, decisions at x2 = -2.6 mV (one) and -2.4 mV (zero) left a band of equally good thresholds from -2.4 to +25 mV, and its middle, 12.6 mV, made the first decision count as wrong. Wrong decisions are now counted at the threshold within ±25 mV that leaves the fewest, the one nearest zero among equals.
+
+Comparator output flipped at P1's rise at ss_cold
+  In agree at ss_cold, 0 FS, cycle 263, the comparator decided 0 correctly on x2 = -76 mV, and D and DOUT then went high about 108 ns after CLK rose, as P1 rose, while the StrongARM was precharging. The flipped D drove the second integrator's reference in P1 and was read as the decision.
