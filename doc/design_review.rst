@@ -40,7 +40,7 @@ The plan was read by three independent reviews before design work, and again aft
      - the 256-cycle mean leaves up to 1.2% FS depending on the start state
      - moderate
      - the agreement bench runs the model with the transistor run's reset and lead-in; offset and gain error together under 0.5% FS
-     - the ideal run's residues from reset and from 16 random start states (run)
+     - the ideal run's residues from reset and from 16 random start states (run); int1_dc measures the first integrator's offset and gain error together at -1/2, 0 and +1/2 FS with decisions that cancel the input, held at 0.5% FS at every corner and over four mismatch seeds by own rows (run with signoff sim: at most 0.103% FS at the corners and 0.178% FS with mismatch)
    * - R7 power-up order
      - references present before VDD forward-bias the VREFP switch wells
      - moderate
