@@ -6,7 +6,7 @@ CONFIG  := signoff/mudsig.toml
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
 
-.PHONY: all netlist layout ideal loop test clean plot-loop
+.PHONY: all netlist layout ideal loop test clean plot-loop crossings
 
 all: loop
 
@@ -44,6 +44,10 @@ test: netlist
 
 ideal:
 	tclsh scripts/ideal_run.tcl
+
+# CROSSINGS
+crossings: netlist
+	tclsh scripts/crossings.tcl $(BENCHES)
 
 # PLOTS
 plot-loop: netlist
