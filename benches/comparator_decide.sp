@@ -31,7 +31,9 @@ cdout dout 0 20f
 
 .control
 set num_threads=1
-tran 0.2n 42.966u
+* At ff, 85 C and 1.62 V the latch regenerates in 0.8 ns, and 0.2 ns steps decided every
+* 1 mV input wrongly. 0.1 ns steps decide them right at every corner run.
+tran 0.1n 42.966u
 meas tran vsupply find v(vdd) at=1u
 let half = vsupply/2
 let split = abs(v(xdut.q) - v(xdut.qb))
