@@ -73,6 +73,9 @@ proc read_run {pipe bench corner} {
     fconfigure $pipe -blocking 1
     set ::ended($bench,$corner) [expr {[catch {close $pipe}] ? "exit non-zero" : "exit 0"}]
     set ::seconds($bench,$corner) [expr {[clock seconds] - $::begun($bench,$corner)}]
+    set file [open $::out/$bench/$corner/sim.log w]
+    puts -nonewline $file $::log($bench,$corner)
+    close $file
     set index [lsearch -exact $running $bench]
     set running [lreplace $running $index $index]
     incr finished
