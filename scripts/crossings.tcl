@@ -14,7 +14,13 @@ set targets {
 
 # BENCHES AND CORNERS
 # int1_step goes first, since it takes 5 to 8 minutes a corner.
+# With --table, the table is made again from the runs' saved output, and nothing is run.
 set benches {int1_step ota1_ac ota2_ac ota_swing clock_edges comparator_decide bias_start}
+set run_benches 1
+if {[lindex $argv 0] eq "--table"} {
+    set run_benches 0
+    set argv [lrange $argv 1 end]
+}
 if {[llength $argv] > 0} {
     set benches $argv
 }
@@ -39,7 +45,6 @@ foreach bench $benches {
 }
 set running {}
 set finished 0
-set total [expr {[llength $benches] * [llength $corners]}]
 
 proc start_runs {} {
     global benches queue running slots config out
@@ -86,8 +91,10 @@ proc read_run {pipe bench corner} {
     }
 }
 
-start_runs
-vwait all_done
+if {$run_benches} {
+    start_runs
+    vwait all_done
+}
 
 # RESULTS
 # signoff prints "BENCH CORNER: name=value, ..." with a range "low..high" for a name printed more
@@ -100,7 +107,16 @@ set rows [open $out/rows.csv w]
 puts $rows "configuration,bench,corner,row,value,limit,status,source"
 foreach bench $benches {
     foreach corner $corners {
-        set text $::log($bench,$corner)
+        set saved $out/$bench/$corner/sim.log
+        if {![file exists $saved]} {
+            incr failed_runs
+            puts "FAILED $bench at $corner: not run"
+            set figure($bench,$corner) {}
+            continue
+        }
+        set file [open $saved]
+        set text [read $file]
+        close $file
         set source ""
         regexp -line {Not a sign-off\. (\S+) of} $text -> source
         set source [string tolower $source]
@@ -113,10 +129,28 @@ foreach bench $benches {
                 }
             }
         }
+
+        # signoff shortens a long line to "... and N more", so the rest come from ngspice's log.
+        if {[regexp -line "^$bench $corner: .* and \\d+ more\$" $text]} {
+            set log [open $out/$bench/$corner/spec/$bench/$corner/run.log]
+            set printed [dict create]
+            foreach line [split [read $log] \n] {
+                if {[regexp {^(\w+)\s*=\s*([-+0-9.eE]+)\s*$} $line -> name value]} {
+                    dict set printed $name $value
+                }
+            }
+            close $log
+            dict for {name value} $printed {
+                if {![dict exists $figures $name]} {
+                    lappend figures $name $value
+                    puts $csv "$config,$bench,$corner,$name,$value,$source"
+                }
+            }
+        }
         set figure($bench,$corner) $figures
         if {[llength $figures] == 0} {
             incr failed_runs
-            puts "FAILED $bench at $corner: no figure ($::ended($bench,$corner)), see $out/$bench/$corner"
+            puts "FAILED $bench at $corner: no figure, see $saved"
         }
         foreach {match name status where value limit} [regexp -all -line -inline \
                 {^row (\S+), (met|missed) on the (\S+): (.*?) \((.*)\) at \S+$} $text] {
@@ -180,5 +214,5 @@ close $table
 set file [open $out/table.md]
 puts [read $file]
 close $file
-puts "$finished runs, $failed_runs without figures, $missed rows or targets missed; $out/figures.csv, $out/rows.csv"
+puts "$finished runs now, $failed_runs without figures, $missed rows or targets missed; $out/figures.csv, $out/rows.csv"
 exit [expr {$failed_runs > 0}]
