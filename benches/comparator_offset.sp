@@ -1,20 +1,20 @@
 comparator input offset by a binary search on a DC input, one decision a run
-.param vin = 0
 
 * SUPPLIES
 vdd vdd 0 {vdd}
 vss vss 0 0
 
 * CLOCK AND RESET
-* CK rises once at 200 ns, after a precharge. RSTN stays high, and the SR latch starts with D low.
-vck ckx 0 pulse(0 {vdd} 200n 2n 2n 1u 2u)
+* CK rises once at 20 ns, after the operating point with CK low has precharged the latch. RSTN
+* stays high, and the SR latch starts with D low.
+vck ckx 0 pulse(0 {vdd} 20n 2n 2n 1u 2u)
 rck ckx ck 50
 vrst rstx 0 {vdd}
 rrst rstx rstn 50
 
 * INPUT
-ep inpx 0 vol='0.9 + vin/2'
-en innx 0 vol='0.9 - vin/2'
+vinp inpx 0 dc 0.9
+vinn innx 0 dc 0.9
 rinp inpx inp 1k
 rinn innx inn 1k
 
@@ -27,7 +27,7 @@ cdout dout 0 20f
 
 .control
 set num_threads=1
-save v(d) v(xdut.q) v(xdut.qb)
+save v(vdd) v(d) v(xdut.q) v(xdut.qb)
 let bad_runs = 0
 let decisions = 0
 let wrong = 0
@@ -39,6 +39,7 @@ let ends_ok = 1
 * SEARCH
 * Each tran makes a plot of its own, so the search lives in the const plot and every run's plot is
 * destroyed once read. up is 1 when D went high, and a run whose latch did not regenerate is bad.
+* The inputs are altered in place with no reset, so every decision sees the same mismatch draw.
 let steps = 14
 let trials = steps + 6
 let probe = vector(trials)
@@ -56,16 +57,17 @@ while k < trials
   if k >= steps + 2
     let vtest = trip + probe[k]
   end
-  set value = $&vtest
-  alterparam vin = $value
-  reset
-  tran 0.05n 240n
+  let level_p = 0.9 + vtest / 2
+  let level_n = 0.9 - vtest / 2
+  alter @vinp[dc] = $&level_p
+  alter @vinn[dc] = $&level_n
+  tran 0.05n 60n
   let vhalf = v(vdd)[0] / 2
   let split = abs(v(xdut.q) - v(xdut.qb))
   let tregen = -1
   let dsample = -1
-  meas tran tregen when split=vhalf rise=1 td=201n
-  meas tran dsample find v(d) at=235n
+  meas tran tregen when split=vhalf rise=1 td=21n
+  meas tran dsample find v(d) at=55n
   let regenerated = tregen gt 0 and dsample ge 0
   let high = dsample gt vhalf
   set regenerated = $&regenerated
