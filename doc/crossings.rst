@@ -1,0 +1,265 @@
+Corner crossings
+================
+
+The locked corners push every parameter the same way. ss_cold has slow devices, -40 C, 1.62 V and high resistors and capacitors, and ff_hot has fast devices, 85 C, 1.98 V and low passives. The specification's ranges (1.62 to 1.98 V, -40 to 85 C) also allow the mixed cases, so we ran each block's shortest bench once at four crossing corners before counting the corners as closed. These runs are not part of CI.
+
+Corners
+-------
+
+The kit moves resistors and capacitors together, low or high, so each crossing uses one of those two settings.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Devices
+     - VDD
+     - Temperature
+     - Resistors and capacitors
+     - Reason
+   * - ss_cold_lowrc
+     - ss
+     - 1.62 V
+     - -40 C
+     - low
+     - Slow and cold with the passives on the other side. The bias resistor sets the highest current of a slow corner (IB1 1.08 uA against 0.77 uA at ss_cold), so headroom is shortest, and the small capacitors put g near its lower bound.
+   * - ff_hot_lowv
+     - ff
+     - 1.62 V
+     - 85 C
+     - low
+     - Fast and hot at the lowest supply, with ff_hot's passives. The OTAs have the least gain and headroom together, and IB1 is highest (1.32 uA).
+   * - ff_hot_lowv_highrc
+     - ff
+     - 1.62 V
+     - 85 C
+     - high
+     - The same as ff_hot_lowv with the largest capacitors and the least bias current, so settling is slowest for a fast, hot, low-supply corner.
+   * - ff_hot_highrc
+     - ff
+     - 1.98 V
+     - 85 C
+     - high
+     - Fast devices against high passives at the highest supply. The clock generator is fastest while the loads are largest, so the switch edges come closest.
+
+Slow devices with high passives (ss_cold) and fast devices with low passives at 1.98 V (ff_hot) are the locked corners, and the README gives their figures.
+
+How the runs are made
+---------------------
+
+crossings/mudsig.toml includes signoff/mudsig.toml, so it has the same cells, benches, rows and locked limits, and adds the four corners and the comparator offset bench. It lies outside signoff/, so CI does not run it, and `signoff validate crossings/mudsig.toml` accepts it.
+
+``make crossings`` runs scripts/crossings.tcl, which calls ``signoff sim crossings/mudsig.toml BENCH --corner C -j 1 --out build/crossings/BENCH/C`` for seven benches at the four corners. Three runs go at a time, each ngspice run on one thread. signoff empties a bench's sim folder when a run starts, so each run gets its own --out folder, and the corners of one bench run one after another. The script writes build/crossings/table.md (every figure printed), figures.csv and rows.csv (every row and plan target with its status). ``tclsh scripts/crossings.tcl --table`` rebuilds them from the saved runs.
+
+The last whole run took 24 minutes of wall time, with other runs sharing the machine. int1_step takes 5 to 7 minutes a corner, and every other bench under 3 minutes.
+
+Results
+-------
+
+Every figure comes from the schematics with estimated wire loads (configuration crossings/mudsig.toml, source schematic). The OTA range and g have no row, so the script holds them to the architecture's targets.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (row)
+     - Limit
+     - ss_cold_lowrc
+     - ff_hot_lowv
+     - ff_hot_lowv_highrc
+     - ff_hot_highrc
+     - Bench
+   * - bias start-up (bias_startup)
+     - at most 20 us
+     - 11.26 us
+     - 10.10 us
+     - 10.17 us
+     - 8.82 us
+     - bias_start
+   * - IB1 at the operating point
+     - 0.5 to 2 uA
+     - 1.078 uA
+     - 1.320 uA
+     - 0.949 uA
+     - 0.969 uA
+     - bias_start
+   * - OTA1 DC gain (ota1_gain)
+     - at least 60 dB
+     - 69.4 dB
+     - 67.2 dB
+     - 67.2 dB
+     - 68.4 dB
+     - ota1_ac
+   * - OTA1 phase margin, integrating (ota1_pm)
+     - at least 60°
+     - 83.2°
+     - 83.2°
+     - 84.7°
+     - 84.9°
+     - ota1_ac
+   * - OTA1 phase margin as follower (ota1_follower_pm)
+     - at least 45°
+     - 85.9°
+     - 81.0°
+     - 83.7°
+     - 83.2°
+     - ota1_ac
+   * - OTA1 CMFB phase margin (ota1_cmfb_pm)
+     - at least 45°
+     - 87.7°
+     - 86.6°
+     - 86.4°
+     - 86.2°
+     - ota1_ac
+   * - OTA2 phase margin, worse phase (ota2_pm)
+     - at least 45°
+     - 61.1°
+     - 58.0°
+     - 60.9°
+     - 61.3°
+     - ota2_ac
+   * - OTA2 CMFB phase margin, worse phase (ota2_cmfb_pm)
+     - at least 45°
+     - 62.8°
+     - 61.7°
+     - 56.7°
+     - 56.4°
+     - ota2_ac
+   * - OTA1 output range a side, gain at least 60 dB
+     - 0.55 to 1.25 V
+     - 0.491 to 1.318 V
+     - **0.566** to 1.251 V
+     - **0.566** to 1.251 V
+     - 0.289 to 1.538 V
+     - ota_swing
+   * - OTA2 output range a side (IB 0.5 uA)
+     - 0.55 to 1.25 V
+     - 0.467 to 1.342 V
+     - 0.540 to 1.276 V
+     - 0.540 to 1.276 V
+     - 0.261 to 1.565 V
+     - ota_swing
+   * - first integrator error (int1_settling)
+     - at most 0.1%
+     - 0.00024%
+     - 0.0069%
+     - 0.0086%
+     - 0.00033%
+     - int1_step
+   * - a1
+     -
+     - 0.2426
+     - 0.2426
+     - 0.2523
+     - 0.2524
+     - int1_step
+   * - g
+     - 5e-4 to 8e-4
+     - 5.28e-4
+     - 5.36e-4
+     - 6.34e-4
+     - 6.18e-4
+     - int1_step
+   * - smallest switch-edge separation (clock_edge_separation)
+     - at least 8 ns
+     - 22.6 ns
+     - 17.2 ns
+     - 21.1 ns
+     - 12.5 ns
+     - clock_edges
+   * - glitches on RA*, RB*, D2P, D2N (clock_glitches)
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - clock_edges
+   * - P2's delay after CLK's fall
+     -
+     - 58.3 ns
+     - 41.3 ns
+     - 52.9 ns
+     - 33.4 ns
+     - clock_edges
+   * - comparator wrong decisions in 10 (comparator_errors)
+     - 0
+     - 0
+     - 0 (5 with 0.2 ns steps)
+     - 0 (5 with 0.2 ns steps)
+     - 0
+     - comparator_decide
+   * - D moving on a repeat (comparator_hold)
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - comparator_decide
+   * - comparator decision, CK to D
+     -
+     - 1.96 ns
+     - 1.07 ns
+     - 1.07 ns
+     - 0.99 ns
+     - comparator_decide
+
+Every row holds at every crossing. The OTA's bench feeds IBIAS from an ideal 1 uA (OTA1) or 0.5 uA (OTA2) mirror, and the comparator contains no kit resistor or capacitor, so ota_swing and comparator_decide give the same figures with low and high passives.
+
+Failures at the crossings
+-------------------------
+
+**Comparator decisions at ff, 85 C and 1.62 V.** The first run gave 5 wrong decisions in 10 (comparator_errors) at ff_hot_lowv and ff_hot_lowv_highrc. Every ±1 mV input was decided with the wrong sign, and every ±0.3 V input was right. The comparator was not at fault. The latch regenerates in 0.79 ns there, and the bench's 0.2 ns transient steps spanned that. With 0.1 ns steps the same deck makes no wrong decision, and the offset bench (0.05 ns steps) finds the trip point within 6 uV of zero at that corner. benches/comparator_decide.sp now uses 0.1 ns steps. The locked corners still give 0 errors with it (tt, ss_cold, ff_hot), and CK to D reads 1.11, 1.96 and 0.99 ns, against 1.36, 2.08 and 0.89 ns with the coarser steps. Each run takes about two minutes instead of one.
+
+**OTA1 output range at ff, 85 C and 1.62 V.** With gain at least 60 dB, OTA1 reaches 0.566 to 1.251 V a side, 17 mV short of the architecture's 0.9 ± 0.35 V on the low side. The range is symmetric about the output common mode (0.909 V), so the limit is the PMOS side at VDD - 0.37 V, which the other output reaches when this one is at 0.566 V. At ss_cold the same side stops at VDD - 0.30 V, so the loss comes from the PMOS sources' and cascodes' larger saturation voltage at 85 C. OTA2 at 0.5 uA covers the range (0.540 to 1.276 V). No row uses the range, and x1 needs about 0.19 V a side, so the loop is not at risk. In the loop the bias cell gives OTA1 1.32 uA at ff_hot_lowv, which will narrow the range a little further. A fix is for the OTA's designer: more PMOS cascode units, or a PMOS cascode bias some 30 mV lower at 85 C, buys the missing headroom. We did not change the OTA, since it is being drawn at the same time.
+
+Comparator offset under mismatch
+--------------------------------
+
+benches/comparator_offset.sp drives the comparator as comparator_decide does (1 kOhm a side at a 0.9 V common mode, CK through 50 Ohm with 2 ns edges, D, DB and DOUT loaded with 10, 5 and 20 fF). Each transient makes one decision on a DC input. It starts from the operating point with CK low, which leaves the latch precharged, and CK rises at 20 ns, with 0.05 ns steps. A binary search over ±0.1 V takes 14 decisions and finds the trip point (the input INP - INN at which D turns) to 6 uV. The inputs are altered in place between decisions, so every decision of a run sees the same mismatch draw. Decisions at 1 mV and 10 mV on either side of the trip point must follow the sign, and the count of wrong ones is printed beside the offset. A decision that does not regenerate, or a trip point outside ±0.1 V, leaves the run without a figure. A first version changed the inputs with alterparam and reset, and waited 200 ns for CK. It gave the same trip points to every printed digit in four samples, four times slower.
+
+The command is ``signoff sim crossings/mudsig.toml comparator_offset --corner C --samples 30 -j 1 --out build/offset/C``, with signoff's fixed seeds (samples 1 to 30), and a sample takes about 8 s. Without mismatch the trip point is 6 uV, one search step from zero, at tt and at ff_hot_lowv.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Mean trip point
+     - Sigma
+     - Worst magnitude
+     - Samples above 10 mV
+     - Wrong decisions around the trip point
+   * - tt
+     - -1.31 mV
+     - 8.29 mV
+     - 17.73 mV
+     - 8 of 30
+     - 0
+   * - ss_cold
+     - -1.43 mV
+     - 8.58 mV
+     - 17.84 mV
+     - 8 of 30
+     - 0
+   * - ff_hot
+     - -1.37 mV
+     - 8.43 mV
+     - 19.07 mV
+     - 8 of 30
+     - 0
+   * - ff_hot_lowv
+     - -1.70 mV
+     - 9.09 mV
+     - 18.84 mV
+     - 9 of 30
+     - 0
+
+The spread hardly moves with the corner, so it comes from threshold mismatch in the input pair (W 2 um, L 0.5 um) and in the minimum-length latch devices. A 10 mV limit over 30 samples fails at every corner. In front of a 1-bit quantizer with x2 swinging about ±0.25 V a side, an offset of this size only shifts x2's mean, and the loop benches already judge decisions against an offset of up to 25 mV (scripts/loop.tcl). Halving the sigma to meet 10 mV would take about four times the input pair's area and longer latch devices, at the cost of kickback and regeneration time.
+
+crossings/mudsig.toml holds the offset to 25 mV in every sample (row comparator_offset), and the decisions around the trip point to none wrong (comparator_offset_order).
+
+Open items
+----------
+
+- The comparator rows can keep the low-supply case at every locked corner with ``at = {vdd = [1.62, 1.98]}``, which reruns comparator_decide at ff, 85 C and 1.62 V (ff_hot_lowv).
+- The OTA1 range is not a row yet. With ``at = {vdd = [1.62, 1.98]}`` a row on ota_swing.out_low_v and out_high_v would hold it at both supply ends of every locked corner, and it would fail at ff_hot with 1.62 V until the OTA gains its headroom.
+- The crossings with low passives at slow corners and high passives at fast ones cannot be rows of signoff/mudsig.toml, since `at` does not move resistors and capacitors. They passed, so they stay in this note.
+- The offset bench is not in signoff/mudsig.toml yet, and its 30 samples at tt would add about 4 core-minutes to CI.
