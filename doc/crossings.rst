@@ -47,7 +47,7 @@ Slow devices with high passives (ss_cold) and fast devices with low passives at 
 How the runs are made
 ---------------------
 
-crossings/mudsig.toml includes signoff/mudsig.toml, so it has the same cells, benches, rows and locked limits, and adds the four corners and the comparator offset bench. It lies outside signoff/, so CI does not run it, and `signoff validate crossings/mudsig.toml` accepts it.
+crossings/mudsig.toml includes signoff/mudsig.toml, so it has the same cells, benches, rows and locked limits, and adds the four corners and the comparator offset bench. It lies outside signoff/, so CI does not run it, and ``signoff validate crossings/mudsig.toml`` accepts it.
 
 ``make crossings`` runs scripts/crossings.tcl, which calls ``signoff sim crossings/mudsig.toml BENCH --corner C -j 1 --out build/crossings/BENCH/C`` for seven benches at the four corners. Three runs go at a time, each ngspice run on one thread. signoff empties a bench's sim folder when a run starts, so each run gets its own --out folder, and the corners of one bench run one after another. The script writes build/crossings/table.md (every figure printed), figures.csv and rows.csv (every row and plan target with its status). ``tclsh scripts/crossings.tcl --table`` rebuilds them from the saved runs.
 
@@ -202,14 +202,14 @@ Every figure comes from the schematics with estimated wire loads (configuration 
      - 0.99 ns
      - comparator_decide
 
-Every row holds at every crossing. The OTA's bench feeds IBIAS from an ideal 1 uA (OTA1) or 0.5 uA (OTA2) mirror, and the comparator contains no kit resistor or capacitor, so ota_swing and comparator_decide give the same figures with low and high passives.
+With the bench change below, every row holds at every crossing. The OTA's bench feeds IBIAS from an ideal 1 uA (OTA1) or 0.5 uA (OTA2) mirror, and the comparator contains no kit resistor or capacitor, so ota_swing and comparator_decide give the same figures with low and high passives.
 
 Failures at the crossings
 -------------------------
 
-**Comparator decisions at ff, 85 C and 1.62 V.** The first run gave 5 wrong decisions in 10 (comparator_errors) at ff_hot_lowv and ff_hot_lowv_highrc. Every ±1 mV input was decided with the wrong sign, and every ±0.3 V input was right. The comparator was not at fault. The latch regenerates in 0.79 ns there, and the bench's 0.2 ns transient steps spanned that. With 0.1 ns steps the same deck makes no wrong decision, and the offset bench (0.05 ns steps) finds the trip point within 6 uV of zero at that corner. benches/comparator_decide.sp now uses 0.1 ns steps. The locked corners still give 0 errors with it (tt, ss_cold, ff_hot), and CK to D reads 1.11, 1.96 and 0.99 ns, against 1.36, 2.08 and 0.89 ns with the coarser steps. Each run takes about two minutes instead of one.
+**Comparator decisions at ff, 85 C and 1.62 V.** The first run gave 5 wrong decisions in 10 (comparator_errors) at ff_hot_lowv and ff_hot_lowv_highrc. Every ±1 mV input was decided with the wrong sign, and every ±0.3 V input was right. The comparator was not at fault. The latch regenerates in about 0.75 ns there, and the bench's 0.2 ns transient steps spanned that. With 0.1 ns steps the same deck makes no wrong decision, and the offset bench (0.05 ns steps) finds the trip point within 6 uV of zero at that corner. benches/comparator_decide.sp now uses 0.1 ns steps. The locked corners still give 0 errors with it (tt, ss_cold, ff_hot), and CK to D reads 1.11, 1.96 and 0.99 ns, against 1.36, 2.08 and 0.89 ns with the coarser steps. Each run takes about two minutes instead of one.
 
-**OTA1 output range at ff, 85 C and 1.62 V.** With gain at least 60 dB, OTA1 reaches 0.566 to 1.251 V a side, 17 mV short of the architecture's 0.9 ± 0.35 V on the low side. The range is symmetric about the output common mode (0.909 V), so the limit is the PMOS side at VDD - 0.37 V, which the other output reaches when this one is at 0.566 V. At ss_cold the same side stops at VDD - 0.30 V, so the loss comes from the PMOS sources' and cascodes' larger saturation voltage at 85 C. OTA2 at 0.5 uA covers the range (0.540 to 1.276 V). No row uses the range, and x1 needs about 0.19 V a side, so the loop is not at risk. In the loop the bias cell gives OTA1 1.32 uA at ff_hot_lowv, which will narrow the range a little further. A fix is for the OTA's designer: more PMOS cascode units, or a PMOS cascode bias some 30 mV lower at 85 C, buys the missing headroom. We did not change the OTA, since it is being drawn at the same time.
+**OTA1 output range at ff, 85 C and 1.62 V.** With gain at least 60 dB, OTA1 reaches 0.566 to 1.251 V a side, 17 mV short of the architecture's 0.9 ± 0.35 V on the low side. The range is symmetric about the output common mode (0.909 V, 8.8 mV above VCM), so both ends come from one limit, which the other output reaches at 1.252 V when this one is at 0.566 V. At 1.98 V the same OTA reaches down to 0.289 V, so that limit moves with the supply and is the PMOS side, at VDD - 0.37 V. At ss_cold it lies at VDD - 0.30 V, so the likely cause is the larger saturation voltage of the PMOS sources and cascodes at 85 C. OTA2 at 0.5 uA covers the range (0.540 to 1.276 V). No row uses the range, and x1 needs about 0.19 V a side, so the loop is not at risk. In the loop the bias cell gives OTA1 1.32 uA at ff_hot_lowv, which will narrow the range a little further. Meeting 0.55 to 1.25 V takes about 17 mV more PMOS headroom, or 9 mV of it with the output common mode moved down to VCM. More PMOS cascode units or a slightly lower PMOS cascode bias can give it. We did not change the OTA, since it is being drawn at the same time.
 
 Comparator offset under mismatch
 --------------------------------
@@ -261,5 +261,5 @@ Open items
 
 - The comparator rows can keep the low-supply case at every locked corner with ``at = {vdd = [1.62, 1.98]}``, which reruns comparator_decide at ff, 85 C and 1.62 V (ff_hot_lowv).
 - The OTA1 range is not a row yet. With ``at = {vdd = [1.62, 1.98]}`` a row on ota_swing.out_low_v and out_high_v would hold it at both supply ends of every locked corner, and it would fail at ff_hot with 1.62 V until the OTA gains its headroom.
-- The crossings with low passives at slow corners and high passives at fast ones cannot be rows of signoff/mudsig.toml, since `at` does not move resistors and capacitors. They passed, so they stay in this note.
+- The crossings with low passives at slow corners and high passives at fast ones cannot be rows of signoff/mudsig.toml, since ``at`` does not move resistors and capacitors. They passed, so they stay in this note.
 - The offset bench is not in signoff/mudsig.toml yet, and its 30 samples at tt would add about 4 core-minutes to CI.
