@@ -209,7 +209,7 @@ Failures at the crossings
 
 **Comparator decisions at ff, 85 C and 1.62 V.** The first run gave 5 wrong decisions in 10 (comparator_errors) at ff_hot_lowv and ff_hot_lowv_highrc. Every ±1 mV input was decided with the wrong sign, and every ±0.3 V input was right. The comparator was not at fault. The latch regenerates in about 0.75 ns there, and the bench's 0.2 ns transient steps spanned that. With 0.1 ns steps the same deck makes no wrong decision, and the offset bench (0.05 ns steps) finds the trip point within 6 uV of zero at that corner. benches/comparator_decide.sp now uses 0.1 ns steps. The locked corners still give 0 errors with it (tt, ss_cold, ff_hot), and CK to D reads 1.11, 1.96 and 0.99 ns, against 1.36, 2.08 and 0.89 ns with the coarser steps. Each run takes about two minutes instead of one.
 
-**OTA1 output range at ff, 85 C and 1.62 V.** With gain at least 60 dB, OTA1 reaches 0.566 to 1.251 V a side, 17 mV short of the architecture's 0.9 ± 0.35 V on the low side. The range is symmetric about the output common mode (0.909 V, 8.8 mV above VCM), so both ends come from one limit, which the other output reaches at 1.252 V when this one is at 0.566 V. At 1.98 V the same OTA reaches down to 0.289 V, so that limit moves with the supply and is the PMOS side, at VDD - 0.37 V. At ss_cold it lies at VDD - 0.30 V, so the likely cause is the larger saturation voltage of the PMOS sources and cascodes at 85 C. OTA2 at 0.5 uA covers the range (0.540 to 1.276 V). No row uses the range, and x1 needs about 0.19 V a side, so the loop is not at risk. In the loop the bias cell gives OTA1 1.32 uA at ff_hot_lowv, which will narrow the range a little further. Meeting 0.55 to 1.25 V takes about 17 mV more PMOS headroom, or 9 mV of it with the output common mode moved down to VCM. More PMOS cascode units or a slightly lower PMOS cascode bias can give it. We did not change the OTA, since it is being drawn at the same time.
+**OTA1 output range at ff, 85 C and 1.62 V.** With gain at least 60 dB, OTA1 reaches 0.566 to 1.251 V a side, 17 mV short of the architecture's 0.9 ± 0.35 V on the low side. The range is symmetric about the output common mode (0.909 V, 8.8 mV above VCM), so both ends come from one limit, which the other output reaches at 1.252 V when this one is at 0.566 V. At 1.98 V the same OTA reaches down to 0.289 V, so that limit moves with the supply and is the PMOS side, at VDD - 0.37 V. At ss_cold it lies at VDD - 0.30 V, so the likely cause is the larger saturation voltage of the PMOS sources and cascodes at 85 C. OTA2 at 0.5 uA covers the range (0.540 to 1.276 V). No row uses the range, and x1 needs about 0.19 V a side, so the loop is not at risk. In the loop the bias cell gives OTA1 1.32 uA at ff_hot_lowv, which will narrow the range a little further. Meeting 0.55 to 1.25 V takes about 17 mV more PMOS headroom. Moving the output common mode down to VCM alone would just meet it, with under 1 mV to spare. More PMOS cascode units or a slightly lower PMOS cascode bias can give it. We did not change the OTA, since it is being drawn at the same time.
 
 Comparator offset under mismatch
 --------------------------------
