@@ -1,4 +1,4 @@
-comparator input offset by a binary search on a DC input, one decision a run
+comparator input offset by a binary search on a DC input, one decision a transient
 
 * SUPPLIES
 vdd vdd 0 {vdd}
@@ -38,7 +38,7 @@ let ends_ok = 1
 
 * SEARCH
 * Each tran makes a plot of its own, so the search lives in the const plot and every run's plot is
-* destroyed once read. up is 1 when D went high, and a run whose latch did not regenerate is bad.
+* destroyed once read. up is 1 when D went high, and a decision whose latch did not regenerate is bad.
 * The inputs are altered in place with no reset, so every decision sees the same mismatch draw.
 let steps = 14
 let trials = steps + 6
