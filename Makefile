@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml $(CONFIG),$(wildcard signoff/*.toml)) $(CO
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
 
-.PHONY: all netlist layout ideal loop test clean plot-loop
+.PHONY: all netlist layout ideal loop test clean plot-loop crossings
 
 all: loop
 
@@ -50,6 +50,10 @@ test: netlist layout
 
 ideal:
 	tclsh scripts/ideal_run.tcl
+
+# CROSSINGS
+crossings: netlist
+	tclsh scripts/crossings.tcl $(BENCHES)
 
 # PLOTS
 plot-loop: netlist
