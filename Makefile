@@ -21,6 +21,11 @@ build/netlist/%.spice: cells/%.sch
 # LAYOUT
 layout: $(LAYOUTS)
 
+# A drawn block's schematic for LVS, without its estimated wire loads
+build/netlist/drawn/%.spice: build/netlist/%.spice
+	@mkdir -p $(@D)
+	grep -v '^CW' $< >$@
+
 build/layout/%.gds: layout/%.tcl
 	@mkdir -p $(@D)
 	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) </dev/null >$*.log 2>&1 \
