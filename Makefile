@@ -32,6 +32,10 @@ build/layout/%.gds: layout/%.tcl
 	  || { tail -20 $*.log; exit 1; }
 	@test -s $@ || { echo "layout script of $* wrote no $@"; exit 1; }
 
+# Layout pictures come from KLayout in batch, since Magic's plot pnm draws nothing without a display.
+doc/%_layout.png: build/layout/%.gds
+	klayout -b -r scripts/layout_png.py -rd gds=$< -rd png=$@
+
 clean:
 	rm -rf build
 

@@ -50,7 +50,7 @@ load integrator1_sc
 # One metal-3 track a net, summing nodes on top next to the arrays and shielded by VCM and VSS.
 set order {
     RST RSTB P2 P2B RA1 RA1B RA0 RA0B RB1 RB1B RB0 RB0B IN1 IN1B INT INTB FOL FOLB
-    VSS INP INN VREFP VREFN LAP LBP LAN LBN X2P X2N RXP RXN RMP RMN
+    X2P X2N RXP RMP VSS RMN RXN INP INN VREFP VREFN LAP LBP LAN LBN
     AOP AON CIPR CINR CIPL CINL VCM AIN AIP
 }
 set channel 7.0
@@ -89,12 +89,21 @@ set switches {
     MRXNn n 0.42 0.15 X2N RXN P2     MRXNp p 1 0.35 X2N RXN P2B
 }
 
+# Each group of switches starts under its own capacitors, to keep the middle nodes of the
+# T-networks short.
+set cs_x 4.0
+set ci_x [expr {$cs_x + 10 * 13.0 + 4.0}]
+set resonator_x [expr {$ci_x + 10 * 12.0 + 4.0}]
+set group_start [dict create MFOLPn $ci_x MRXPn $resonator_x]
+
 # Rails under the row: VSS on metal 1, VDD on metal 2.
 set vss_rail -6.6
 set vdd_rail -8.1
 set x 2.0
-set row_start $x
 foreach {name kind w l left right gate} $switches {
+    if {[dict exists $group_start $name]} {
+        set x [expr {max($x, [dict get $group_start $name])}]
+    }
     set key $kind-$w-$l
     if {![info exists fet($key)]} {
         set fet($key) [magic::gencell_makecell sky130::sky130_fd_pr__${kind}fet_01v8_lvt w $w l $l nf 1]
@@ -212,7 +221,6 @@ proc unit_array {name x0 y0 pitch columns slots} {
 # Group B sits at (1,0) (5,0) (5,1) on the N side and (3,0) (4,0) (4,1) on the P side, the same offset
 # from the centre on both sides, since an odd count cannot share the centre exactly.
 set array_base [expr {$channel_top + 6.0}]
-set cs_x 4.0
 unit_array cs $cs_x $array_base 13.0 {
     {AIN {LAP LBP} {0 0}}
     {AIP {LAN LBN} {1 0}}
@@ -225,7 +233,6 @@ unit_array cs $cs_x $array_base 13.0 {
 } {5.4 6.4 7.4}
 
 # Ci1: 32 units a side, eight rows, columns P N N P P N N P.
-set ci_x [expr {$cs_x + 10 * 13.0 + 4.0}]
 set ci_column_p {CIPL CIPR {0 0 0 0 0 0 0 0}}
 set ci_column_n {CINL CINR {0 0 0 0 0 0 0 0}}
 unit_array ci $ci_x $array_base 12.0 [list $ci_column_p $ci_column_n $ci_column_n $ci_column_p \
@@ -236,7 +243,7 @@ unit_array ci $ci_x $array_base 12.0 [list $ci_column_p $ci_column_n $ci_column_
 set small [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 3.35 l 3.35]
 set large [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 10.06 l 10.06]
 load integrator1_sc
-set x [expr {$ci_x + 10 * 12.0 + 4.0}]
+set x $resonator_x
 foreach {name w top_net bottom_net} {
     CR1P 3.35 RMP RXP    CR2P 10.06 RMP VSS   CR3P 3.35 AIN RMP
     CR3N 3.35 AIP RMN    CR2N 10.06 RMN VSS   CR1N 3.35 RMN RXN
