@@ -5,12 +5,13 @@ NETLISTS := $(patsubst cells/%.sch,build/netlist/%.spice,$(wildcard cells/*.sch)
 CONFIG  := signoff/mudsig.toml
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
+DRAWN   := $(patsubst layout/%.tcl,build/netlist/drawn/%.spice,$(wildcard layout/*.tcl))
 
 .PHONY: all netlist layout ideal loop test clean plot-loop
 
 all: loop
 
-netlist: $(NETLISTS)
+netlist: $(NETLISTS) $(DRAWN)
 
 build/netlist/%.spice: cells/%.sch
 	@mkdir -p $(@D) $(HOME)/.xschem

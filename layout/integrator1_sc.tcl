@@ -47,7 +47,8 @@ cellname create integrator1_sc
 load integrator1_sc
 
 # CHANNEL TRACKS
-# One metal-3 track a net, summing nodes on top next to the arrays and shielded by VCM and VSS.
+# One metal-3 track a net. The summing nodes run on top, between VCM and the arrays' dummy rings,
+# and VSS runs between the two T-network middle nodes.
 set order {
     RST RSTB P2 P2B RA1 RA1B RA0 RA0B RB1 RB1B RB0 RB0B IN1 IN1B INT INTB FOL FOLB
     X2P X2N RXP RMP VSS RMN RXN INP INN VREFP VREFN LAP LBP LAN LBN
@@ -281,8 +282,5 @@ foreach net $ports {
 pin VDD metal2 1.2 $vdd_rail
 pin VSS metal1 1.2 $vss_rail
 
-select top cell
-puts "integrator1_sc: [box size] internal units"
-save integrator1_sc
 gds write integrator1_sc.gds
 quit -noprompt

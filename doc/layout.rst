@@ -1,0 +1,89 @@
+Layout
+======
+
+First integrator
+----------------
+
+The switches and capacitors of the first integrator (``integrator1_sc``) are drawn by
+``layout/integrator1_sc.tcl``. The script places the kit's Magic device generators (the LVT
+transistors with their guard rings and ``cap_mim_m3_1``), wires them with plain boxes and writes
+``build/layout/integrator1_sc.gds`` (``make build/layout/integrator1_sc.gds``). The cell is
+317.5 um by 153.1 um (48,587 um²). ``make doc/integrator1_sc_layout.png`` draws the picture in
+``doc/integrator1_sc_layout.png`` with KLayout in batch, because Magic's ``plot pnm`` gives a blank
+image without a display.
+
+.. image:: integrator1_sc_layout.png
+
+Placement
+~~~~~~~~~
+
+We place the 44 switches in one row along the bottom edge, each in its own guard ring, with the VSS
+rail on metal 1 and the VDD rail on metal 2 under the row. The row is split into three groups, each
+under the capacitors it serves: the input and reference switches under Cs1, the follower, integrate
+and reset switches under Ci1, and the resonator switches under the T-networks.
+
+Between the row and the capacitors runs a channel of 42 metal-3 tracks, one for each net. Switch
+terminals rise to their tracks on metal 2, and capacitor buses come down on metal 4. The summing
+nodes AIN and AIP are the top two tracks, closest to the arrays, with VCM below them. VSS runs between
+the middle nodes of the two T-networks, so that neither couples to the other. Every port is
+labelled on its track (VDD and VSS on their rails) at the left edge.
+
+Capacitors and matching
+~~~~~~~~~~~~~~~~~~~~~~~
+
+Cs1 and Ci1 use one unit, a 7.7 um square MIM of 125 fF. Ci1 is 32 units a side instead of one
+44.53 um plate, which is over the generator's 30 um limit. With identical units, a1 = 8/32 is a
+count ratio, and the unit's edge and wiring capacitance scale with it.
+
+- Cs1 is 16 units in two rows of eight, with the columns P N N P P N N P (P units have their top
+  plate on AIN, N units on AIP), so that both sides share the array's centroid.
+- Group B has three units a side, at columns and rows (3,0), (4,0) and (4,1) on the P side and
+  (1,0), (5,0) and (5,1) on the N side. An odd count cannot share the centre exactly, so both sides
+  carry the same offset from it (a sixth of a pitch in each direction), which is common mode.
+- Ci1 is 64 units in eight rows of eight with the same column pattern.
+- Each array has a ring of dummy units (20 around Cs1, 36 around Ci1). Their plates are shorted,
+  joined on metal 3 and tied to VSS, and LVS drops them as shorted devices.
+- Each unit's top plate goes left on metal 4 to a bus in the gap beside it, and its bottom plate
+  goes right on metal 3 to a bus in the next gap, so every unit is wired alike.
+- The T-networks (3.35 um, 10.06 um and 3.35 um units) sit to the right of Ci1, with the N side
+  mirrored.
+
+Checks
+~~~~~~
+
+The block's configuration, ``signoff/integrator1_sc.toml``, compares the layout with
+``build/netlist/drawn/integrator1_sc.spice``. That netlist is the schematic without its estimated
+wire loads, which LVS would refuse as ideal elements. The OTA, the clock generator and the second
+integrator are simulated from their schematics.
+
+========== ================================================================ ===========================
+Check      Command                                                          Result
+========== ================================================================ ===========================
+DRC        ``signoff run signoff/integrator1_sc.toml --only drc,lvs``       0 errors (KLayout deck and
+                                                                            Magic's full rules)
+LVS        same run                                                         circuits match uniquely
+Fault      the patch ``tests/faults/integrator1_sc_unit_in_group_b.patch``  LVS fails (group A 4 units,
+           with ``--only drc,lvs``                                          group B 5 on the P side)
+========== ================================================================ ===========================
+
+Extracted figures
+~~~~~~~~~~~~~~~~~
+
+``signoff sim signoff/integrator1_sc.toml int1_step --corner X`` simulates the extracted cell
+(capacitance only) at each corner. The first row is the schematic, from
+``signoff sim signoff/mudsig.toml int1_step --corner tt``.
+
+=================== ============= ======= ========== ============ =============
+Netlist, corner     error_pct (%) a1      g          edge_sep_ns  offset_v (V)
+=================== ============= ======= ========== ============ =============
+schematic, tt       0.00073       0.25045 5.806e-4   18.17        6.6e-5
+extracted, tt       0.00033       0.25034 6.722e-4   18.65        -4.0e-4
+extracted, ss_cold  0.00063       0.25007 6.893e-4   34.06        -3.3e-4
+extracted, ff_hot   FF_ERR        FF_A1   FF_G       FF_SEP       FF_OFF
+=================== ============= ======= ========== ============ =============
+
+The settling error stays far under the 0.1 % limit. a1 holds at 1/4, because Magic adds about
+6.5 fF between the plates of every 7.7 um unit, in Cs1 and Ci1 alike. The resonator gain g rises
+from 5.8e-4 to 6.7e-4, still inside 5e-4 to 8e-4. The middle node RMP carries 35 fF of wiring
+(the schematic estimates 3 fF), but 4 fF of it couples to RXP and 1.7 fF to AIN, which act in
+parallel with CR1 and CR3 and outweigh the added load.
