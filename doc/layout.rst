@@ -79,11 +79,11 @@ Netlist, corner     error_pct (%) a1      g          edge_sep_ns  offset_v (V)
 schematic, tt       0.00073       0.25045 5.806e-4   18.17        6.6e-5
 extracted, tt       0.00033       0.25034 6.722e-4   18.65        -4.0e-4
 extracted, ss_cold  0.00063       0.25007 6.893e-4   34.06        -3.3e-4
-extracted, ff_hot   FF_ERR        FF_A1   FF_G       FF_SEP       FF_OFF
+extracted, ff_hot   0.00033       0.25056 5.731e-4   12.36        -5.0e-4
 =================== ============= ======= ========== ============ =============
 
 The settling error stays far under the 0.1 % limit. a1 holds at 1/4, because Magic adds about
-6.5 fF between the plates of every 7.7 um unit, in Cs1 and Ci1 alike. The resonator gain g rises
-from 5.8e-4 to 6.7e-4, still inside 5e-4 to 8e-4. The middle node RMP carries 35 fF of wiring
+6.5 fF between the plates of every 7.7 um unit, in Cs1 and Ci1 alike. At tt the resonator gain g rises
+from 5.8e-4 to 6.7e-4, and over the three corners it spans 5.7e-4 to 6.9e-4, inside 5e-4 to 8e-4. The middle node RMP carries 35 fF of wiring
 (the schematic estimates 3 fF), but 4 fF of it couples to RXP and 1.7 fF to AIN, which act in
 parallel with CR1 and CR3 and outweigh the added load.
