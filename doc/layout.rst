@@ -82,8 +82,8 @@ extracted, ss_cold  0.00063       0.25007 6.893e-4   34.06        -3.3e-4
 extracted, ff_hot   0.00033       0.25056 5.731e-4   12.36        -5.0e-4
 =================== ============= ======= ========== ============ =============
 
-The settling error stays far under the 0.1 % limit. a1 holds at 1/4, because Magic adds about
-6.5 fF between the plates of every 7.7 um unit, in Cs1 and Ci1 alike. At tt the resonator gain g rises
-from 5.8e-4 to 6.7e-4, and over the three corners it spans 5.7e-4 to 6.9e-4, inside 5e-4 to 8e-4. The middle node RMP carries 35 fF of wiring
-(the schematic estimates 3 fF), but 4 fF of it couples to RXP and 1.7 fF to AIN, which act in
-parallel with CR1 and CR3 and outweigh the added load.
+The settling error stays far under the 0.1 % limit. a1 holds at 1/4. Magic adds about 6.5 fF between
+the plates of every 7.7 um unit, which scales Cs1 and Ci1 alike. At tt the resonator gain g rises from
+5.8e-4 to 6.7e-4, and over the three corners it spans 5.7e-4 to 6.9e-4, inside 5e-4 to 8e-4. The
+middle node RMP carries 35 fF of wiring (the schematic estimates 3 fF), but 4 fF of it couples to
+RXP and 1.7 fF to AIN, which act in parallel with CR1 and CR3 and outweigh the added load.
