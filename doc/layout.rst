@@ -56,15 +56,23 @@ The block's configuration, ``signoff/integrator1_sc.toml``, compares the layout 
 wire loads, which LVS would refuse as ideal elements. The OTA, the clock generator and the second
 integrator are simulated from their schematics.
 
-========== ================================================================ ===========================
+========== ================================================================ =============================
 Check      Command                                                          Result
-========== ================================================================ ===========================
-DRC        ``signoff run signoff/integrator1_sc.toml --only drc,lvs``       0 errors (KLayout deck and
+========== ================================================================ =============================
+DRC        ``signoff run signoff/integrator1_sc.toml -j 2``                 0 errors (KLayout deck and
                                                                             Magic's full rules)
 LVS        same run                                                         circuits match uniquely
-Fault      the patch ``tests/faults/integrator1_sc_unit_in_group_b.patch``  LVS fails (group A 4 units,
-           with ``--only drc,lvs``                                          group B 5 on the P side)
-========== ================================================================ ===========================
+PEX        same run                                                         1,837 fF of wiring
+                                                                            capacitance
+Fault      same run, ``tests/faults/integrator1_sc_unit_in_group_b.patch``  caught by LVS (P side group A
+                                                                            4 units, group B 5)
+Spec       same run, ``int1_settling_drawn`` at tt, ss_cold and ff_hot      held, but counted as met on
+                                                                            the schematic (see below)
+========== ================================================================ =============================
+
+Signoff counts a row as met on the layout only when every block in its bench is drawn. The OTA, the
+clock generator and the second integrator in ``int1_step`` have no layout yet, so the row stands in
+``signoff/pending`` until they do.
 
 Extracted figures
 ~~~~~~~~~~~~~~~~~
