@@ -161,7 +161,6 @@ drop metal2 0.6 $vss_rail VSS
 set unit [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 7.7 l 7.7]
 load integrator1_sc
 set half_x 4.78
-set half_y 4.05
 set row_pitch 9.5
 
 # Columns run P N N P P N N P about the centre. Each unit's top plate goes left to the last slot of
@@ -169,7 +168,7 @@ set row_pitch 9.5
 # metal-4 buses that run down to the channel. A ring of dummy units, plates shorted, is joined on
 # metal 3 and tied to VSS at its lower left corner.
 proc unit_array {name x0 y0 pitch columns slots} {
-    global unit half_x half_y row_pitch track
+    global unit half_x row_pitch
     set ncol [llength $columns]
     set nrow [llength [lindex $columns 0 2]]
     set top_slot [lindex $slots end]
@@ -208,13 +207,11 @@ proc unit_array {name x0 y0 pitch columns slots} {
     rect metal3 [expr {$cx + $half_x - 0.2}] [expr {$cy - 0.5}] [expr {$xb + 0.25}] [expr {$cy + 0.5}]
     via via3 $xb $cy
     set bus($xb) [list VSS $cy]
+
+    # Rows run upwards, so each bus holds its highest unit.
     foreach xb [array names bus] {
         lassign $bus($xb) net y1
-        if {![info exists high($xb)] || $y1 > $high($xb)} {set high($xb) $y1}
-        set busnet($xb) $net
-    }
-    foreach xb [array names busnet] {
-        drop metal4 $xb [expr {$high($xb) + 0.5}] $busnet($xb) 0.5
+        drop metal4 $xb [expr {$y1 + 0.5}] $net 0.5
     }
 }
 
