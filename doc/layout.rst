@@ -41,7 +41,7 @@ count ratio, and the unit's edge and wiring capacitance scale with it.
   (1,0), (5,0) and (5,1) on the N side. An odd count cannot share the centre exactly, so both sides
   carry the same offset from it (a sixth of a pitch in each direction), which is common mode.
 - Ci1 is 64 units in eight rows of eight with the same column pattern.
-- Each array has a ring of dummy units (20 around Cs1, 36 around Ci1). Their plates are shorted,
+- Each array has a ring of dummy units (24 around Cs1, 36 around Ci1). Their plates are shorted,
   joined on metal 3 and tied to VSS, and LVS drops them as shorted devices.
 - Each unit's top plate goes left on metal 4 to a bus in the gap beside it, and its bottom plate
   goes right on metal 3 to a bus in the next gap, so every unit is wired alike.
