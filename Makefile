@@ -6,12 +6,13 @@ CONFIG  := signoff/mudsig.toml
 CONFIGS := $(filter-out %.limits.toml $(CONFIG),$(wildcard signoff/*.toml)) $(CONFIG)
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
+DRAWN   := $(patsubst layout/%.tcl,build/netlist/drawn/%.spice,$(wildcard layout/*.tcl))
 
 .PHONY: all netlist layout ideal loop test clean plot-loop crossings
 
 all: loop
 
-netlist: $(NETLISTS)
+netlist: $(NETLISTS) $(DRAWN)
 
 build/netlist/%.spice: cells/%.sch
 	@mkdir -p $(@D) $(HOME)/.xschem
@@ -22,6 +23,11 @@ build/netlist/%.spice: cells/%.sch
 # LAYOUT
 layout: $(LAYOUTS)
 
+# A drawn block's schematic for LVS, without its estimated wire loads
+build/netlist/drawn/%.spice: build/netlist/%.spice
+	@mkdir -p $(@D)
+	grep -v '^CW' $< >$@
+
 build/layout/%.gds: layout/%.tcl
 	@mkdir -p $(@D)
 	@rm -f $@
@@ -29,7 +35,7 @@ build/layout/%.gds: layout/%.tcl
 	  || { tail -20 $*.log; exit 1; }
 	@test -s $@ || { echo "layout script of $* wrote no $@"; exit 1; }
 
-# Magic's PNM plot draws no fill colours without a display, so KLayout renders the GDS.
+# Layout pictures come from KLayout in batch, since Magic's plot pnm draws nothing without a display.
 doc/%_layout.png: build/layout/%.gds
 	klayout -b -r scripts/layout_png.py -rd gds=$< -rd png=$@
 
