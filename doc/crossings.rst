@@ -47,7 +47,7 @@ Slow devices with high passives (ss_cold) and fast devices with low passives at 
 How the runs are made
 ---------------------
 
-crossings/mudsig.toml includes signoff/mudsig.toml, so it has the same cells, benches, rows and locked limits, and adds the four corners and the comparator offset bench. It lies outside signoff/, so CI does not run it, and ``signoff validate crossings/mudsig.toml`` accepts it.
+crossings/mudsig.toml includes signoff/mudsig.toml, so it has the same cells, benches, rows and locked limits, and adds the four corners. It lies outside signoff/, so CI does not run it, and ``signoff validate crossings/mudsig.toml`` accepts it.
 
 ``make crossings`` runs scripts/crossings.tcl, which calls ``signoff sim crossings/mudsig.toml BENCH --corner C -j 1 --out build/crossings/BENCH/C`` for seven benches at the four corners. Three runs go at a time, each ngspice run on one thread. signoff empties a bench's sim folder when a run starts, so each run gets its own --out folder, and the corners of one bench run one after another. The script writes build/crossings/table.md (every figure printed), figures.csv and rows.csv (every row and plan target with its status). ``tclsh scripts/crossings.tcl --table`` rebuilds them from the saved runs.
 
@@ -254,12 +254,12 @@ The command is ``signoff sim crossings/mudsig.toml comparator_offset --corner C 
 
 The spread hardly moves with the corner, so it comes from threshold mismatch in the input pair (W 2 um, L 0.5 um) and in the minimum-length latch devices. A 10 mV limit over 30 samples fails at every corner. In front of a 1-bit quantizer with x2 swinging about ±0.25 V a side, an offset of this size only shifts x2's mean, and the loop benches already judge decisions against an offset of up to 25 mV (scripts/loop.tcl). Halving the sigma to meet 10 mV would take about four times the input pair's area and longer latch devices, at the cost of kickback and regeneration time.
 
-crossings/mudsig.toml holds the offset to 25 mV in every sample (row comparator_offset), and the decisions around the trip point to none wrong (comparator_offset_order).
+signoff/mudsig.toml holds the offset to 25 mV in every sample at tt (row comparator_offset), and the decisions around the trip point to none wrong (comparator_offset_order). The judge of the loop benches accepts a comparator threshold within the same 25 mV.
 
-Open items
-----------
+Rows kept from the crossings
+---------------------------
 
-- The comparator rows can keep the low-supply case at every locked corner with ``at = {vdd = [1.62, 1.98]}``, which reruns comparator_decide at ff, 85 C and 1.62 V (ff_hot_lowv).
-- The OTA1 range is not a row yet. With ``at = {vdd = [1.62, 1.98]}`` a row on ota_swing.out_low_v and out_high_v would hold it at both supply ends of every locked corner, and it would fail at ff_hot with 1.62 V until the OTA gains its headroom.
+- comparator_decide now steps at 0.1 ns, which mends the bench fault found at ff_hot_lowv. The comparator rows were not given an ``at`` on the supply, because the fault was in the bench and not in the block.
+- ota1_range_low and ota1_range_high hold ota_swing at both supply ends of every locked corner (``at = {vdd = [1.62, 1.98]}``). ota1_range_low fails at ff_hot with 1.62 V, as it did at ff_hot_lowv, and stands in signoff/pending until the OTA gains the headroom.
 - The crossings with low passives at slow corners and high passives at fast ones cannot be rows of signoff/mudsig.toml, since ``at`` does not move resistors and capacitors. They passed, so they stay in this note.
-- The offset bench is not in signoff/mudsig.toml yet, and its 30 samples at tt would add about 4 core-minutes to CI.
+- The comparator offset rows run at tt with 30 samples, about 4 core-minutes.
