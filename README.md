@@ -14,44 +14,59 @@ The first integrator samples the input on Cs1 while its OTA runs as a follower (
 
 ## Status
 
-The first cut is complete at the typical corner. Every block is on first-cut transistors, and the whole loop converts on transistors inside CI. Nothing is drawn yet, so every figure below comes from the schematic with estimated wire loads, except the ideal-loop figures, which come from the real-number model. The rows that are not met or not built stand in signoff/pending with their reason, and CI prints that list.
+Every block is on transistors, and the whole loop converts on them inside CI at tt, ss_cold and ff_hot. The layout core is drawn: the first OTA (ota) and the first integrator's switches and capacitors (integrator1_sc) come from Magic Tcl scripts in layout/, pass DRC and LVS, and are simulated from their extracted netlists in every configuration, the whole loop included. The other blocks are simulated from their schematics with estimated wire loads. The rows that are not met or not built stand in signoff/pending with their reason, and CI prints that list.
 
 ## Results
 
-Each figure names its run: the configuration signoff/mudsig.toml, the bench, the corner and the source (schematic or model). tt is 1.8 V and 27 C, ss_cold is 1.62 V and -40 C, and ff_hot is 1.98 V and 85 C.
+tt is 1.8 V and 27 C, ss_cold is 1.62 V and -40 C, and ff_hot is 1.98 V and 85 C. Each figure names its run and its source. "drawn" means that ota and integrator1_sc are simulated from their extracted netlists, "schematic" that every block is. The margin is the worst corner's distance to the limit.
 
-Every figure comes from the CI run of signoff/mudsig.toml on 2026-12-23 (60.5 minutes of wall time on 8 cores), except the OTA range and supply current (ota_swing, run with `signoff sim`, since no row uses it) and the fault row (same bench on the patched copy).
+### Block rows
 
-| Figure | tt | ss_cold | ff_hot | Limit | Run |
-|---|---|---|---|---|---|
-| bias start-up, last entry into 2% of IB1 (bias_startup) | 9.83 us | 11.33 us | 8.77 us | at most 20 us | bias_start, schematic |
-| IB1 at the conducting operating point | 1.025 uA | 0.766 uA | 1.348 uA | 0.5 to 2 uA | bias_start, schematic |
-| start-up fault (tests/faults/bias_no_startup.patch) | 1000 (no entry) | 1000 (no entry) | 24.15 us | caught above 20 us | bias_start on the patched copy, schematic |
-| OTA1 DC gain (ota1_gain) | 69.5 dB | 69.4 dB | 68.4 dB | at least 60 dB | ota1_ac, schematic |
-| OTA1 phase margin, integrating (ota1_pm) | 84.3° | 84.8° | 83.5° | at least 60° | ota1_ac, schematic |
-| OTA1 phase margin as follower (ota1_follower_pm) | 82.8° | 89.0° | 80.7° | at least 45° | ota1_ac, schematic |
-| OTA1 CMFB phase margin (ota1_cmfb_pm) | 86.5° | 87.7° | 86.4° | at least 45° | ota1_ac, schematic |
-| OTA2 phase margin, worse phase (ota2_pm) | 60.5° | 64.5° | 58.4° | at least 45° | ota2_ac, schematic |
-| OTA2 CMFB phase margin, worse phase (ota2_cmfb_pm) | 59.4° | 58.3° | 61.4° | at least 45° | ota2_ac, schematic |
-| OTA output range a side, gain at least 60 dB | 0.36 to 1.46 V | 0.49 to 1.32 V | 0.29 to 1.54 V | 0.9 ± 0.35 V | ota_swing, schematic |
-| OTA supply current at IB = 1 uA, VDD pin | 8.55 uA | 8.34 uA | 8.70 uA | | ota_swing, schematic |
-| first integrator error at P2's end (int1_settling) | 0.00034% | 0.00076% | 0.00065% | at most 0.1% | int1_step, schematic |
-| a1 and g as measured | 0.2474, 5.73e-4 | 0.2523, 6.23e-4 | 0.2426, 5.31e-4 | g within 5e-4 to 8e-4 | int1_step, schematic |
-| 1/f reduction by CDS, estimate from .noise (cds_flicker, stretch) | 20.4 dB | 20.2 dB | 20.7 dB | at least 10 dB | cds_noise, schematic |
-| smallest switch-edge separation (own row) | 15.3 ns | 27.1 ns | 10.1 ns | at least 8 ns | clock_edges, schematic |
-| non-overlap gap at P1's end, at P2's end | 37.5, 56.9 ns | 70.4, 102.5 ns | 23.2, 35.9 ns | | clock_edges, schematic |
-| P2's delay after CLK's fall | 39.4 ns | 72.7 ns | 24.7 ns | | clock_edges, schematic |
-| glitches on RA*, RB*, D2P, D2N (own row) | 0 | 0 | 0 | 0 | clock_edges, schematic |
-| comparator decision, CK to D | 1.36 ns | 2.08 ns | 0.89 ns | | comparator_decide, schematic |
-| comparator wrong decisions in 10, D moving on a repeat (own rows) | 0, 0 | 0, 0 | 0, 0 | 0 | comparator_decide, schematic |
-| bitstream error at -1/2, 0, +1/2 FS, cycles 33 to 288 (dc_*, converts_typical) | 0.000, 0.000, 0.000 %FS | 0.000, 0.000, 0.000 %FS | 0.781, 0.000, 0.000 %FS | at most 2 %FS | agree, schematic |
-| supply current at 0 FS, counted cycles (supply_current) | 16.88 uA | 12.37 uA | 24.05 uA | at most 45 uA at tt | agree, schematic |
-| difference from the ideal loop, 512 cycles after 32 (model_agreement, against the ideal loop until the model exists) | 0.000 %FS | 0.391 %FS | 0.000 %FS | at most 1.5 %FS | agree, schematic and ideal model |
-| wrong decisions in 1632 (own row) | 0 | 1 | 0 | 0 | agree, schematic |
-| P2's delay range in the loop runs | 37.3 to 37.9 ns | 69.3 to 71.4 ns | 24.9 to 25.0 ns | | agree, schematic |
-| peaks of x1 and x2, differential | 0.759, 0.266 V | 0.766, 0.296 V | 0.761, 0.325 V | | agree, schematic (x1's peak is the kick as P1 starts) |
-| bitstream error at 0 FS, mismatch seeds 1 to 4 (dc_zero_mismatch) | 0.000 %FS in each | | | at most 2 %FS | loop_zero, schematic |
-| TEST mode error at +1/4 and -1/4 FS (self_test) | 0.000, 0.000 %FS | | | at most 2 %FS | self_test, schematic |
+Runs named "CI" come from the CI run of signoff/mudsig.toml on 2026-12-23 (the revision before the layout core, 60.5 minutes of wall time on 8 cores). The others were made with `signoff sim` or `signoff run` on this revision.
+
+| Figure | tt | ss_cold | ff_hot | Limit | Margin | Run |
+|---|---|---|---|---|---|---|
+| bias start-up, last entry into 2% of IB1 (bias_startup) | 9.83 us | 11.33 us | 8.77 us | at most 20 us | 8.67 us | bias_start, schematic, CI |
+| IB1 at the conducting operating point | 1.025 uA | 0.766 uA | 1.348 uA | 0.5 to 2 uA | 0.27 uA | bias_start, schematic, CI |
+| start-up fault (tests/faults/bias_no_startup.patch) | 1000 (no entry) | 1000 (no entry) | 24.15 us | caught above 20 us | | bias_start on the patched copy, CI |
+| OTA1 DC gain (ota1_gain, ota1_gain_drawn) | 69.50 dB | 69.41 dB | 68.35 dB | at least 60 dB | 8.35 dB | ota1_ac, drawn ota, `signoff run signoff/ota.toml` |
+| OTA1 phase margin, integrating (ota1_pm) | 83.0° | 83.5° | 82.1° | at least 60° | 22.1° | ota1_ac, drawn ota, same run |
+| OTA1 phase margin as follower (ota1_follower_pm) | 80.5° | 86.3° | 78.4° | at least 45° | 33.4° | ota1_ac, drawn ota, same run |
+| OTA1 CMFB phase margin (ota1_cmfb_pm) | 86.8° | 87.8° | 87.0° | at least 45° | 41.8° | ota1_ac, drawn ota, same run |
+| OTA2 phase margin, worse phase (ota2_pm) | 60.7° | 64.8° | 59.1° | at least 45° | 14.1° | ota2_ac, drawn ota, `signoff sim` |
+| OTA2 CMFB phase margin, worse phase (ota2_cmfb_pm) | 67.6° | 66.0° | 70.1° | at least 45° | 21.0° | ota2_ac, drawn ota, `signoff sim` |
+| OTA1 lowest output a side with 60 dB, VDD 1.62 V and 1.98 V (ota1_range_low) | 0.528, 0.253 V | 0.491, 0.219 V | 0.566, 0.289 V | at most 0.55 V | -0.016 V (missed at ff_hot, 1.62 V) | ota_swing, drawn ota, `signoff sim` |
+| OTA1 highest output a side, VDD 1.62 V and 1.98 V (ota1_range_high) | 1.285, 1.569 V | 1.318, 1.600 V | 1.251, 1.538 V | at least 1.25 V | 0.001 V | ota_swing, drawn ota, `signoff sim` |
+| first integrator error at P2's end (int1_settling, int1_settling_drawn) | 0.00067% | 0.00120% | 0.00057% | at most 0.1% | 0.0988% | int1_step, drawn ota and integrator1_sc, `signoff run signoff/integrator1_sc.toml` |
+| a1 and g as measured | 0.2503, 6.77e-4 | 0.2501, 6.90e-4 | 0.2505, 5.75e-4 | g within 5e-4 to 8e-4 | | int1_step, same run |
+| offset and gain error at -1/2, 0, +1/2 FS (dc_error) | -0.136, -0.081, -0.169 %FS | 0.073, 0.000, -0.044 %FS | 0.072, 0.001, -0.082 %FS | at most 0.5 %FS | 0.33 %FS | int1_dc, drawn at tt, schematic at ss_cold and ff_hot, `signoff sim` |
+| the same, worst of four mismatch seeds (dc_error_mismatch) | 0.203 %FS | | | at most 0.5 %FS | 0.30 %FS | int1_dc, drawn, `signoff sim` |
+| 1/f reduction by CDS, estimate from .noise (cds_flicker, stretch) | 20.51 dB | 20.25 dB | 20.88 dB | at least 10 dB | 10.25 dB | cds_noise, drawn ota, `signoff sim` |
+| smallest switch-edge separation (own row) | 15.3 ns | 27.1 ns | 10.1 ns | at least 8 ns | 2.1 ns | clock_edges, schematic, CI |
+| glitches on RA*, RB*, D2P, D2N (own row) | 0 | 0 | 0 | 0 | | clock_edges, schematic, CI |
+| P2's delay after CLK's fall | 39.4 ns | 72.7 ns | 24.7 ns | | | clock_edges, schematic, CI |
+| comparator wrong decisions in 10, D moving on a repeat (own rows) | 0, 0 | 0, 0 | 0, 0 | 0 | | comparator_decide at 0.1 ns steps, schematic, crossings run |
+| comparator decision, CK to D | 1.11 ns | 1.96 ns | 0.99 ns | | | comparator_decide, schematic, crossings run |
+| comparator offset, worst of 30 mismatch seeds (own row) | 17.73 mV | 17.84 mV | 19.07 mV | at most 25 mV (tt in CI) | 5.93 mV | comparator_offset, schematic, `signoff sim` |
+
+The drawn integrator adds a systematic offset of about -0.5 mV (0.08% FS) that the schematic does not have, which int1_step also shows as -0.4 mV of x1 change a cycle. The summing nodes carry 139 fF (AIP) and 145 fF (AIN) of extracted wiring, and that imbalance is the likely cause. The layout is described in doc/layout.rst, and doc/crossings.rst gives every block at the four crossing corners (all rows held there except the OTA1 range at ff, 85 C and 1.62 V).
+
+### Whole loop
+
+These figures come from the schematic. The tt and ff_hot columns, loop_zero and self_test come from the CI run named above, and the ss_cold column from `signoff sim signoff/mudsig.toml agree --corner ss_cold` on the schematic revision before the layout core, with gear and bypass (37 minutes of wall time on a loaded machine). The CI run of this revision simulates the drawn core in every loop bench.
+
+| Figure | tt | ss_cold | ff_hot | Limit | Margin | Run |
+|---|---|---|---|---|---|---|
+| bitstream error at -1/2, 0, +1/2 FS, cycles 33 to 288 (dc_*, converts_typical) | 0.000, 0.000, 0.000 %FS | 0.000, 0.781, 0.000 %FS | 0.781, 0.000, 0.000 %FS | at most 2 %FS | 1.22 %FS | agree |
+| supply current at 0 FS, counted cycles (supply_current) | 16.88 uA | 12.37 uA | 24.05 uA | at most 45 uA at tt | 28.1 uA | agree |
+| difference from the ideal loop, 512 cycles after 32 (model_agreement, against the ideal loop until the model exists) | 0.000 %FS | 0.391 %FS | 0.000 %FS | at most 1.5 %FS | 1.11 %FS | agree and the ideal model |
+| wrong decisions in 1632 (own row) | 0 | 1 | 0 | 0 | missed at ss_cold | agree |
+| P2's delay range in the loop runs | 37.3 to 37.9 ns | 69.3 to 71.5 ns | 24.9 to 25.0 ns | | | agree |
+| peaks of x1 and x2, differential | 0.759, 0.266 V | 0.765, 0.334 V | 0.761, 0.325 V | | | agree (x1's peak is the kick as P1 starts) |
+| bitstream error at 0 FS, mismatch seeds 1 to 4 (dc_zero_mismatch) | 0.000 %FS in each | | | at most 2 %FS | 2 %FS | loop_zero |
+| TEST mode error at +1/4 and -1/4 FS (self_test) | 0.000, 0.000 %FS | | | at most 2 %FS | 2 %FS | self_test |
+
+The x2 peak at ss_cold, 0.334 V differential (0.17 V a side), and the x1 peak, 0.38 V a side at the kick as P1 starts, stay inside the OTA range of 0.41 V a side below VCM and 0.42 V above it at ss_cold. The wrong decision at ss_cold is a flip of the comparator's SR latch within one long time step while nothing drives it, described in doc/failures.rst, and loop_decisions stays in signoff/pending.
 
 ## Ideal loop
 
