@@ -6,6 +6,7 @@ CONFIG  := signoff/mudsig.toml
 CONFIGS := $(filter-out %.limits.toml $(CONFIG),$(wildcard signoff/*.toml)) $(CONFIG)
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
+MERGED  := $(patsubst layout/%.tcl,build/extracted/merged/%.spice,$(wildcard layout/*.tcl))
 DRAWN   := $(patsubst layout/%.tcl,build/netlist/drawn/%.spice,$(wildcard layout/*.tcl))
 
 .PHONY: all netlist layout ideal loop test clean plot-loop crossings
@@ -21,12 +22,18 @@ build/netlist/%.spice: cells/%.sch
 	@grep -q '^\.subckt $*' $@ || { echo "netlist of $* has no .subckt line"; rm -f $@; exit 1; }
 
 # LAYOUT
-layout: $(LAYOUTS)
+layout: $(LAYOUTS) $(MERGED)
 
 # A drawn block's schematic for LVS, without its estimated wire loads
 build/netlist/drawn/%.spice: build/netlist/%.spice
 	@mkdir -p $(@D)
 	grep -v '^CW' $< >$@
+
+# Magic's extraction, made by each drawn cell's own configuration, with the fingers merged
+build/extracted/merged/%.spice: build/layout/%.gds build/netlist/%.spice build/netlist/drawn/%.spice
+	@mkdir -p $(@D)
+	signoff extract signoff/$*.toml $*
+	tclsh scripts/merge_fingers.tcl build/extracted/$*.spice $@
 
 build/layout/%.gds: layout/%.tcl
 	@mkdir -p $(@D)

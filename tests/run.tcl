@@ -88,5 +88,25 @@ check dout_first {lindex [loop::bits $::case 4] 0} 1
 check dout_count {loop::bits $::case 5} error
 check dout_off_grid {loop::bits [file join $::root tests cases dout_off_grid.txt] 4} error
 
+# FINGER MERGE
+source [file join $root scripts merge_fingers.tcl]
+set fingers {
+    {.subckt cell A B C VSS}
+    {X0 A B C VSS sky130_fd_pr__nfet_01v8 ad=0.2 pd=2 as=0.1 ps=1 w=1 l=0.5}
+    {X1 C B A VSS sky130_fd_pr__nfet_01v8 ad=0.3 pd=3 as=0.4 ps=4 w=1 l=0.5}
+    {X2 A C B VSS sky130_fd_pr__nfet_01v8 ad=0.2 pd=2 as=0.2 ps=2 w=1 l=0.5}
+    {C0 A VSS 1f}
+    {.ends}
+}
+set merged [merge_fingers $fingers]
+check merge_count {llength $::merged} 5
+check merge_multiplier {regexp {^X0 .* mult=2 m=2$} [lindex $::merged 1]} 1
+check merge_drain_area {regexp {^X0 A B C VSS \S+ ad=0.3 } [lindex $::merged 1]} 1
+check merge_source_area {regexp { pd=3 as=0.2 ps=2 } [lindex $::merged 1]} 1
+check merge_other_nets {regexp {^X2 A C B VSS .* l=0.5$} [lindex $::merged 2]} 1
+check merge_keeps_capacitor {string equal [lindex $::merged 3] {C0 A VSS 1f}} 1
+check merge_garbled {merge_fingers {{X0 A B C VSS sky130_fd_pr__nfet_01v8 w=1 l=half ad=1 as=1 pd=1 ps=1}}} error
+check merge_missing_area {merge_fingers {{X0 A B C VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5}}} error
+
 puts "tests: $passed passed, $failed failed"
 exit [expr {$failed > 0}]
