@@ -84,9 +84,20 @@ Without the resonator the loop has no margin against the 80 dB limit even before
 
 ## Run time
 
-One whole-loop run costs 3.65 s a cycle at tt and 3.74 s at ss_cold on one core, with gear integration, KLU and the step markers (20 cycles: 96.1 s and 88.5 s; 288 cycles: 1073.8 s and 1091.3 s, measured on a shared 8-core machine, so within about ±20%). With trapezoidal integration the same runs cost 2.26 and 2.23 s a cycle, but the comparator latch flipped in P2. Most time points come from the step markers (47%), and the clock generator takes about a quarter of every iteration.
+Costs of one whole-loop run at tt, +1/2 FS, 19 cycles of which 7 are reset and lead-in, one core on a quiet 8-core machine (scratch runs with the decks that scripts/loop.tcl writes, read from ngspice's `rusage`):
 
-The CI run took 60.5 minutes of wall time and 442 core-minutes on 8 cores. The 6624 loop cycles alone need about 410 core-minutes, against the 150 planned and CI's 200 in all, so a 2-core machine would not finish within CI's 120 minutes. ci_time stands in signoff/pending with these figures. Each loop bench's `minutes` allows for the slowdown when signoff runs the benches side by side (agree and self_test 100, loop_zero 60). The block benches take under a minute each, except int1_step (5 to 8 minutes a corner) and clock_edges (about 40 s).
+| Deck | s a cycle | Time points a cycle | Note |
+|---|---|---|---|
+| schematic, gear, KLU | 2.9 | 383 | the previous revision's setting, 3.65 s a cycle in the loaded CI run |
+| schematic, gear, KLU, bypass | 2.0 to 2.2 | 383 | this revision's setting: 30% less load time, the same decisions |
+| schematic, gear, reltol 2e-3 | 2.5 | 316 | not taken, since it moves x2 by a few tenths of a millivolt |
+| schematic, trapezoidal | 2.0 to 2.2 | 300 | not taken: the comparator latch flipped in P2 in earlier runs |
+| drawn core, Magic's extraction | 3.2 | 388 | every finger a device: 84 MOS in each OTA instead of 31 |
+| drawn core, fingers merged | 2.0 | 389 | what the loop benches simulate (scripts/merge_fingers.tcl) |
+
+Most time points fall in the 100 ns after CLK's fall, where P1, IN1, P2, INT, SMP2 and the reference switches move one after another and the step markers add 32 points. The load of the device models takes two thirds of the time.
+
+The CI run of the previous revision took 60.5 minutes of wall time and 442 core-minutes on 8 cores. The 6624 loop cycles alone need about 300 core-minutes at 2.0 to 2.7 s a cycle (the slower figure when eight runs share the machine), against the 150 planned and CI's 200 in all, so a 2-core machine would not finish within CI's 120 minutes, and ci_time stays in signoff/pending. Each loop bench's `minutes` allows for the slowdown when signoff runs the benches side by side (agree and self_test 100, loop_zero 60). The block benches take under a minute each, except int1_step (5 to 8 minutes a corner, and about 10 drawn), int1_dc (about 4 minutes a run, 7 runs) and comparator_decide (about 2 minutes a corner).
 
 ## Usage
 
@@ -94,22 +105,24 @@ Two commands do all the set-up on a machine with the tools below:
 
 ```
 make        # the main job: the whole loop on transistors converting +1/2 FS at tt for 288 cycles; prints the bitstream mean
-make test   # what CI runs: the project's own tests, the ideal loop, then signoff run on signoff/mudsig.toml
+make test   # what CI runs: the layouts, the project's own tests, the ideal loop, then signoff run on every configuration in signoff/
 ```
 
 `make ideal` runs the ideal loop alone, and `make plot-loop` redraws doc/loop_waveforms.png (x1, x2 and DOUT over six cycles at tt, +1/2 FS, from a 40-cycle transistor run).
 
-The project needs `signoff`, the sign-off command installed on the machine, together with xschem, ngspice, Icarus Verilog, Tcl with tcllib, gnuplot and the sky130A PDK under $PDK_ROOT. Only a final line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+The project needs `signoff`, the sign-off command installed on the machine, together with xschem, ngspice, Magic, netgen, KLayout, Icarus Verilog, Tcl with tcllib, gnuplot and the sky130A PDK under $PDK_ROOT. `make crossings` runs the short benches at the crossing corners (doc/crossings.rst), and `make doc/ota_layout.png` or `make doc/integrator1_sc_layout.png` redraws a layout picture. Only a final line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | cells | leaf cells as xschem schematics |
+| layout | Magic Tcl scripts that draw ota and integrator1_sc |
 | spice | the levels above them: integrator1, integrator2 and mudsig |
 | benches | ngspice testbenches and the Tcl command benches of the whole loop |
 | scripts | Tcl measurements, the loop deck writer and the plot |
 | model | the real-number SystemVerilog loop and its Icarus bench |
-| signoff | sign-off configuration, the locked limits and the pending list |
+| signoff | sign-off configurations, the locked limits and the pending list |
+| crossings | the configuration of the crossing corners, which CI does not run |
 | tests | the project's own tests, cases and planted faults |
-| doc | design review table, design failures and plots |
+| doc | design review table, design failures, layout and crossing notes, plots |
