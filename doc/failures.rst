@@ -63,3 +63,36 @@ Wrong decisions judged against the middle of a wide band
 
 Comparator output flipped at P1's rise at ss_cold
   In agree at ss_cold, 0 FS, cycle 263, the comparator decided 0 correctly on x2 = -76 mV, and D and DOUT then went high about 108 ns after CLK rose, as P1 rose, while the StrongARM was precharging. The flipped D drove the second integrator's reference in P1 and was read as the decision. A rerun of the same deck that saved the comparator's nodes showed the SR latch (a and b) changing state within one 13 ns step, 85 ns after P2 fell, while q and qb were both precharged high and nothing drove the latch. We take it for a Newton solution landing on the latch's other state during a long step, and it is not yet mended, so loop_decisions stays open at ss_cold.
+
+Layout dummies counted as devices
+  OTA dummies with the gate on a different net from their shorted diffusion (gate on IBIAS over VSS, or on VSS over the tail) were counted by LVS as devices. Each dummy's gate is now tied to its own diffusion net.
+
+MIM plates too close
+  The active area of a MIM sits 0.2 um inside its generator's bottom plate, so plates 0.4 um apart broke capm.11 (1.34 um to unrelated metal 3). The OTA's plates are now 1.2 um apart.
+
+Via3 enclosure at narrow track ends
+  Narrowing the OTA's tracks to 0.34 um broke via3.5 (0.09 um of metal 3 on two adjacent edges) at track ends. The metal-3 pads are now 0.52 um along the track.
+
+Source reached only through the well
+  XMPB2's source reached VDD only through the n-well, which LVS refuses. It is now strapped on metal to a VDD track.
+
+Stale GDS after a script error
+  A Tcl error in a layout script left the previous GDS in place, and signoff judged it. The make rule now deletes the target first.
+
+Resonator coupling in the first floorplan
+  With the RMP track running about 100 um beside RMN and RXN, which carry the opposite signal, g fell to 4.25e-4 at tt extracted, below 5e-4. The resonator switches now sit under their capacitors with a VSS track between RMP and RMN, which gives 6.8e-4.
+
+Integer division in the layout script
+  A width written as 1 and divided by 2 gave 0 in Tcl, so a body contact landed on a gate contact. Dimensions are divided by 2.0.
+
+Metal-1 jogs shorting the switches
+  Source and drain jogs reached past the strip centres and shorted every switch of the first integrator. Each jog now ends at its strip's centre.
+
+Comparator bench too coarse at ff, 85 C, 1.62 V
+  With 0.2 ns steps comparator_decide decided every ±1 mV input wrongly there, because the latch regenerates in about 0.75 ns. It now steps at 0.1 ns, and every decision is right at every corner and crossing.
+
+Offset search lost between plots
+  The first offset deck kept its search values in each transient's own plot, and ngspice read `>` in `let` as an output redirect. The deck keeps the search in the const plot and compares with `gt`.
+
+Drawn OTA slowed the whole loop by 60%
+  Magic extracts each finger as its own device, 84 MOS in each OTA against 31 in the schematic, and the loop took 3.2 s a cycle instead of 2.0. The loop benches now simulate the extraction with each device's fingers merged into one instance with mult and m, which gave the same OTA figures to 0.01 degree and 2.0 s a cycle.
