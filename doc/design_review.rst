@@ -20,12 +20,12 @@ The plan was read by three independent reviews before design work, and again aft
      - a1 = 1/2 drives x1 to ±0.40 V a side at -3 dBFS
      - serious
      - a1 = 1/4 (Ci1 = 4 pF), a2 = 1/2, b2 = 1/8
-     - the ideal run's state peaks, 0.62 FS and 0.78 FS (run); agree prints the peaks of x1 and x2 (run)
+     - the ideal run's state peaks, 0.62 FS and 0.78 FS (run); agree prints the peaks of x1 and x2, at ss_cold 0.38 V a side at P1's kick and 0.17 V, inside the OTA's 0.41 V below and 0.42 V above VCM there (run); ota1_range_low and ota1_range_high hold the OTA range at both supply ends of every corner, missed at ff_hot with 1.62 V (0.566 V, pending)
    * - R3 CI time
      - one 288-cycle loop run estimated at 13 minutes, CI at 350 to 430 core-minutes
      - serious
      - loop run time measured before benches are added, lean clock generator, 2 ns edges, only measured nodes saved, the agreement decks run side by side
-     - the run-time record in the README (run): 3.65 s a cycle at tt and 3.74 s at ss_cold, over budget and listed as ci_time in the pending list
+     - the run-time record in the README (run): 2.0 s a cycle at tt with bypass and the drawn core's fingers merged, still over budget and listed as ci_time in the pending list
    * - R4 switch resistance in the OTA loop
      - 100 kOhm in FOL or INT at ss_cold costs about 20 degrees of phase margin
      - moderate
@@ -75,7 +75,7 @@ The plan was read by three independent reviews before design work, and again aft
      - a reference run that lengthens only P2 shares the unsettled follower
      - moderate
      - reference runs lengthen P1 and P2 separately, a second case ends at x1's peak
-     - int1_step at three corners (run); a 0.42/20 um FOL switch, tried outside CI, gave a 0.58% error, so the lengthened-P1 reference sees the follower
+     - int1_step at three corners on the schematic and on the drawn integrator (run) and at four crossing corners (run, doc/crossings.rst); a 0.42/20 um FOL switch, tried outside CI, gave a 0.58% error, so the lengthened-P1 reference sees the follower
    * - R14 no margin in the noise budget
      - 0.22 + 0.31 + 0.35 nV² in band leaves 80.1 dB
      - moderate
@@ -85,9 +85,9 @@ The plan was read by three independent reviews before design work, and again aft
      - a 20 ns step spans the StrongARM's regeneration and 8 to 10 of 38 decisions disagree with x2
      - serious
      - bench-only step markers around each P2 rise, timed from P2's measured delay
-     - every loop bench prints wrong_decisions, held at 0 by own rows (run); trapezoidal steps also flipped the latch in P2, so the decks integrate with gear; the CI run shows 0 of 1632 wrong at tt and ff_hot and 1 at ss_cold, which stays open
+     - every loop bench prints wrong_decisions, held at 0 by own rows (run); trapezoidal steps also flipped the latch in P2, so the decks integrate with gear; at ss_cold one decision in 1632 is still lost when the SR latch changes state within one 13 ns step with nothing driving it (traced in a rerun that saved the comparator's nodes), which stays open
    * - R16 bottom plates on summing nodes
      - Cs1, Cs2x and Cs2r put the MIM bottom plate on the OTA input side
      - moderate
      - every bottom plate faces the driven side
-     - integrator1_sc and integrator2_sc swapped (netlists); the extracted int1_step and ota1_ac (layout not drawn)
+     - integrator1_sc and integrator2_sc swapped (netlists); int1_step on the drawn integrator with its drawn OTA, a1 0.2501 to 0.2505 and g 5.75e-4 to 6.90e-4 at the three corners, and ota1_ac on the drawn OTA (run)
