@@ -123,33 +123,32 @@ Checks
 
 The block's configuration, ``signoff/integrator1_sc.toml``, compares the layout with
 ``build/netlist/drawn/integrator1_sc.spice``. That netlist is the schematic without its estimated
-wire loads, which LVS would refuse as ideal elements. The OTA, the clock generator and the second
-integrator are simulated from their schematics.
+wire loads, which LVS would refuse as ideal elements. The drawn OTA is listed beside it, so
+``int1_step`` simulates both extracted, and the clock generator and the second integrator that drive
+and load them come from their schematics through the configuration's SPICE includes.
 
 ========== ================================================================ =============================
 Check      Command                                                          Result
 ========== ================================================================ =============================
-DRC        ``signoff run signoff/integrator1_sc.toml -j 2``                 0 errors (KLayout deck and
+DRC        ``signoff run signoff/integrator1_sc.toml``                      0 errors (KLayout deck and
                                                                             Magic's full rules)
 LVS        same run                                                         circuits match uniquely
 PEX        same run                                                         1,837 fF of wiring
                                                                             capacitance
 Fault      same run, ``tests/faults/integrator1_sc_unit_in_group_b.patch``  caught by LVS (P side group A
                                                                             4 units, group B 5)
-Spec       same run, ``int1_settling_drawn`` at tt, ss_cold and ff_hot      held, but counted as met on
-                                                                            the schematic (see below)
+Spec       same run, ``int1_settling_drawn`` at tt, ss_cold and ff_hot      met on the layout
 ========== ================================================================ =============================
 
-Signoff counts a row as met on the layout only when every block in its bench is drawn. The OTA, the
-clock generator and the second integrator in ``int1_step`` have no layout yet, so the row stands in
-``signoff/pending`` until they do.
+The run ended SIGNOFF PASS.
 
 Extracted figures
 ~~~~~~~~~~~~~~~~~
 
-``signoff sim signoff/integrator1_sc.toml int1_step --corner X`` simulates the extracted cell
-(capacitance only) at each corner. The first row is the schematic, from
-``signoff sim signoff/mudsig.toml int1_step --corner tt``.
+The first row is the schematic, from ``signoff sim signoff/mudsig.toml int1_step --corner tt``. The
+next three come from ``signoff sim signoff/integrator1_sc.toml int1_step --corner X`` with the
+integrator extracted (capacitance only) and the OTA from its schematic, and the last three from the
+``signoff run`` above, with both extracted.
 
 =================== ============= ======= ========== ============ =============
 Netlist, corner     error_pct (%) a1      g          edge_sep_ns  offset_v (V)
@@ -158,6 +157,9 @@ schematic, tt       0.00073       0.25045 5.806e-4   18.17        6.6e-5
 extracted, tt       0.00033       0.25034 6.722e-4   18.65        -4.0e-4
 extracted, ss_cold  0.00063       0.25007 6.893e-4   34.06        -3.3e-4
 extracted, ff_hot   0.00033       0.25056 5.731e-4   12.36        -5.0e-4
+both drawn, tt      0.00067       0.25029 6.769e-4   18.70        -4.1e-4
+both drawn, ss_cold 0.00120       0.25006 6.899e-4   34.13        -3.5e-4
+both drawn, ff_hot  0.00057       0.25049 5.754e-4   12.37        -5.1e-4
 =================== ============= ======= ========== ============ =============
 
 The settling error stays far under the 0.1 % limit. a1 holds at 1/4. Magic adds about 6.5 fF between
