@@ -167,3 +167,8 @@ the plates of every 7.7 um unit, which scales Cs1 and Ci1 alike. At tt the reson
 5.8e-4 to 6.7e-4, and over the three corners it spans 5.7e-4 to 6.9e-4, inside 5e-4 to 8e-4. The
 middle node RMP carries 35 fF of wiring (the schematic estimates 3 fF), but 4 fF of it couples to
 RXP and 1.7 fF to AIN, which act in parallel with CR1 and CR3 and outweigh the added load.
+
+The drawn core in the whole loop
+--------------------------------
+
+signoff/mudsig.toml gives both cells their layouts, so every bench of the models configuration simulates them extracted. The loop benches read ``build/extracted/merged/CELL.spice``, which make writes from ``signoff extract`` with each cell's own configuration and then scripts/merge_fingers.tcl. The script joins the fingers of one device (same model, width, length and nets) into one instance with mult and m and averages their junction areas, and it leaves every extracted capacitor as it is. Magic's own netlist puts 84 MOS in each OTA against 31 in the schematic, which made a loop cycle cost 3.2 s instead of 2.0 s. ota1_ac and ota2_ac gave the same figures on both netlists at tt to within 0.01 degree.
