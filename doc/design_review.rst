@@ -85,7 +85,7 @@ The plan was read by three independent reviews before design work, and again aft
      - a 20 ns step spans the StrongARM's regeneration and 8 to 10 of 38 decisions disagree with x2
      - serious
      - bench-only step markers around each P2 rise, timed from P2's measured delay
-     - every loop bench prints wrong_decisions, held at 0 by own rows (run); trapezoidal steps also flipped the latch in P2, so the decks integrate with gear; at ss_cold one decision in 1632 is still lost when the SR latch changes state within one 13 ns step with nothing driving it (traced in a rerun that saved the comparator's nodes), which stays open
+     - every loop bench prints wrong_decisions, held at 0 by own rows (run); trapezoidal steps also flipped the latch in P2, so the decks integrate with gear; on the schematic at ss_cold one decision in 1632 was lost when the SR latch changed state within one 13 ns step with nothing driving it (traced in a rerun that saved the comparator's nodes); the drawn core's agree runs lost none at the three corners, but the flip is not mended
    * - R16 bottom plates on summing nodes
      - Cs1, Cs2x and Cs2r put the MIM bottom plate on the OTA input side
      - moderate

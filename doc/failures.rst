@@ -62,7 +62,7 @@ Wrong decisions judged against the middle of a wide band
   In a 12-cycle run at tt, decisions at x2 = -2.6 mV (one) and -2.4 mV (zero) left a band of equally good thresholds from -2.4 to +25 mV, and its middle, 12.6 mV, made the first decision count as wrong. Wrong decisions are now counted at the threshold within ±25 mV that leaves the fewest, the one nearest zero among equals.
 
 Comparator output flipped at P1's rise at ss_cold
-  In agree at ss_cold, 0 FS, cycle 263, the comparator decided 0 correctly on x2 = -76 mV, and D and DOUT then went high about 108 ns after CLK rose, as P1 rose, while the StrongARM was precharging. The flipped D drove the second integrator's reference in P1 and was read as the decision. A rerun of the same deck that saved the comparator's nodes showed the SR latch (a and b) changing state within one 13 ns step, 85 ns after P2 fell, while q and qb were both precharged high and nothing drove the latch. We take it for a Newton solution landing on the latch's other state during a long step, and it is not yet mended, so loop_decisions stays open at ss_cold.
+  In agree at ss_cold, 0 FS, cycle 263, the comparator decided 0 correctly on x2 = -76 mV, and D and DOUT then went high about 108 ns after CLK rose, as P1 rose, while the StrongARM was precharging. The flipped D drove the second integrator's reference in P1 and was read as the decision. A rerun of the same deck that saved the comparator's nodes showed the SR latch (a and b) changing state within one 13 ns step, 85 ns after P2 fell, while q and qb were both precharged high and nothing drove the latch. We take it for a Newton solution landing on the latch's other state during a long step. It is not mended. With the drawn core the same bench lost no decision at any corner, because the trajectories differ, so loop_decisions passes, but the flip can come back on any run.
 
 Layout dummies counted as devices
   OTA dummies with the gate on a different net from their shorted diffusion (gate on IBIAS over VSS, or on VSS over the tail) were counted by LVS as devices. Each dummy's gate is now tied to its own diffusion net.

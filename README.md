@@ -53,20 +53,20 @@ The drawn integrator adds a systematic offset of about -0.5 mV (0.08% FS) that t
 
 ### Whole loop
 
-These figures come from the schematic. The tt and ff_hot columns, loop_zero and self_test come from the CI run named above, and the ss_cold column from `signoff sim signoff/mudsig.toml agree --corner ss_cold` on the schematic revision before the layout core, with gear and bypass (37 minutes of wall time on a loaded machine). The CI run of this revision simulates the drawn core in every loop bench.
+These figures come from `signoff sim signoff/mudsig.toml agree --corner X` on this revision, with the drawn core (38 minutes of wall time for the three corners side by side on 8 cores), except loop_zero and self_test, which come from the schematic in the CI run named above.
 
 | Figure | tt | ss_cold | ff_hot | Limit | Margin | Run |
 |---|---|---|---|---|---|---|
-| bitstream error at -1/2, 0, +1/2 FS, cycles 33 to 288 (dc_*, converts_typical) | 0.000, 0.000, 0.000 %FS | 0.000, 0.781, 0.000 %FS | 0.781, 0.000, 0.000 %FS | at most 2 %FS | 1.22 %FS | agree |
-| supply current at 0 FS, counted cycles (supply_current) | 16.88 uA | 12.37 uA | 24.05 uA | at most 45 uA at tt | 28.1 uA | agree |
-| difference from the ideal loop, 512 cycles after 32 (model_agreement, against the ideal loop until the model exists) | 0.000 %FS | 0.391 %FS | 0.000 %FS | at most 1.5 %FS | 1.11 %FS | agree and the ideal model |
-| wrong decisions in 1632 (own row) | 0 | 1 | 0 | 0 | missed at ss_cold | agree |
-| P2's delay range in the loop runs | 37.3 to 37.9 ns | 69.3 to 71.5 ns | 24.9 to 25.0 ns | | | agree |
-| peaks of x1 and x2, differential | 0.759, 0.266 V | 0.765, 0.334 V | 0.761, 0.325 V | | | agree (x1's peak is the kick as P1 starts) |
-| bitstream error at 0 FS, mismatch seeds 1 to 4 (dc_zero_mismatch) | 0.000 %FS in each | | | at most 2 %FS | 2 %FS | loop_zero |
-| TEST mode error at +1/4 and -1/4 FS (self_test) | 0.000, 0.000 %FS | | | at most 2 %FS | 2 %FS | self_test |
+| bitstream error at -1/2, 0, +1/2 FS, cycles 33 to 288 (dc_*, converts_typical) | 0.000, 0.000, 0.781 %FS | 0.000, 0.000, 0.000 %FS | 0.000, 0.000, 0.000 %FS | at most 2 %FS | 1.22 %FS | agree, drawn |
+| supply current at 0 FS, counted cycles (supply_current) | 17.16 uA | 12.62 uA | 24.35 uA | at most 45 uA at tt | 27.8 uA | agree, drawn |
+| difference from the ideal loop, 512 cycles after 32 (model_agreement, against the ideal loop until the model exists) | 0.000 %FS | 0.000 %FS | 0.000 %FS | at most 1.5 %FS | 1.5 %FS | agree, drawn, and the ideal model |
+| wrong decisions in 1632 (own row) | 0 | 0 | 0 | 0 | | agree, drawn |
+| P2's delay range in the loop runs | 38.8 to 39.5 ns | 73.2 to 74.1 ns | 25.6 to 26.2 ns | | | agree, drawn |
+| peaks of x1 and x2, differential | 0.661, 0.362 V | 0.667, 0.349 V | 0.639, 0.364 V | | | agree, drawn (x1's peak is the kick as P1 starts) |
+| bitstream error at 0 FS, mismatch seeds 1 to 4 (dc_zero_mismatch) | 0.000 %FS in each | | | at most 2 %FS | 2 %FS | loop_zero, schematic, CI |
+| TEST mode error at +1/4 and -1/4 FS (self_test) | 0.000, 0.000 %FS | | | at most 2 %FS | 2 %FS | self_test, schematic, CI |
 
-The x2 peak at ss_cold, 0.334 V differential (0.17 V a side), and the x1 peak, 0.38 V a side at the kick as P1 starts, stay inside the OTA range of 0.41 V a side below VCM and 0.42 V above it at ss_cold. The wrong decision at ss_cold is a flip of the comparator's SR latch within one long time step while nothing drives it, described in doc/failures.rst, and loop_decisions stays in signoff/pending.
+The x2 peak at ss_cold, 0.349 V differential (0.17 V a side), and the x1 peak, 0.33 V a side at the kick as P1 starts, stay inside the OTA range of 0.41 V a side below VCM and 0.42 V above it at ss_cold. On the schematic, agree at ss_cold lost one decision in 1632 in both of its runs, when the comparator's SR latch changed state within one long time step while nothing drove it (doc/failures.rst). The drawn core's runs lost none at any corner, but the cause has not been removed.
 
 ## Ideal loop
 
