@@ -40,7 +40,7 @@ Runs named "CI" come from the CI run of signoff/mudsig.toml on 2026-12-23 (the r
 | first integrator error at P2's end (int1_settling, int1_settling_drawn) | 0.00067% | 0.00120% | 0.00057% | at most 0.1% | 0.0988% | int1_step, drawn ota and integrator1_sc, `signoff run signoff/integrator1_sc.toml` |
 | a1 and g as measured | 0.2503, 6.77e-4 | 0.2501, 6.90e-4 | 0.2505, 5.75e-4 | g within 5e-4 to 8e-4 | | int1_step, same run |
 | offset and gain error at -1/2, 0, +1/2 FS (dc_error) | -0.136, -0.081, -0.169 %FS | 0.073, 0.000, -0.044 %FS | 0.072, 0.001, -0.082 %FS | at most 0.5 %FS | 0.33 %FS | int1_dc, drawn at tt, schematic at ss_cold and ff_hot, `signoff sim` |
-| the same, worst of four mismatch seeds (dc_error_mismatch) | 0.203 %FS | | | at most 0.5 %FS | 0.30 %FS | int1_dc, drawn, `signoff sim` |
+| the same, worst of four mismatch seeds (dc_error_mismatch) | 0.184 %FS | | | at most 0.5 %FS | 0.32 %FS | int1_dc, drawn, CI of this revision |
 | 1/f reduction by CDS, estimate from .noise (cds_flicker, stretch) | 20.51 dB | 20.25 dB | 20.88 dB | at least 10 dB | 10.25 dB | cds_noise, drawn ota, `signoff sim` |
 | smallest switch-edge separation (own row) | 15.3 ns | 27.1 ns | 10.1 ns | at least 8 ns | 2.1 ns | clock_edges, schematic, CI |
 | glitches on RA*, RB*, D2P, D2N (own row) | 0 | 0 | 0 | 0 | | clock_edges, schematic, CI |
@@ -53,7 +53,7 @@ The drawn integrator adds a systematic offset of about -0.5 mV (0.08% FS) that t
 
 ### Whole loop
 
-These figures come from `signoff sim signoff/mudsig.toml agree --corner X` on this revision, with the drawn core (38 minutes of wall time for the three corners side by side on 8 cores), except loop_zero and self_test, which come from the schematic in the CI run named above.
+These figures come from `signoff sim signoff/mudsig.toml agree --corner X` on this revision, with the drawn core (38 minutes of wall time for the three corners side by side on 8 cores), except loop_zero and self_test, which come from the CI run of this revision.
 
 | Figure | tt | ss_cold | ff_hot | Limit | Margin | Run |
 |---|---|---|---|---|---|---|
@@ -63,8 +63,8 @@ These figures come from `signoff sim signoff/mudsig.toml agree --corner X` on th
 | wrong decisions in 1632 (own row) | 0 | 0 | 0 | 0 | | agree, drawn |
 | P2's delay range in the loop runs | 38.8 to 39.5 ns | 73.2 to 74.1 ns | 25.6 to 26.2 ns | | | agree, drawn |
 | peaks of x1 and x2, differential | 0.661, 0.362 V | 0.667, 0.349 V | 0.639, 0.364 V | | | agree, drawn (x1's peak is the kick as P1 starts) |
-| bitstream error at 0 FS, mismatch seeds 1 to 4 (dc_zero_mismatch) | 0.000 %FS in each | | | at most 2 %FS | 2 %FS | loop_zero, schematic, CI |
-| TEST mode error at +1/4 and -1/4 FS (self_test) | 0.000, 0.000 %FS | | | at most 2 %FS | 2 %FS | self_test, schematic, CI |
+| bitstream error at 0 FS, mismatch seeds 1 to 4 (dc_zero_mismatch), wrong decisions | 0.000 %FS and 0 in each | | | at most 2 %FS | 2 %FS | loop_zero, drawn, CI of this revision |
+| TEST mode error, worse of +1/4 and -1/4 FS (self_test) | 0.781 %FS | | | at most 2 %FS | 1.22 %FS | self_test, drawn, CI of this revision |
 
 The x2 peak at ss_cold, 0.349 V differential (0.17 V a side), and the x1 peak, 0.33 V a side at the kick as P1 starts, stay inside the OTA range of 0.41 V a side below VCM and 0.42 V above it at ss_cold. On the schematic, agree at ss_cold lost one decision in 1632 in both of its runs, when the comparator's SR latch changed state within one long time step while nothing drove it (doc/failures.rst). The drawn core's runs lost none at any corner, but the cause has not been removed.
 
@@ -97,7 +97,7 @@ Costs of one whole-loop run at tt, +1/2 FS, 19 cycles of which 7 are reset and l
 
 Most time points fall in the 100 ns after CLK's fall, where P1, IN1, P2, INT, SMP2 and the reference switches move one after another and the step markers add 32 points. The load of the device models takes two thirds of the time.
 
-The CI run of the previous revision took 60.5 minutes of wall time and 442 core-minutes on 8 cores. The 6624 loop cycles alone need about 300 core-minutes at 2.0 to 2.7 s a cycle (the slower figure when eight runs share the machine), against the 150 planned and CI's 200 in all, so a 2-core machine would not finish within CI's 120 minutes, and ci_time stays in signoff/pending. Each loop bench's `minutes` allows for the slowdown when signoff runs the benches side by side (agree and self_test 100, loop_zero 60). The block benches take under a minute each, except int1_step (5 to 8 minutes a corner, and about 10 drawn), int1_dc (about 4 minutes a run, 7 runs) and comparator_decide (about 2 minutes a corner).
+The CI run of this revision (.ci/run on a clean clone with an empty HOME, 2026-12-23) took 88.9 minutes of wall time and 617 core-minutes on 8 cores, of which signoff/mudsig.toml took 79 minutes. It ended SIGNOFF PASS for ota and integrator1_sc and SIGNOFF OPEN for mudsig, with 27 of 34 rows passed and every failure on the pending list. The CI run of the previous revision took 60.5 minutes and 442 core-minutes. The 6624 loop cycles alone need about 300 core-minutes at 2.0 to 2.7 s a cycle (the slower figure when eight runs share the machine), against the 150 planned and CI's 200 in all, so a 2-core machine would not finish within CI's 120 minutes, and ci_time stays in signoff/pending. Each loop bench's `minutes` allows for the slowdown when signoff runs the benches side by side (agree and self_test 100, loop_zero 60). The block benches take under a minute each, except int1_step (5 to 8 minutes a corner, and about 10 drawn), int1_dc (about 4 minutes a run, 7 runs) and comparator_decide (about 2 minutes a corner).
 
 ## Usage
 
