@@ -39,7 +39,7 @@ Runs named "CI" come from the CI run of signoff/mudsig.toml on 2026-12-23 (the r
 | OTA1 highest output a side, VDD 1.62 V and 1.98 V (ota1_range_high) | 1.285, 1.569 V | 1.318, 1.600 V | 1.251, 1.538 V | at least 1.25 V | 0.001 V | ota_swing, drawn ota, `signoff sim` |
 | first integrator error at P2's end (int1_settling, int1_settling_drawn) | 0.00067% | 0.00120% | 0.00057% | at most 0.1% | 0.0988% | int1_step, drawn ota and integrator1_sc, `signoff run signoff/integrator1_sc.toml` |
 | a1 and g as measured | 0.2503, 6.77e-4 | 0.2501, 6.90e-4 | 0.2505, 5.75e-4 | g within 5e-4 to 8e-4 | | int1_step, same run |
-| offset and gain error at -1/2, 0, +1/2 FS (dc_error) | -0.136, -0.081, -0.169 %FS | 0.073, 0.000, -0.044 %FS | 0.072, 0.001, -0.082 %FS | at most 0.5 %FS | 0.33 %FS | int1_dc, drawn at tt, schematic at ss_cold and ff_hot, `signoff sim` |
+| offset and gain error at +1/2, 0, -1/2 FS (dc_error) | -0.136, -0.081, -0.169 %FS | -0.131, -0.045, -0.059 %FS | -0.236, -0.104, -0.172 %FS | at most 0.5 %FS | 0.26 %FS | int1_dc, drawn, CI of this revision (schematic: at most 0.103 %FS) |
 | the same, worst of four mismatch seeds (dc_error_mismatch) | 0.184 %FS | | | at most 0.5 %FS | 0.32 %FS | int1_dc, drawn, CI of this revision |
 | 1/f reduction by CDS, estimate from .noise (cds_flicker, stretch) | 20.51 dB | 20.25 dB | 20.88 dB | at least 10 dB | 10.25 dB | cds_noise, drawn ota, `signoff sim` |
 | smallest switch-edge separation (own row) | 15.3 ns | 27.1 ns | 10.1 ns | at least 8 ns | 2.1 ns | clock_edges, schematic, CI |
