@@ -3,7 +3,6 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root scripts bitstream.tcl]
 source [file join $root scripts loop.tcl]
 
-set g 6e-4
 set cycles 544
 set skip 32
 set dc_count 256
@@ -51,21 +50,23 @@ foreach {name input} $inputs {
 }
 set idd [expr {abs([loop::log_value [file join $folder zero.log] idd_average]) * 1e6}]
 
-# IDEAL LOOP
-# Same reset (both states zero) and the same first decision as the transistor run
-set model [file join $folder model]
-file mkdir $model
-cd $model
-exec iverilog -g2012 -o tb_loop_ideal [file join $root model loop_ideal.sv] [file join $root model tb_loop_ideal.sv]
+# MODEL, NOISE OFF
+# Block runs at this corner, the same reset (both states zero) and the same first decision
+# as the transistor run: x2 starts a hair to the decided side of the comparator's offset.
+source [file join $root scripts model.tcl]
+lassign [model::measure [file join $folder blocks]] parameters blocks
+dict set parameters NOISE_SIGMA 0.0
+set offset [dict get $parameters COMPARATOR_OFFSET]
 set differences {}
 foreach {name input} $inputs {
-    set x2_start [expr {[lindex $bits($name) 0] ? 1e-9 : -1e-9}]
-    exec vvp -n tb_loop_ideal +dc=$input +cycles=$cycles +g=$g +x1_start=0 +x2_start=$x2_start
-    set ideal [bitstream::read_bits bits.txt]
-    if {[llength $ideal] != $cycles} { error "ideal loop wrote [llength $ideal] decisions" }
-    if {[lindex $ideal 0] != [lindex $bits($name) 0]} { error "ideal loop's first decision differs" }
+    dict set parameters X2_START [expr {([lindex $bits($name) 0] ? 1e-9 : -1e-9) - $offset}]
+    set model_folder [file join $folder model_$name]
+    model::build $model_folder $parameters
+    set modelled [dict get [model::run $model_folder dc +dc=$input +cycles=$cycles] bits]
+    if {[llength $modelled] != $cycles} { error "the model wrote [llength $modelled] decisions" }
+    if {[lindex $modelled 0] != [lindex $bits($name) 0]} { error "the model's first decision differs" }
     lappend differences [expr {abs([bitstream::mean $bits($name) $skip $compare_count]
-                                   - [bitstream::mean $ideal $skip $compare_count]) * 100.0}]
+                                   - [bitstream::mean $modelled $skip $compare_count]) * 100.0}]
 }
 
 # FIGURES
