@@ -128,7 +128,6 @@ proc ota_params::input_lines {} {
 # SMALL-SIGNAL DECK
 # Loop gain as ota1_ac forms it, and beta as the summing node over the output under voltage injection
 proc ota_params::loop_gain_lines {name} {
-    set y [list y${name}p y${name}n]
     return [list "let tv$name = -(ac1.v(y${name}p) - ac1.v(y${name}n))/(ac1.v(x${name}p) - ac1.v(x${name}n))" \
                 "let iy$name = ac2.i(vtx${name}p) - ac2.i(vtx${name}n)" \
                 "let ti$name = iy$name/(2 - iy$name)" \
