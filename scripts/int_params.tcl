@@ -266,7 +266,7 @@ proc int_params::capacitor_arrays {netlist} {
     return $arrays
 }
 
-# Summing node on which a resonator middle node ends
+# Nodes that share a unit with a resonator middle node
 proc int_params::middle_ends {units middle} {
     set result {}
     foreach unit $units {
