@@ -9,7 +9,7 @@ LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
 MERGED  := $(patsubst layout/%.tcl,build/extracted/merged/%.spice,$(wildcard layout/*.tcl))
 DRAWN   := $(patsubst layout/%.tcl,build/netlist/drawn/%.spice,$(wildcard layout/*.tcl))
 
-.PHONY: all netlist layout ideal loop test clean plot-loop crossings
+.PHONY: all netlist layout ideal loop test clean plot-loop crossings logic logic_flow
 
 all: loop
 
@@ -63,6 +63,13 @@ test: netlist layout
 
 ideal:
 	tclsh scripts/ideal_run.tcl
+
+# TEST LOGIC
+logic:
+	tclsh benches/logic_bench.tcl
+
+logic_flow:
+	tclsh benches/logic_flow.tcl
 
 # CROSSINGS
 crossings: netlist

@@ -22,7 +22,7 @@ module tb_test_logic;
     int failures = 0;
     int unknown_outputs = 0;
 
-    mudsig_model modulator (.clk(clk), .rstn(rstn), .test(test), .tpol(tpol), .u(u), .dout(dout));
+    mudsig_model modulator (.clk(clk), .rstn(rstn), .test(test), .tpol(tpol), .u(u), .dout(dout), .x1(), .x2());
 
     test_logic dut (.clk(clk), .rstn(rstn), .test(test), .dout(dout), .tpol(tpol), .tdo(tdo));
 
