@@ -9,7 +9,7 @@ LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
 MERGED  := $(patsubst layout/%.tcl,build/extracted/merged/%.spice,$(wildcard layout/*.tcl))
 DRAWN   := $(patsubst layout/%.tcl,build/netlist/drawn/%.spice,$(wildcard layout/*.tcl))
 
-.PHONY: all netlist layout ideal loop test clean plot-loop crossings logic logic_flow
+.PHONY: all netlist layout ideal loop test clean plot-loop crossings sweeps plots logic logic_flow
 
 all: loop
 
@@ -78,3 +78,18 @@ crossings: netlist
 # PLOTS
 plot-loop: netlist
 	tclsh scripts/plot_loop.tcl
+
+# The model's records run at ff_hot, the corner with the least SNDR.
+WORST := ff_hot
+
+sweeps: netlist layout
+	rm -rf build/sweeps
+	signoff sim sweeps/mudsig.toml model_sweeps --corner $(WORST) --out build/sweeps
+	tclsh scripts/plot_sweeps.tcl build/sweeps/spec/model_sweeps/$(WORST) $(WORST)
+
+doc/int1_settling.png: benches/int1_step.sp scripts/plot_settling.tcl
+	rm -rf build/plots/int1_step
+	signoff sim signoff/mudsig.toml int1_step --corner tt --out build/plots/int1_step
+	tclsh scripts/plot_settling.tcl build/plots/int1_step/spec/int1_step/tt/int1_step_wave.txt tt
+
+plots: sweeps doc/int1_settling.png doc/ota_layout.png doc/integrator1_sc_layout.png

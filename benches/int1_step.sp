@@ -181,6 +181,9 @@ foreach r 1 2 3
   set x1_{$run} = ( $x1s )
 
   if $r = 1
+    * x1 and INT for the settling plot (make doc/int1_settling.png)
+    wrdata int1_step_wave.txt x1 v(int)
+
     * input and reference at P1's end of cycle 7
     let clk_fall = -1
     let u7 = -99
