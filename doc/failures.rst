@@ -96,3 +96,27 @@ Offset search lost between plots
 
 Drawn OTA slowed the whole loop by 60%
   Magic extracts each finger as its own device, 84 MOS in each OTA against 31 in the schematic, and the loop took 3.2 s a cycle instead of 2.0. The loop benches now simulate the extraction with each device's fingers merged into one instance with mult and m, which gave the same OTA figures to 0.01 degree and 2.0 s a cycle.
+
+SNDR missed at ff_hot with a 1 pF sampling capacitor
+  The first model run with block parameters gave 80.08 dB at tt, 82.12 dB at ss_cold and 79.13 dB at ff_hot, against 80 dB. At ff_hot kT/C took 0.36 nV² in band (Cs1 extracted at 0.86 pF) and OTA1's sampled thermal noise 0.35 nV², on top of 0.25 nV² of quantization noise. Cs1 and Ci1 are now 2 pF and 8 pF a side (250 fF units), and the resonator shunt is 75 fF so that g stays near 6e-4. On the schematic the model then gave 82.26 dB at tt and 81.70 dB at ff_hot.
+
+int1_step's g inflated by the CMFB's recovery
+  A plain operating point leaves OTA1's switched-capacitor CMFB node at 0.05 V and both outputs near 1.75 V, and the CMFB needs about ten cycles to recover. int1_step reads g in cycles 3 to 6, inside that recovery, so its g at tt and ss_cold (6.77e-4 and 6.90e-4) is about 9% and 6% above int_params' 6.14e-4 and 6.50e-4. int_params first finds the CMFB node's level in an operating-point run with a servo through 1 TH, and starts its transient from it. int1_step has not been changed, and its g is not held by any row.
+
+First integrator blurred at default tolerances
+  With ngspice's default tolerances x1 was off by up to 1 mV against a chgtol = 1e-18 run. int_params runs with reltol = 1e-4 and trtol = 1, which agreed within 0.1% in g at half the cost.
+
+Inductors of 1 TH in a transient
+  The DC feedback and servo inductors that serve the AC and noise decks threw OTA1's output to 2.27 V in the first transient step, and OTA2's slew run stopped with "timestep too small". The slew decks use 1 GOhm instead, which is open for a 4 us run.
+
+Sweep figures lost in the log
+  ngspice's gmin-stepping notes on stderr landed in the middle of stdout lines when both went to one log, so points of the gain sweep were lost. The OTA runs write stdout and stderr to separate files and check both.
+
+Slew rate from the tail current
+  The tail current over the load overstates OTA1's slew rate about threefold, because the folded branch carries only about 1 uA a side. ota_params measures the slew rate in a closed-loop transient.
+
+Hold slack too thin at the fast corner
+  The test logic first closed hold at 0.09 ns at the fast corner with 0.25 ns of clock uncertainty. HOLD_SLACK_MARGIN is now 0.2 ns, and hold closes at 0.21 ns.
+
+Enum in a conditional in Icarus
+  Icarus rejected `state <= tpol ? DISCARD : DONE`, since an enum in a conditional needs a cast. The logic uses if and else.
