@@ -56,12 +56,16 @@ set order {
 }
 set channel 7.0
 set pitch 1.0
-set k 0
+# AIN sits 0.4 um further from VCM than the pitch. AIN has VCM beside it and AIP has only the dummy
+# ring above it, and this spacing gives the two summing nodes equal wiring capacitance.
+set summing_gap 0.4
+set y $channel
 foreach net $order {
-    set track($net) [expr {$channel + $k * $pitch}]
-    incr k
+    if {$net eq "AIN"} {set y [expr {$y + $summing_gap}]}
+    set track($net) $y
+    set y [expr {$y + $pitch}]
 }
-set channel_top [expr {$channel + $k * $pitch}]
+set channel_top $y
 
 # SWITCHES
 # name kind W L terminal terminal gate; every body goes to its rail
@@ -90,11 +94,21 @@ set switches {
     MRXNn n 0.42 0.15 X2N RXN P2     MRXNp p 1 0.35 X2N RXN P2B
 }
 
+# UNIT GEOMETRY
+# The generator's metal-3 bottom plate is 1.86 um wider and 0.4 um taller than the MIM, centred on
+# the cell origin, with the metal-4 contact strip at its right edge.
+set unit_w 10.97
+set half_w [expr {$unit_w / 2}]
+set half_x [expr {$half_w + 0.93}]
+set row_pitch [expr {$unit_w + 1.8}]
+set cs_pitch [expr {$unit_w + 5.3}]          ;# three bus slots a gap
+set ci_pitch [expr {$unit_w + 4.3}]          ;# two bus slots a gap
+
 # Each group of switches starts under its own capacitors, to keep the middle nodes of the
 # T-networks short.
-set cs_x 4.0
-set ci_x [expr {$cs_x + 10 * 13.0 + 4.0}]
-set resonator_x [expr {$ci_x + 10 * 12.0 + 4.0}]
+set cs_x [expr {$half_x - 0.78}]
+set ci_x [expr {$cs_x + 10 * $cs_pitch + 4.0}]
+set resonator_x [expr {$ci_x + 10 * $ci_pitch + 4.0}]
 set group_start [dict create MFOLPn $ci_x MRXPn $resonator_x]
 
 # Rails under the row: VSS on metal 1, VDD on metal 2.
@@ -156,19 +170,17 @@ via via1 0.6 $vss_rail
 drop metal2 0.6 $vss_rail VSS
 
 # CAPACITOR ARRAYS
-# The unit is 7.7 um square, 125 fF. Its metal-3 bottom plate reaches its own metal-4 contact
+# The unit is 10.97 um square, 250 fF. Its metal-3 bottom plate reaches its own metal-4 contact
 # strip at the right; the top plate is metal 4 over the MIM.
-set unit [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 7.7 l 7.7]
+set unit [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w $unit_w l $unit_w]
 load integrator1_sc
-set half_x 4.78
-set row_pitch 9.5
 
 # Columns run P N N P P N N P about the centre. Each unit's top plate goes left to the last slot of
 # the gap on its left, its bottom plate right to its slot in the gap on its right; all slots are
 # metal-4 buses that run down to the channel. A ring of dummy units, plates shorted, is joined on
 # metal 3 and tied to VSS at its lower left corner.
 proc unit_array {name x0 y0 pitch columns slots} {
-    global unit half_x row_pitch
+    global unit half_w half_x row_pitch
     set ncol [llength $columns]
     set nrow [llength [lindex $columns 0 2]]
     set top_slot [lindex $slots end]
@@ -179,7 +191,8 @@ proc unit_array {name x0 y0 pitch columns slots} {
             set dummy [expr {$c < 0 || $c >= $ncol || $r < 0 || $r >= $nrow}]
             place $unit $name.$c.$r $cx $cy
             if {$dummy} {
-                rect metal4 [expr {$cx + 2.8}] [expr {$cy - 1.0}] [expr {$cx + 4.4}] [expr {$cy + 1.0}]
+                rect metal4 [expr {$cx + $half_w - 1.05}] [expr {$cy - 1.0}] [expr {$cx + $half_w + 0.55}] \
+                    [expr {$cy + 1.0}]
                 if {($r == -1 || $r == $nrow) && $c < $ncol} {
                     rect metal3 $cx [expr {$cy - 0.5}] [expr {$cx + $pitch}] [expr {$cy + 0.5}]
                 }
@@ -194,7 +207,7 @@ proc unit_array {name x0 y0 pitch columns slots} {
             rect metal3 [expr {$cx + $half_x - 0.2}] [expr {$cy - 0.5}] [expr {$xb + 0.25}] [expr {$cy + 0.5}]
             via via3 $xb $cy
             set xt [expr {$cx - $pitch + $top_slot}]
-            rect metal4 [expr {$xt - 0.25}] [expr {$cy - 0.5}] [expr {$cx - 4.2}] [expr {$cy + 0.5}]
+            rect metal4 [expr {$xt - 0.25}] [expr {$cy - 0.5}] [expr {$cx - $half_w - 0.35}] [expr {$cy + 0.5}]
             set net [lindex $bottom_net $bottom]
             set bus($xb) [list $net $cy]
             set bus($xt) [list $top_net $cy]
@@ -218,8 +231,9 @@ proc unit_array {name x0 y0 pitch columns slots} {
 # Cs1: top plate net, bottom plate nets, and for each row the bottom net's index (0 group A, 1 group B).
 # Group B sits at (1,0) (5,0) (5,1) on the N side and (3,0) (4,0) (4,1) on the P side, the same offset
 # from the centre on both sides, since an odd count cannot share the centre exactly.
-set array_base [expr {$channel_top + 6.0}]
-unit_array cs $cs_x $array_base 13.0 {
+set array_base [expr {$channel_top + $half_w + 2.15}]
+set slots [lmap offset {0.62 1.62 2.62} {expr {$half_x + $offset}}]
+unit_array cs $cs_x $array_base $cs_pitch {
     {AIN {LAP LBP} {0 0}}
     {AIP {LAN LBN} {1 0}}
     {AIP {LAN LBN} {0 0}}
@@ -228,23 +242,23 @@ unit_array cs $cs_x $array_base 13.0 {
     {AIP {LAN LBN} {1 1}}
     {AIP {LAN LBN} {0 0}}
     {AIN {LAP LBP} {0 0}}
-} {5.4 6.4 7.4}
+} $slots
 
 # Ci1: 32 units a side, eight rows, columns P N N P P N N P.
 set ci_column_p {CIPL CIPR {0 0 0 0 0 0 0 0}}
 set ci_column_n {CINL CINR {0 0 0 0 0 0 0 0}}
-unit_array ci $ci_x $array_base 12.0 [list $ci_column_p $ci_column_n $ci_column_n $ci_column_p \
-    $ci_column_p $ci_column_n $ci_column_n $ci_column_p] {5.4 6.4}
+unit_array ci $ci_x $array_base $ci_pitch [list $ci_column_p $ci_column_n $ci_column_n $ci_column_p \
+    $ci_column_p $ci_column_n $ci_column_n $ci_column_p] [lrange $slots 0 1]
 
 # RESONATOR T-NETWORKS
-# series 25 fF, shunt 210 fF to VSS, series 25 fF into the summing node; N side mirrored
+# series 25 fF, shunt 75 fF to VSS, series 25 fF into the summing node; N side mirrored
 set small [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 3.35 l 3.35]
-set large [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 10.06 l 10.06]
+set large [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 5.92 l 5.92]
 load integrator1_sc
 set x $resonator_x
 foreach {name w top_net bottom_net} {
-    CR1P 3.35 RMP RXP    CR2P 10.06 RMP VSS   CR3P 3.35 AIN RMP
-    CR3N 3.35 AIP RMN    CR2N 10.06 RMN VSS   CR1N 3.35 RMN RXN
+    CR1P 3.35 RMP RXP    CR2P 5.92 RMP VSS   CR3P 3.35 AIN RMP
+    CR3N 3.35 AIP RMN    CR2N 5.92 RMN VSS   CR1N 3.35 RMN RXN
 } {
     set hx [expr {($w + 1.86) / 2}]
     set hy [expr {$w / 2.0 + 0.2}]
