@@ -78,7 +78,7 @@ The switches and capacitors of the first integrator (``integrator1_sc``) are dra
 ``layout/integrator1_sc.tcl``. The script places the kit's Magic device generators (the LVT
 transistors with their guard rings and ``cap_mim_m3_1``), wires them with plain boxes and writes
 ``build/layout/integrator1_sc.gds`` (``make build/layout/integrator1_sc.gds``). The cell is
-317.5 um by 153.1 um (48,587 um²). ``make doc/integrator1_sc_layout.png`` draws the picture in
+377.0 um by 186.2 um (70,174 um²). ``make doc/integrator1_sc_layout.png`` draws the picture in
 ``doc/integrator1_sc_layout.png`` with KLayout in batch, because Magic's ``plot pnm`` gives a blank
 image without a display.
 
@@ -98,12 +98,18 @@ nodes AIN and AIP are the top two tracks, closest to the arrays, with VCM below 
 the middle nodes of the two T-networks, so that neither couples to the other. Every port is
 labelled on its track (VDD and VSS on their rails) at the left edge.
 
+AIN has VCM beside it, while AIP has only the dummy ring of the arrays above it. At the track pitch
+of 1 um this gave AIN 8 fF more wiring than AIP, so the AIN track is set 0.4 um further from VCM.
+The two summing nodes now carry the same wiring capacitance to within 0.4 fF.
+
 Capacitors and matching
 ~~~~~~~~~~~~~~~~~~~~~~~
 
-Cs1 and Ci1 use one unit, a 7.7 um square MIM of 125 fF. Ci1 is 32 units a side instead of one
-44.53 um plate, which is over the generator's 30 um limit. With identical units, a1 = 8/32 is a
-count ratio, and the unit's edge and wiring capacitance scale with it.
+Cs1 and Ci1 use one unit, a 10.97 um square MIM of 250 fF, so Cs1 is 2 pF and Ci1 8 pF a side. Ci1
+is 32 units a side instead of one plate of about 63 um, which is over the generator's 30 um limit.
+With identical units, a1 = 8/32 is a count ratio, and the unit's edge and wiring capacitance scale
+with it. The pitches, bus slots and the arrays' height above the channel follow from the unit's
+width in the script.
 
 - Cs1 is 16 units in two rows of eight, with the columns P N N P P N N P (P units have their top
   plate on AIN, N units on AIP), so that both sides share the array's centroid.
@@ -115,8 +121,8 @@ count ratio, and the unit's edge and wiring capacitance scale with it.
   joined on metal 3 and tied to VSS, and LVS drops them as shorted devices.
 - Each unit's top plate goes left on metal 4 to a bus in the gap beside it, and its bottom plate
   goes right on metal 3 to a bus in the next gap, so every unit is wired alike.
-- The T-networks (3.35 um, 10.06 um and 3.35 um units) sit to the right of Ci1, with the N side
-  mirrored.
+- The T-networks (3.35 um, 5.92 um and 3.35 um units, 25 fF, 75 fF and 25 fF) sit to the right of
+  Ci1, with the N side mirrored.
 
 Checks
 ~~~~~~
@@ -132,8 +138,9 @@ Check      Command                                                          Resu
 ========== ================================================================ =============================
 DRC        ``signoff run signoff/integrator1_sc.toml``                      0 errors (KLayout deck and
                                                                             Magic's full rules)
-LVS        same run                                                         circuits match uniquely
-PEX        same run                                                         1,837 fF of wiring
+LVS        same run                                                         130 devices and 31 ports
+                                                                            match
+PEX        same run                                                         2,499 fF of wiring
                                                                             capacitance
 Fault      same run, ``tests/faults/integrator1_sc_unit_in_group_b.patch``  caught by LVS (P side group A
                                                                             4 units, group B 5)
@@ -142,31 +149,48 @@ Spec       same run, ``int1_settling_drawn`` at tt, ss_cold and ff_hot      met 
 
 The run ended SIGNOFF PASS.
 
+Node capacitance in the extracted netlist (all extracted capacitors on the node, in fF):
+
+======== ========= =============================================================
+Node     Wiring    Largest parts
+======== ========= =============================================================
+AIP      197.4     99.1 to LAN and LBN, 38.5 to VSS, 29.5 to AIN
+AIN      197.7     95.9 to LAP and LBP, 29.5 to AIP, 27.0 to VSS, 20.1 to VCM
+RMP      28.0      13.5 to VSS, 4.6 to VCM, 4.2 to RXP, 1.8 to AIN
+RMN      24.5      12.5 to VSS, 4.6 to VCM, 2.9 to RXN, 1.5 to AIP
+======== ========= =============================================================
+
+Magic adds about 12 fF between the plates of every 10.97 um unit, in parallel with the MIM, so it
+scales Cs1 and Ci1 alike.
+
 Extracted figures
 ~~~~~~~~~~~~~~~~~
 
-The first row is the schematic, from ``signoff sim signoff/mudsig.toml int1_step --corner tt``. The
-next three come from ``signoff sim signoff/integrator1_sc.toml int1_step --corner X`` with the
-integrator extracted (capacitance only) and the OTA from its schematic, and the last three from the
-``signoff run`` above, with both extracted.
+The schematic rows come from ``signoff sim signoff/mudsig.toml int1_step --corner X --schematic``,
+and the rows with both cells drawn from the ``signoff run`` above. The integrator was not rerun
+alone with the OTA from its schematic, and the schematic was not run at ss_cold.
 
 =================== ============= ======= ========== ============ =============
 Netlist, corner     error_pct (%) a1      g          edge_sep_ns  offset_v (V)
 =================== ============= ======= ========== ============ =============
-schematic, tt       0.00073       0.25045 5.806e-4   18.17        6.6e-5
-extracted, tt       0.00033       0.25034 6.722e-4   18.65        -4.0e-4
-extracted, ss_cold  0.00063       0.25007 6.893e-4   34.06        -3.3e-4
-extracted, ff_hot   0.00033       0.25056 5.731e-4   12.36        -5.0e-4
-both drawn, tt      0.00067       0.25029 6.769e-4   18.70        -4.1e-4
-both drawn, ss_cold 0.00120       0.25006 6.899e-4   34.13        -3.5e-4
-both drawn, ff_hot  0.00057       0.25049 5.754e-4   12.37        -5.1e-4
+schematic, tt       0.00097       0.25021 6.203e-4   18.17        3.4e-5
+schematic, ff_hot   0.00067       0.25031 5.902e-4   12.10        4.8e-5
+both drawn, tt      0.00167       0.25018 6.041e-4   18.79        -2.2e-4
+both drawn, ss_cold 0.00600       0.25003 6.351e-4   34.27        -1.8e-4
+both drawn, ff_hot  0.00100       0.25030 5.301e-4   12.39        -2.7e-4
 =================== ============= ======= ========== ============ =============
 
-The settling error stays far under the 0.1 % limit. a1 holds at 1/4. Magic adds about 6.5 fF between
-the plates of every 7.7 um unit, which scales Cs1 and Ci1 alike. At tt the resonator gain g rises from
-5.8e-4 to 6.7e-4, and over the three corners it spans 5.7e-4 to 6.9e-4, inside 5e-4 to 8e-4. The
-middle node RMP carries 35 fF of wiring (the schematic estimates 3 fF), but 4 fF of it couples to
-RXP and 1.7 fF to AIN, which act in parallel with CR1 and CR3 and outweigh the added load.
+The settling error stays far under the 0.1 % limit, and a1 holds at 1/4. The middle nodes carry
+about 26 fF of wiring against the schematic's 3 fF estimate, and the layout gives g 3 % under the
+schematic at tt and 10 % under it at ff_hot. Over the three corners g spans 5.30e-4 to 6.35e-4,
+inside 5e-4 to 8e-4, with the least margin at ff_hot. The offset at tt is -0.22 mV, against -0.41 mV for the previous cell with
+125 fF units, whose summing nodes differed by 6 fF.
+
+With the drawn core in the models configuration, ``signoff sim signoff/mudsig.toml int_params
+--corner ff_hot`` gives a1 = 0.25014, g = 5.55e-4, Cs1 = 1.731 pF and Ci1 = 6.92 pF, and
+``signoff sim signoff/mudsig.toml ota1_ac --corner tt`` gives 69.50 dB of gain with phase margins of
+86.0 degrees (integrating), 86.7 degrees (follower) and 90.4 degrees (CMFB). The model bench was not
+rerun on the drawn core.
 
 The drawn core in the whole loop
 --------------------------------
