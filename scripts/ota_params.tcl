@@ -209,13 +209,14 @@ proc ota_params::sweep_deck {path ota} {
 }
 
 # SLEW DECKS
-# D turns over Cs1 between references widened to 1.5 V and 0.3 V, which moves x1 by 0.6 V
-# differential. The DC feedback is 1 GOhm, open for the run.
+# D turns over Cs1 between the references, which moves x1 by 0.3 V differential, the largest
+# travel of the loop. With 2 pF in Cs1 a 0.6 V step does not finish within P2 at ss_cold.
+# The DC feedback is 1 GOhm, open for the run.
 proc ota_params::ota1_slew_deck {path} {
     variable ota1_steps
     variable window
     lassign $ota1_steps first second
-    set lines [head "OTA1 slew in the first integrator" 1.5 0.3]
+    set lines [head "OTA1 slew in the first integrator"]
     lappend lines {*}[input_lines] {*}[mirror 1u {iba}]
     lappend lines "" "* DECISION" \
         {*}[control d1 [list 1 [expr {$first - 5e-9}] 0 $second 1]] \
@@ -484,7 +485,7 @@ proc ota_params::slew_rate {path start stop} {
     if {[llength $rows] < 200} { error "$path: too few points from $start to $stop s" }
     set before [lindex $rows 1]
     set after [lindex $rows end]
-    if {abs($after - $before) < 0.4} {
+    if {abs($after - $before) < 0.2} {
         error [format "%s: the output moved %.3f V, not a large step" $path [expr {$after - $before}]]
     }
     set sign [expr {$after > $before ? 1 : -1}]
