@@ -1,0 +1,118 @@
+# MUDSIG datasheet
+
+MUDSIG is a second-order switched-capacitor delta-sigma modulator on SKY130 for the readout channel of bridge and temperature sensors. From a 1.8 V supply it draws about 17 uA at tt and gives better than 80 dB SNDR in a 1 kHz band. It is clocked at 256 kHz (OSR 128) and has a 1-bit quantizer. The first integrator samples the input with correlated double sampling (CDS), which removes the first OTA's offset and 1/f noise. A resonator feedback (g ≈ 6e-4) places the noise-transfer zeros near ±700 Hz. For production test, a TEST pin makes the modulator convert +FS/4 and -FS/4 from its own references. A small digital block (test_logic) then counts the ones and shifts the counts out of one pin.
+
+Full scale (FS) is VREFP - VREFN, 0.6 V differential. An input u in FS means INP = 0.9 + 0.3u V and INN = 0.9 - 0.3u V. The bitstream mean, with DOUT high read as +1 and low as -1, follows u.
+
+## Pins
+
+### Modulator (mudsig)
+
+| Pin | Direction | Function |
+|---|---|---|
+| VDD, VSS | supply | 1.62 to 1.98 V |
+| INP, INN | analog in | differential input, common mode 0.9 V, ±0.3 V a side at full scale |
+| VREFP, VREFN | analog in | references, 1.2 V and 0.6 V, with 1 nF at the pins |
+| CLK | in | 256 kHz clock, about 50% duty; P1 (sampling) while high, P2 (integration and decision) while low |
+| RSTN | in | active low; shorts Ci1 and Ci2 and holds D and DOUT low |
+| TEST | in | high opens the input switches and drives Cs1 from the references |
+| TPOL | in | with TEST high, selects +FS/4 (high) or -FS/4 (low) |
+| DOUT | out | bitstream, 1 for a positive decision |
+
+### Test logic (test_logic)
+
+| Pin | Direction | Function |
+|---|---|---|
+| clk | in | CLK |
+| rstn | in | RSTN, asserted asynchronously, released through a two-stage synchroniser |
+| test | in | TEST, through a two-stage synchroniser; low stops a sequence at any point |
+| dout | in | DOUT, sampled on CLK's rise |
+| tpol | out | to the modulator's TPOL; high for 1056 cycles (32 discarded, 1024 counted), then low for 1056 |
+| tdo | out | each 11-bit count after a start bit (1), MSB first, one bit a cycle; idles low |
+
+## Timing
+
+| Parameter | Value | Note |
+|---|---|---|
+| CLK frequency | 256 kHz | every figure below is at this rate |
+| CLK edges | 2 ns, through 50 Ohm | as the benches drive it |
+| DOUT change after CLK falls | 25 to 75 ns | P2's delay (24.7 ns at ff_hot, 72.7 ns at ss_cold) plus about 1 to 2 ns of decision |
+| DOUT stable | from about 80 ns after CLK falls to the next fall | read it at CLK's rise |
+| RSTN low at power-up | at least 6 cycles after VDD has settled | the benches hold 6 cycles, which cover the bias start-up at ss_cold |
+| RSTN release | while CLK is high | the test logic synchronises it |
+| TPOL change | just after CLK's rise | ahead of P1D, where TPOL steers the reference switches |
+| TDO | changes after CLK's rise | the first frame leaves during the second 32-cycle discard |
+
+## Operating conditions
+
+| Condition | Value |
+|---|---|
+| supply | 1.62 to 1.98 V |
+| temperature | -40 to 85 C |
+| references | VREFP 1.2 V and VREFN 0.6 V, through at most 100 Ohm, with 1 nF at each pin |
+| input source | at most 1 kOhm a side |
+| DOUT load | 20 fF |
+
+VREFP and VREFN must never rise above VDD + 0.3 V, because the n-wells of the VREFP switches sit on VDD. Ramp the references together with the supply, as every bench does. Release RSTN while CLK is high.
+
+## Figures
+
+tt is 1.8 V and 27 C, ss_cold is ss, 1.62 V and -40 C with high resistors and capacitors, and ff_hot is ff, 1.98 V and 85 C with low resistors and capacitors. The layout core (the first OTA and the first integrator's switches and capacitors) is simulated from its extraction ("drawn"), the other blocks from their schematics with estimated wire loads. "model" means the real-number model with block parameters measured at the same corner on the drawn core. Rows of the specification are marked with their name.
+
+Runs: "sim" is `signoff sim signoff/mudsig.toml BENCH --corner X` on the revision of this datasheet. "int1 run" is `signoff run signoff/integrator1_sc.toml` on the same first integrator (SIGNOFF PASS).
+
+| Figure | Min | Typical (tt) | Max | Limit | Run |
+|---|---|---|---|---|---|
+| SNDR in 1 kHz, -3 dBFS at 300.8 Hz (sndr) | 81.35 dB (ff_hot) | 82.81 dB | 83.66 dB (ss_cold) | at least 80 dB | model, sim model |
+| SNR | 82.62 dB (ff_hot) | 83.91 dB | 84.74 dB (ss_cold) | | model, sim model |
+| third harmonic | -90.48 dBc (ss_cold) | -89.67 dBc | -87.58 dBc (ff_hot) | | model, sim model |
+| in-band noise and distortion | 0.389 nV² (ss_cold) | 0.472 nV² | 0.661 nV² (ff_hot) | | model, sim model |
+| of which quantization and harmonics | 0.180 nV² (ss_cold) | 0.237 nV² | 0.237 nV² (tt) | | model, sim model, noise off |
+| of which kT/C, four sampling events | 0.090 nV² (ss_cold) | 0.131 nV² | 0.178 nV² (ff_hot) | | drawn, int_params inside sim model |
+| OTA1 thermal and residual 1/f after CDS | 0.090 nV² (ss_cold) | 0.133 nV² | 0.184 nV² (ff_hot) | at most 0.2 nV² (own row) | drawn, estimate from .noise, ota_params inside sim model |
+| OTA1 DC gain, fitted at the output's centre | 68.35 dB (ff_hot) | 69.51 dB | 69.51 dB (tt) | at least 60 dB (ota1_gain) | drawn, ota_params inside sim model |
+| OTA1 phase margin, integrating | | 86.0° | | at least 60° (ota1_pm) | drawn, sim ota1_ac |
+| OTA1 phase margin as follower | | 86.7° | | at least 45° (ota1_follower_pm) | drawn, sim ota1_ac |
+| OTA1 CMFB phase margin | | 90.4° | | at least 45° (ota1_cmfb_pm) | drawn, sim ota1_ac |
+| OTA1 closed-loop bandwidth times 1/β, integrating | 2.89 MHz (ff_hot) | 2.94 MHz | 3.01 MHz (ss_cold) | | drawn, ota_params inside sim model |
+| OTA1 slew rate, differential, 0.3 V step | 0.64 V/us (ss_cold) | 0.73 V/us | 0.85 V/us (ff_hot) | | drawn, ota_params inside sim model |
+| first integrator error at P2's end, full-scale step (int1_settling) | 0.00100% (ff_hot) | 0.00167% | 0.00600% (ss_cold) | at most 0.1% | drawn, int1 run |
+| a1 | 0.25003 (ss_cold) | 0.25018 | 0.25030 (ff_hot) | | drawn, int1 run |
+| g | 5.30e-4 (ff_hot) | 6.04e-4 | 6.35e-4 (ss_cold) | 5e-4 to 8e-4 (the architecture's range) | drawn, int1 run (int_params: 5.55e-4 to 6.31e-4) |
+| residual offset after CDS | -0.024% FS (ss_cold) | -0.032% FS | -0.041% FS (ff_hot) | | drawn, int_params inside sim model |
+| capacitors Cs1 and Ci1 a side | 1.73, 6.92 pF (ff_hot) | 2, 8 pF drawn | | | drawn, int_params (ff_hot) |
+| smallest switch-edge separation at P2's end | 12.39 ns (ff_hot) | 18.79 ns | 34.27 ns (ss_cold) | at least 8 ns (own row) | drawn, int1 run |
+
+The whole-loop rows (bitstream errors at -1/2, 0 and +1/2 FS, supply current, the model's agreement, the mismatch runs and the TEST mode) are judged by the CI run of this revision. Their figures are given in the README once that run has ended; with the 1 pF first integrator of the previous revision the loop gave errors of at most 0.781% FS, 17.16 uA at tt and no wrong decision at any corner.
+
+The test logic passes its Icarus bench with no failure and no unknown output after reset, and the counts read 640 and 384 (one run 385) around the model. Through the kit's OpenROAD flow on sky130hd (307 cells on a 100 x 100 um die), the worst setup slack is 1866 ns at the slow corner (ss, 100 C, 1.60 V) and the worst hold slack 0.196 ns at the fast corner (ff, -40 C, 1.95 V), both with a 5% derate, and detailed routing ends with no violation (`signoff sim signoff/mudsig.toml logic_flow`).
+
+## Curves
+
+![In-band spectrum](spectrum.png)
+
+The spectrum of the bitstream at ff_hot, the corner with the least SNDR (model, `make sweeps`). The noise floor is flat to about 1 kHz and rises at 40 dB a decade above it.
+
+![SNDR against amplitude](sndr_amplitude.png)
+
+SNDR against input amplitude at ff_hot (model, `make sweeps`). The peak is 81.54 dB at -4 dBFS, -2 dBFS still gives 80.08 dB, and the modulator overloads above it (75.32 dB at -1 dBFS, 52.69 dB at 0 dBFS). Over eight tone phases (0 to 7π/4) at -3 dBFS the SNDR lies between 81.17 and 81.80 dB.
+
+| Amplitude (dBFS) | -80 | -60 | -40 | -20 | -12 | -6 | -4 | -3 | -2 | -1 | 0 |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| SNDR (dB) | 4.28 | 24.48 | 46.39 | 66.21 | 73.93 | 79.63 | 81.54 | 81.35 | 80.08 | 75.32 | 52.69 |
+
+![First integrator settling](int1_settling.png)
+
+x1 on Ci1 during P2 after a full-scale step, drawn core at tt, and its distance from the value held at P2's end (int1_step through `make doc/int1_settling.png`).
+
+![First integrator layout](integrator1_sc_layout.png)
+
+The first integrator's switches and capacitors (377 x 186 um). Cs1 is a 2 x 8 common-centroid array and Ci1 an 8 x 8 array, each in a ring of dummies, with the resonator T-networks beside Ci1.
+
+![First OTA layout](ota_layout.png)
+
+The first OTA (46.8 x 67.5 um), with an ABBA input pair and cross-quad CMFB sinks.
+
+## Production test
+
+With TEST high the modulator converts +FS/4 with TPOL high and -FS/4 with TPOL low, so 1024 cycles give about 640 and 384 ones. The test logic discards 32 cycles after each change of TPOL, counts 1024 and shifts the count out of TDO after a start bit. On transistors, the TEST mode's bitstream mean lies within 2% FS of ±1/4 FS (self_test).
