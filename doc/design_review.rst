@@ -15,7 +15,7 @@ The plan was read by three independent reviews before design work, and again aft
      - equal reference weights in both integrators give 78.4 dB with ideal blocks
      - serious
      - separate reference capacitor in the second integrator, b2 = a1·a2
-     - the ideal run gives 79.49 dB with g = 0 (run); the model bench at every corner (not built)
+     - the ideal run gives 79.49 dB with g = 0 (run); the model bench gives 82.81, 83.66 and 81.35 dB at tt, ss_cold and ff_hot on the drawn core (run with signoff sim)
    * - R2 x1 range
      - a1 = 1/2 drives x1 to ±0.40 V a side at -3 dBFS
      - serious
@@ -50,7 +50,7 @@ The plan was read by three independent reviews before design work, and again aft
      - OTA2 holds x2 near β = 0.9, stricter than integrating at 0.58
      - moderate
      - OTA2's rows take the worse phase; the model takes gain against swing
-     - ota2_ac prints both phases
+     - ota2_ac prints both phases; the model's block runs include a 21-point DC sweep of each OTA's gain against output voltage, fitted as 1/A = c0 + c1 v + c2 v² (run)
    * - R9 loop short of 80 dB with kT/C
      - four 2kT/C events of 1 pF at 85 C take the loop without resonator to 78.1 to 80.3 dB
      - serious
@@ -80,7 +80,7 @@ The plan was read by three independent reviews before design work, and again aft
      - 0.22 + 0.31 + 0.35 nV² in band leaves 80.1 dB
      - moderate
      - OTA1's thermal and residual 1/f noise under 0.2 nV², g between 5e-4 and 8e-4
-     - cds_noise, 20.2 to 20.7 dB of 1/f reduction at the three corners in the CI run, an estimate from .noise; the model's noise parameters (not built)
+     - cds_noise, 20.2 to 20.7 dB of 1/f reduction at the three corners in the CI run, an estimate from .noise; the model bench prints its in-band budget, and OTA1's thermal and residual 1/f noise after CDS is 0.133, 0.090 and 0.184 nV² at tt, ss_cold and ff_hot with the 2 pF first integrator, held at 0.2 nV² by an own row (run with signoff sim); with 1 pF it was 0.246 and 0.347 nV² at tt and ff_hot, see R17
    * - R15 wrong decisions in a loop transient
      - a 20 ns step spans the StrongARM's regeneration and 8 to 10 of 38 decisions disagree with x2
      - serious
@@ -91,3 +91,8 @@ The plan was read by three independent reviews before design work, and again aft
      - moderate
      - every bottom plate faces the driven side
      - integrator1_sc and integrator2_sc swapped (netlists); int1_step on the drawn integrator with its drawn OTA, a1 0.2501 to 0.2505 and g 5.75e-4 to 6.90e-4 at the three corners, and ota1_ac on the drawn OTA (run)
+   * - R17 SNDR short at ff_hot with 1 pF (a change of the plan, reviewed against the requirements and the plan alone)
+     - the model with block parameters gave 79.13 dB at ff_hot, with kT/C at 0.36 nV² and OTA1's sampled noise at 0.35 nV² in band; doubling Cs1 and Ci1 raises the first integrator's charge per cycle, and at the plan's upper switch limit of 100 kOhm and 1.5 uA of slew current a full-scale step would take 2.15 us in P2 and 2.03 us in P1 at ss_cold, against 1.9 us, with a third harmonic near -80 dBc
+     - serious
+     - Cs1 2 pF and Ci1 8 pF a side (250 fF units), resonator shunt 75 fF for g near 6e-4; the switches are kept, since their drawn resistances lie well below the plan's limit; the model's slew rate is measured on the loop's largest travel (0.3 V differential)
+     - int1_step on the drawn integrator: 0.00167, 0.00600 and 0.00100% at tt, ss_cold and ff_hot, a1 0.2500 to 0.2503, g 5.30e-4 to 6.35e-4 (int1 run, SIGNOFF PASS); the model at the three corners (run with signoff sim); the whole loop at every corner in the CI run of this revision; g at ff_hot lies 6% above the plan's floor of 5e-4
