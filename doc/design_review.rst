@@ -94,5 +94,5 @@ The plan was read by three independent reviews before design work, and again aft
    * - R17 SNDR short at ff_hot with 1 pF (a change of the plan, reviewed against the requirements and the plan alone)
      - the model with block parameters gave 79.13 dB at ff_hot, with kT/C at 0.36 nV² and OTA1's sampled noise at 0.35 nV² in band; doubling Cs1 and Ci1 raises the first integrator's charge per cycle, and at the plan's upper switch limit of 100 kOhm and 1.5 uA of slew current a full-scale step would take 2.15 us in P2 and 2.03 us in P1 at ss_cold, against 1.9 us, with a third harmonic near -80 dBc
      - serious
-     - Cs1 2 pF and Ci1 8 pF a side (250 fF units), resonator shunt 75 fF for g near 6e-4; the switches are kept, since their drawn resistances lie well below the plan's limit; the model's slew rate is measured on the loop's largest travel (0.3 V differential)
+     - Cs1 2 pF and Ci1 8 pF a side (250 fF units), resonator shunt 75 fF for g near 6e-4; the switches are kept, since int1_step shows the full-scale step settled to 0.006% at ss_cold; the model's slew rate is measured on the loop's largest travel (0.3 V differential)
      - int1_step on the drawn integrator: 0.00167, 0.00600 and 0.00100% at tt, ss_cold and ff_hot, a1 0.2500 to 0.2503, g 5.30e-4 to 6.35e-4 (int1 run, SIGNOFF PASS); the model at the three corners (run with signoff sim); the whole loop at every corner in the CI run of this revision; g at ff_hot lies 6% above the plan's floor of 5e-4
