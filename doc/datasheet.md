@@ -103,7 +103,7 @@ SNDR against input amplitude at ff_hot (model, `make sweeps`). The peak is 81.54
 
 ![First integrator settling](int1_settling.png)
 
-x1 on Ci1 during P2 after a full-scale step, drawn core at tt, and its distance from the value held at P2's end (int1_step through `make doc/int1_settling.png`).
+x1 on Ci1 during P2 after a full-scale step (u = +FS after v = -1, 0.3 V differential), drawn core at tt, and its distance from the value held at P2's end (int1_step through `make doc/int1_settling.png`). OTA1 slews for most of the first microsecond and comes within 0.1% of the held value about 1.27 us after INT rises, in a P2 of 1.9 us. The lower curve falls to zero at the end by construction, so the row's figure (0.00200% in this run) comes from int1_step's reference runs with lengthened phases instead.
 
 ![First integrator layout](integrator1_sc_layout.png)
 
