@@ -120,3 +120,12 @@ Hold slack too thin at the fast corner
 
 Enum in a conditional in Icarus
   Icarus rejected `state <= tpol ? DISCARD : DONE`, since an enum in a conditional needs a cast. The logic uses if and else.
+
+Capacitor arrays on the channel's top track
+  With the 10.97 um unit, the 6 um offset from the channel to the first dummy row left 1.07 um between the MIM bottom plates and the AIP track, and DRC found 20 capm.2b_a and 21 capm.11 errors. The array base now sits half the unit width plus 2.15 um above the channel.
+
+AIN carrying more wiring than AIP
+  VCM runs the full width beside AIN, while AIP has only the more distant dummy ring above it, so AIN carried 8 fF more. The AIN track now lies 0.4 um further from VCM, the two nodes differ by 0.3 fF, and the offset at tt fell from -0.41 mV to -0.22 mV.
+
+OTA1 slew deck too large for 2 pF
+  ota_params turned Cs1 over between references widened to 1.5 and 0.3 V, a 0.6 V differential step. With 2 pF in Cs1 that step did not finish within P2 at ss_cold, and the bench stopped on its own check. The deck now uses the normal references, a 0.3 V step, the loop's largest travel.

@@ -43,7 +43,7 @@ Checks, from ``signoff run signoff/ota.toml``:
 
 The estimated wire loads CW* were taken out of cells/ota.sch, because the drawn OTA carries its own wiring and LVS refuses ideal capacitors.
 
-Extracted figures of ota1_ac, with the OTA extracted and both integrators still simulated from their schematics:
+Extracted figures of ota1_ac, with the OTA extracted and both integrators still simulated from their schematics, with the 1 pF first integrator of the previous revision (with 2 pF the phase margins at tt are 86.0, 86.7 and 90.4 degrees, see below):
 
 .. list-table::
    :header-rows: 1
@@ -189,8 +189,8 @@ inside 5e-4 to 8e-4, with the least margin at ff_hot. The offset at tt is -0.22 
 With the drawn core in the models configuration, ``signoff sim signoff/mudsig.toml int_params
 --corner ff_hot`` gives a1 = 0.25014, g = 5.55e-4, Cs1 = 1.731 pF and Ci1 = 6.92 pF, and
 ``signoff sim signoff/mudsig.toml ota1_ac --corner tt`` gives 69.50 dB of gain with phase margins of
-86.0 degrees (integrating), 86.7 degrees (follower) and 90.4 degrees (CMFB). The model bench was not
-rerun on the drawn core.
+86.0 degrees (integrating), 86.7 degrees (follower) and 90.4 degrees (CMFB). On the drawn core the model bench gives 82.81, 83.66 and 81.35 dB of SNDR at
+tt, ss_cold and ff_hot (``signoff sim signoff/mudsig.toml model``).
 
 The drawn core in the whole loop
 --------------------------------
