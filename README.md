@@ -30,14 +30,28 @@ tt is 1.8 V and 27 C, ss_cold is 1.62 V and -40 C, and ff_hot is 1.98 V and 85 C
 | kT/C in band | 0.131 nV² | 0.090 nV² | 0.178 nV² | | | drawn, sim model |
 | OTA1 thermal and residual 1/f after CDS (ota1_noise_budget, own row) | 0.133 nV² | 0.090 nV² | 0.184 nV² | at most 0.2 nV² | 0.016 nV² | drawn, estimate from .noise, sim model |
 | OTA1 gain fitted at the centre of its output | 69.51 dB | 69.49 dB | 68.35 dB | at least 60 dB (ota1_gain) | 8.35 dB | drawn, sim model |
-| OTA1 phase margins: integrating, follower, CMFB | 86.0°, 86.7°, 90.4° | | | 60°, 45°, 45° | | drawn, sim ota1_ac |
 | first integrator error at P2's end (int1_settling) | 0.00167% | 0.00600% | 0.00100% | at most 0.1% | 0.094% | drawn, int1 run |
 | a1 and g | 0.25018, 6.04e-4 | 0.25003, 6.35e-4 | 0.25030, 5.30e-4 | g 5e-4 to 8e-4 | | drawn, int1 run |
 | smallest switch-edge separation (own row) | 18.79 ns | 34.27 ns | 12.39 ns | at least 8 ns | 4.39 ns | drawn, int1 run |
 | test logic: failures, unknown outputs after reset | 0, 0 | | | 0, 0 | | Icarus around the model, sim logic_bench |
 | test logic: setup slack (slow), hold slack (fast), route violations | 1866 ns, 0.196 ns, 0 | | | at least 0, 0, at most 0 | | OpenROAD flow, sim logic_flow |
 
-The whole-loop rows (bitstream errors at -1/2, 0 and +1/2 FS, supply current, model_agreement, the mismatch runs and the TEST mode) have not been run on this revision outside CI. With the 1 pF first integrator of the previous revision (its CI run on 2026-12-23) every DC error was at most 0.781% FS, the supply current 17.16, 12.62 and 24.35 uA, the difference from the ideal loop 0, and no decision was wrong at any corner. `signoff sim signoff/mudsig.toml agree --corner tt` with the model in place of the ideal loop gave a difference of 0% FS on that revision.
+The whole-loop rows come from the CI run of this design (.ci/run on a clean clone of 4ad5f45 with an empty HOME, 2026-12-23), with the drawn core:
+
+| Figure | tt | ss_cold | ff_hot | Limit | Margin | Run |
+|---|---|---|---|---|---|---|
+| bitstream error at -1/2, 0, +1/2 FS, cycles 33 to 288 (dc_*, converts_typical) | 0.000, 0.000, 0.000 %FS | 0.000, 0.000, 0.781 %FS | 0.000, 0.000, 0.000 %FS | at most 2 %FS | 1.22 %FS | agree, drawn, CI |
+| supply current at 0 FS, counted cycles (supply_current) | 17.20 uA | 12.66 uA | 24.41 uA | at most 45 uA at tt | 27.8 uA | agree, drawn, CI |
+| model against transistors, 512 cycles after 32 (model_agreement) | 0.000 %FS | 0.000 %FS | 0.000 %FS | at most 1.5 %FS | 1.5 %FS | agree, drawn and model, CI |
+| wrong decisions in 1632 (own row) | 0 | 0 | 0 | 0 | | agree, drawn, CI |
+| P2's delay range in the loop runs | 39.0 to 39.7 ns | 73.5 to 74.5 ns | 25.9 to 26.3 ns | | | agree, drawn, CI |
+| peaks of x1 and x2, differential | 0.747, 0.380 V | 0.751, 0.382 V | 0.738, 0.406 V | | | agree, drawn, CI (x1's peak is the kick as P1 starts) |
+| bitstream error at 0 FS and wrong decisions, mismatch seeds 1 to 4 (dc_zero_mismatch) | 0.000 %FS and 0 in each | | | at most 2 %FS | 2 %FS | loop_zero, drawn, CI |
+| TEST mode error, worse of +1/4 and -1/4 FS (self_test) | 0.000 %FS | | | at most 2 %FS | 2 %FS | self_test, drawn, CI |
+| offset and gain error, first integrator (dc_error, own row) | 0.099 %FS | 0.048 %FS | 0.096 %FS | at most 0.5 %FS | 0.40 %FS | int1_dc, drawn, CI; 0.127 %FS at worst over four mismatch seeds |
+| OTA1 phase margins: integrating, follower, CMFB | 86.0°, 86.7°, 90.4° | 84.7°, 93.1°, 91.5° | 85.6°, 85.2°, 90.4° | 60°, 45°, 45° | 24.7° | ota1_ac, drawn, CI |
+
+With 2 pF the kick as P1 starts takes x1 to 0.375 V a side at ss_cold (0.33 V with 1 pF), still inside the OTA range of 0.41 V below VCM there.
 
 OTA1 keeps 60 dB of gain down to 0.566 V a side at ff_hot with VDD at 1.62 V, against the 0.55 V of the own row ota1_range_low, which stands in signoff/pending (ota_swing, drawn OTA). doc/crossings.rst gives every block at the four crossing corners, with the 1 pF integrator.
 
@@ -70,7 +84,7 @@ Costs of one whole-loop run at tt, +1/2 FS, 19 cycles of which 7 are reset and l
 
 Most time points fall in the 100 ns after CLK's fall, where P1, IN1, P2, INT, SMP2 and the reference switches move one after another and the step markers add 32 points. The load of the device models takes two thirds of the time.
 
-The CI run of the previous revision (.ci/run on a clean clone with an empty HOME, 2026-12-23, 1 pF first integrator, before the model and the test logic) took 88.9 minutes of wall time and 617 core-minutes on 8 cores, of which signoff/mudsig.toml took 79 minutes. It ended SIGNOFF PASS for ota and integrator1_sc and SIGNOFF OPEN for mudsig, with 27 of 34 rows passed and every failure on the pending list. The one before it took 60.5 minutes and 442 core-minutes. The 6624 loop cycles alone need about 300 core-minutes at 2.0 to 2.7 s a cycle (the slower figure when eight runs share the machine), against the 150 planned and CI's 200 in all, so a 2-core machine would not finish within CI's 120 minutes, and ci_time stays in signoff/pending. Each loop bench's `minutes` allows for the slowdown when signoff runs the benches side by side (agree and self_test 100, loop_zero 60). The block benches take under a minute each, except int1_step (5 to 8 minutes a corner, and about 10 drawn), int1_dc (about 4 minutes a run, 7 runs) and comparator_decide (about 2 minutes a corner). The model bench takes about 2 minutes a corner, most of it the block runs of int_params (about 35 s) and ota_params (about 15 s) and two 66048-cycle Icarus runs; agree makes the same block runs after its transistor runs. logic_bench takes 1 s and logic_flow about 2 minutes on 2 cores.
+The CI run of 4ad5f45 (the 2 pF first integrator, with the model and the test logic) took 85.8 minutes of wall time and about 600 CPU-minutes on 8 cores, and ended SIGNOFF PASS for ota and integrator1_sc and SIGNOFF OPEN for mudsig, with 34 of 35 rows met, the only failure (ota1_range_low) on the pending list, and all three planted faults caught. The CI run of the previous revision (1 pF, before the model and the test logic) took 88.9 minutes of wall time and 617 core-minutes on 8 cores, of which signoff/mudsig.toml took 79 minutes. It ended SIGNOFF PASS for ota and integrator1_sc and SIGNOFF OPEN for mudsig, with 27 of 34 rows passed and every failure on the pending list. The one before it took 60.5 minutes and 442 core-minutes. The 6624 loop cycles alone need about 300 core-minutes at 2.0 to 2.7 s a cycle (the slower figure when eight runs share the machine), against the 150 planned and CI's 200 in all, so a 2-core machine would not finish within CI's 120 minutes, and ci_time stays in signoff/pending. Each loop bench's `minutes` allows for the slowdown when signoff runs the benches side by side (agree and self_test 100, loop_zero 60). The block benches take under a minute each, except int1_step (5 to 8 minutes a corner, and about 10 drawn), int1_dc (about 4 minutes a run, 7 runs) and comparator_decide (about 2 minutes a corner). The model bench takes about 2 minutes a corner, most of it the block runs of int_params (about 35 s) and ota_params (about 15 s) and two 66048-cycle Icarus runs; agree makes the same block runs after its transistor runs. logic_bench takes 1 s and logic_flow about 2 minutes on 2 cores.
 
 ## Usage
 

@@ -59,7 +59,7 @@ VREFP and VREFN must never rise above VDD + 0.3 V, because the n-wells of the VR
 
 tt is 1.8 V and 27 C, ss_cold is ss, 1.62 V and -40 C with high resistors and capacitors, and ff_hot is ff, 1.98 V and 85 C with low resistors and capacitors. The layout core (the first OTA and the first integrator's switches and capacitors) is simulated from its extraction ("drawn"), the other blocks from their schematics with estimated wire loads. "model" means the real-number model with block parameters measured at the same corner on the drawn core. Rows of the specification are marked with their name.
 
-Runs: "sim" is `signoff sim signoff/mudsig.toml BENCH --corner X` on the revision of this datasheet. "int1 run" is `signoff run signoff/integrator1_sc.toml` on the same first integrator (SIGNOFF PASS).
+Runs: "sim" is `signoff sim signoff/mudsig.toml BENCH --corner X` on the revision of this datasheet, and "CI" is the CI run of 4ad5f45 (.ci/run on a clean clone, 2026-12-23). "int1 run" is `signoff run signoff/integrator1_sc.toml` on the same first integrator (SIGNOFF PASS).
 
 | Figure | Min | Typical (tt) | Max | Limit | Run |
 |---|---|---|---|---|---|
@@ -71,9 +71,7 @@ Runs: "sim" is `signoff sim signoff/mudsig.toml BENCH --corner X` on the revisio
 | of which kT/C, four sampling events | 0.090 nV² (ss_cold) | 0.131 nV² | 0.178 nV² (ff_hot) | | drawn, int_params inside sim model |
 | OTA1 thermal and residual 1/f after CDS | 0.090 nV² (ss_cold) | 0.133 nV² | 0.184 nV² (ff_hot) | at most 0.2 nV² (own row) | drawn, estimate from .noise, ota_params inside sim model |
 | OTA1 DC gain, fitted at the output's centre | 68.35 dB (ff_hot) | 69.51 dB | 69.51 dB (tt) | at least 60 dB (ota1_gain) | drawn, ota_params inside sim model |
-| OTA1 phase margin, integrating | | 86.0° | | at least 60° (ota1_pm) | drawn, sim ota1_ac |
-| OTA1 phase margin as follower | | 86.7° | | at least 45° (ota1_follower_pm) | drawn, sim ota1_ac |
-| OTA1 CMFB phase margin | | 90.4° | | at least 45° (ota1_cmfb_pm) | drawn, sim ota1_ac |
+| OTA1 CMFB phase margin (ota1_cmfb_pm) | 90.4° (tt) | 90.4° | 91.5° (ss_cold) | at least 45° | drawn, ota1_ac, CI |
 | OTA1 closed-loop bandwidth times 1/β, integrating | 2.89 MHz (ff_hot) | 2.94 MHz | 3.01 MHz (ss_cold) | | drawn, ota_params inside sim model |
 | OTA1 slew rate, differential, 0.3 V step | 0.64 V/us (ss_cold) | 0.73 V/us | 0.85 V/us (ff_hot) | | drawn, ota_params inside sim model |
 | first integrator error at P2's end, full-scale step (int1_settling) | 0.00100% (ff_hot) | 0.00167% | 0.00600% (ss_cold) | at most 0.1% | drawn, int1 run |
@@ -83,7 +81,22 @@ Runs: "sim" is `signoff sim signoff/mudsig.toml BENCH --corner X` on the revisio
 | capacitors Cs1 and Ci1 a side | 1.73, 6.92 pF (ff_hot) | 2, 8 pF drawn | | | drawn, int_params (ff_hot) |
 | smallest switch-edge separation at P2's end | 12.39 ns (ff_hot) | 18.79 ns | 34.27 ns (ss_cold) | at least 8 ns (own row) | drawn, int1 run |
 
-The whole-loop rows (bitstream errors at -1/2, 0 and +1/2 FS, supply current, the model's agreement, the mismatch runs and the TEST mode) are judged by the CI run of this revision. Their figures are given in the README once that run has ended; with the 1 pF first integrator of the previous revision the loop gave errors of at most 0.781% FS, 17.16 uA at tt and no wrong decision at any corner.
+The whole-loop figures below come from the CI run of this design ("CI": .ci/run on a clean clone of 4ad5f45, 2026-12-23), with every block on transistors and the core drawn.
+
+| Figure | Min | Typical (tt) | Max | Limit | Run |
+|---|---|---|---|---|---|
+| bitstream error at -1/2, 0 and +1/2 FS, 256 cycles after 32 (dc_minus_half, dc_zero, dc_plus_half) | 0.000 %FS | 0.000 %FS | 0.781 %FS (ss_cold, +1/2 FS) | at most 2 %FS | drawn, agree, CI |
+| supply current at 0 FS (supply_current) | 12.66 uA (ss_cold) | 17.20 uA | 24.41 uA (ff_hot) | at most 45 uA at tt | drawn, agree, CI |
+| model against transistors, 512 cycles after 32 (model_agreement) | 0.000 %FS | 0.000 %FS | 0.000 %FS | at most 1.5 %FS | drawn and model, agree, CI |
+| bitstream error at 0 FS, four mismatch seeds (dc_zero_mismatch) | | 0.000 %FS in each | | at most 2 %FS | drawn, loop_zero, CI |
+| TEST mode error at ±FS/4 (self_test) | | 0.000 %FS | | at most 2 %FS | drawn, self_test, CI |
+| offset and gain error of the first integrator (own row) | 0.048 %FS (ss_cold) | 0.099 %FS | 0.099 %FS (tt) | at most 0.5 %FS | drawn, int1_dc, CI |
+| OTA1 phase margin, integrating (ota1_pm) | 84.7° (ss_cold) | 86.0° | 86.0° (tt) | at least 60° | drawn, ota1_ac, CI |
+| OTA1 phase margin as follower (ota1_follower_pm) | 85.2° (ff_hot) | 86.7° | 93.1° (ss_cold) | at least 45° | drawn, ota1_ac, CI |
+| OTA2 phase margin, worse phase (ota2_pm) | 59.1° (ff_hot) | 60.7° | 64.8° (ss_cold) | at least 45° | drawn OTA, ota2_ac, CI |
+| bias start-up (bias_startup) | 8.77 us (ff_hot) | 9.83 us | 11.33 us (ss_cold) | at most 20 us | schematic, bias_start, CI |
+| comparator offset, worst of 30 mismatch seeds (own row) | | 17.73 mV | | at most 25 mV | schematic, comparator_offset, CI |
+| OTA1 lowest output with 60 dB, VDD 1.62 V (own row) | 0.491 V (ss_cold) | 0.528 V | 0.566 V (ff_hot) | at most 0.55 V, missed at ff_hot | drawn, ota_swing, CI |
 
 The test logic passes its Icarus bench with no failure and no unknown output after reset, and the counts read 640 and 384 (one run 385) around the model. Through the kit's OpenROAD flow on sky130hd (307 cells on a 100 x 100 um die), the worst setup slack is 1866 ns at the slow corner (ss, 100 C, 1.60 V) and the worst hold slack 0.196 ns at the fast corner (ff, -40 C, 1.95 V), both with a 5% derate, and detailed routing ends with no violation (`signoff sim signoff/mudsig.toml logic_flow`).
 
