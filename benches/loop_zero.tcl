@@ -16,13 +16,13 @@ if {[llength $argv] == 1} {
 loop::from_environment
 set folder [loop::setting SIGNOFF_DIR]
 loop::prepare $folder
-set p2_delay [loop::p2_delay $folder]
+set timing [loop::phase_delays $folder]
 
 set deck [file join $folder zero.sp]
 loop::deck $deck "MUDSIG whole loop, DC input 0 FS" \
-    [dict create input 0 cycles $cycles test 0 tpol {0 1} p2_delay $p2_delay idd_window ""]
+    [dict create input 0 cycles $cycles test 0 tpol {0 1} timing $timing idd_window ""]
 loop::run $folder [list $deck]
-set run [loop::measure $folder zero $cycles $skip $count $p2_delay]
+set run [loop::measure $folder zero $cycles $skip $count $timing]
 
 puts [format "error_pct_fs = %.4f" [bitstream::error_pct_fs [dict get $run bits] 0 $skip $count]]
 puts "wrong_decisions = [dict get $run wrong]"

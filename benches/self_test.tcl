@@ -18,13 +18,13 @@ set cycles [expr {2 * $half}]
 loop::from_environment
 set folder [loop::setting SIGNOFF_DIR]
 loop::prepare $folder
-set p2_delay [loop::p2_delay $folder]
+set timing [loop::phase_delays $folder]
 
 set deck [file join $folder test.sp]
 loop::deck $deck "MUDSIG self-test, TPOL high then low" \
-    [dict create input 0 cycles $cycles test 1 tpol [list 0 1 $half 0] p2_delay $p2_delay idd_window ""]
+    [dict create input 0 cycles $cycles test 1 tpol [list 0 1 $half 0] timing $timing idd_window ""]
 loop::run $folder [list $deck]
-set run [loop::measure $folder test $cycles $skip $count $p2_delay]
+set run [loop::measure $folder test $cycles $skip $count $timing]
 
 set bits [dict get $run bits]
 set high [bitstream::error_pct_fs $bits 0.25 $skip $count]

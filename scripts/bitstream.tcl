@@ -33,6 +33,27 @@ proc bitstream::mean {bits skip count} {
     return [expr {double($sum) / $count}]
 }
 
+# Ones among count decisions after skip
+proc bitstream::ones {bits skip count} {
+    if {[llength $bits] < $skip + $count} {
+        error "bitstream has [llength $bits] decisions, needs [expr {$skip + $count}]"
+    }
+    return [tcl::mathop::+ 0 {*}[lrange $bits $skip [expr {$skip + $count - 1}]]]
+}
+
+# Decisions two bitstreams of one length share before they first part
+proc bitstream::common_length {first second} {
+    if {[llength $first] != [llength $second]} {
+        error "bitstreams of [llength $first] and [llength $second] decisions"
+    }
+    set index 0
+    foreach a $first b $second {
+        if {$a != $b} break
+        incr index
+    }
+    return $index
+}
+
 # Full-scale error in %FS, as a magnitude
 proc bitstream::error_pct_fs {bits input_fs {skip 32} {count 256}} {
     if {![string is double -strict $input_fs]} {

@@ -12,13 +12,13 @@ set folder [file join $root build convert]
 loop::prepare $folder
 loop::typical $folder
 
-set p2_delay [loop::p2_delay $folder]
+set timing [loop::phase_delays $folder]
 set deck [file join $folder convert.sp]
 loop::deck $deck "MUDSIG whole loop converting $input FS at tt" \
-    [dict create input $input cycles $cycles test 0 tpol {0 1} p2_delay $p2_delay idd_window [list $skip [expr {$skip + $count - 1}]]]
+    [dict create input $input cycles $cycles test 0 tpol {0 1} timing $timing idd_window [list $skip [expr {$skip + $count - 1}]]]
 loop::run $folder [list $deck]
 
-set run [loop::measure $folder convert $cycles $skip $count $p2_delay]
+set run [loop::measure $folder convert $cycles $skip $count $timing]
 set bits [dict get $run bits]
 puts "input: $input FS, tt, 1.8 V, 27 C, schematic"
 puts "decisions: [llength $bits], counted [expr {$skip + 1}] to [expr {$skip + $count}]"

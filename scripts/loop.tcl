@@ -68,17 +68,25 @@ proc loop::cycle_start {k} {
 # STEP MARKERS
 # Corners 1 ns apart from 15.5 ns before P2's rise, then 0.25 ns apart from 3.5 ns before
 # to 1.25 ns after it. Each source gives four corners, at its delay and three steps later.
-proc loop::marker_lines {p2_delay} {
+# timing is the pair of P2's delay after CLK's fall and P1's delay after CLK's rise.
+proc loop::marker_lines {timing} {
     variable period
+    lassign $timing p2_delay p1_delay
     set rise [expr {$period / 4 + 1e-9 + $p2_delay}]
     set starts {}
-    foreach offset {-15.5 -11.5 -7.5} { lappend starts $offset 1.0 }
-    foreach offset {-3.5 -2.5 -1.5 -0.5 0.5} { lappend starts $offset 0.25 }
+    foreach offset {-15.5 -11.5 -7.5} { lappend starts $rise $offset 1.0 }
+    foreach offset {-3.5 -2.5 -1.5 -0.5 0.5} { lappend starts $rise $offset 0.25 }
+
+    # The comparator's SR latch holds D alone through P1's rise and P1D's, where D starts to
+    # drive the reference switches, and a long gear step there once let it land in its other state.
+    set rise [expr {3 * $period / 4 + 1e-9 + $p1_delay}]
+    foreach {offset step} {-6 2.0 2 2.0 10 4.0} { lappend starts $rise $offset $step }
+
     set lines {}
     set index 0
-    foreach {offset step} $starts {
+    foreach {edge offset step} $starts {
         incr index
-        set start [expr {$rise + $offset * 1e-9}]
+        set start [expr {$edge + $offset * 1e-9}]
         set step [expr {$step * 1e-9}]
         lappend lines [format "vmark%d mark%d 0 pulse(0 1 %.9g %.6g %.6g %.6g %.9g)" \
                            $index $index $start $step $step $step $period]
@@ -87,16 +95,18 @@ proc loop::marker_lines {p2_delay} {
     return $lines
 }
 
-# Times at which P2's rise is inside the fine markers
-proc loop::marker_window {p2_delay} {
+# Times within the cycle between which P2's rise and P1's rise are inside their markers
+proc loop::marker_window {timing} {
     variable period
-    set rise [expr {$period / 4 + 1e-9 + $p2_delay}]
-    return [list [expr {$rise - 3.5e-9}] [expr {$rise + 1.25e-9}]]
+    lassign $timing p2_delay p1_delay
+    set p2 [expr {$period / 4 + 1e-9 + $p2_delay}]
+    set p1 [expr {3 * $period / 4 + 1e-9 + $p1_delay}]
+    return [list [expr {$p2 - 3.5e-9}] [expr {$p2 + 1.25e-9}] [expr {$p1 - 3e-9}] [expr {$p1 + 3e-9}]]
 }
 
 # DECK
 # options: input (FS), cycles, test (0 or 1), tpol (list of cycle and level pairs, from cycle 0),
-# p2_delay (seconds, or empty for no markers), idd_window (two decision indices, or empty),
+# timing (P2's and P1's delays in seconds, or empty for no markers), idd_window (two decision indices, or empty),
 # held (optional, 1 keeps RSTN low and makes cycles a count of periods)
 proc loop::deck {path title options} {
     variable period
@@ -166,21 +176,23 @@ proc loop::deck {path title options} {
     lappend lines "" "xdut vdd 0 inp inn vrefp vrefn clk rstn test tpol dout mudsig"
     lappend lines "cdout dout 0 20f"
 
-    set p2_delay [dict get $options p2_delay]
-    if {$p2_delay ne ""} {
+    set timing [dict get $options timing]
+    if {$timing ne ""} {
         lappend lines "" "* STEP MARKERS"
-        lappend lines {*}[marker_lines $p2_delay]
+        lappend lines {*}[marker_lines $timing]
     }
     if {$held} {
-        # Steps of 0.25 ns through the last two periods' P2 rise, wherever it falls at the corner
-        lappend lines "" "* STEP MARKERS FOR THE DELAY"
+        # Steps of 0.25 ns through the last two periods' P2 and P1 rises, wherever they fall at the corner
+        lappend lines "" "* STEP MARKERS FOR THE DELAYS"
         set points {}
         set level 0
         foreach cycle [list [expr {$cycles - 2}] [expr {$cycles - 1}]] {
-            set fall [expr {$cycle * $period + $period / 4}]
-            for {set step 60} {$step <= 420} {incr step} {
-                lappend points [format %.9g [expr {$fall + $step * 0.25e-9}]] $level
-                set level [expr {1 - $level}]
+            foreach edge {0.25 0.75} {
+                set clock_edge [expr {$cycle * $period + $edge * $period}]
+                for {set step 60} {$step <= 420} {incr step} {
+                    lappend points [format %.9g [expr {$clock_edge + $step * 0.25e-9}]] $level
+                    set level [expr {1 - $level}]
+                }
             }
         }
         lappend lines "vprobe probe 0 pwl(0 0 $points)" "rprobe probe 0 1meg"
@@ -193,7 +205,7 @@ proc loop::deck {path title options} {
     }
     lappend lines "" ".control"
     lappend lines "set num_threads=1"
-    lappend lines "save v(dout) v(clk) v(xdut.p2) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) i(vdd)"
+    lappend lines "save v(dout) v(clk) v(xdut.p2) v(xdut.p1) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) i(vdd)"
     # tstep is the period, so linearize gives one sample a clock.
     lappend lines [format "tran %.9g %.9g 0 %.9g" $period $stop $max_step]
     set window [dict get $options idd_window]
@@ -207,7 +219,7 @@ proc loop::deck {path title options} {
     }
     lappend lines "set wr_singlescale" "set wr_vecnames"
     lappend lines "let x1 = v(xdut.x1p) - v(xdut.x1n)" "let x2 = v(xdut.x2p) - v(xdut.x2n)"
-    lappend lines "wrdata [file rootname $path].wave v(clk) v(xdut.p2) x1 x2 v(dout)"
+    lappend lines "wrdata [file rootname $path].wave v(clk) v(xdut.p2) x1 x2 v(dout) v(xdut.p1)"
     lappend lines "linearize v(dout)"
     lappend lines "wrdata [file rootname $path].dout v(dout)"
     lappend lines ".endc" ".end"
@@ -304,41 +316,51 @@ proc loop::between {t0 y0 t1 y1 time} {
     return [expr {$y0 + ($y1 - $y0) * ($time - $t0) / ($t1 - $t0)}]
 }
 
-# P2 rises with x2 and P2's delay after CLK's fall, and the state peaks in a window.
-# Returns a dict: rises (time x2 delay triples), x1_peak, x2_peak.
+# P2 rises with x2 and P2's delay after CLK's fall, P1 rises with P1's delay after CLK's rise,
+# and the state peaks in a window.
+# Returns a dict: rises (time x2 delay triples), p1_rises (time delay pairs), x1_peak, x2_peak.
 proc loop::waveform {path window_start window_end} {
     variable vdd
     set half [expr {$vdd / 2.0}]
     set channel [open $path r]
     set names [gets $channel]
-    if {[llength $names] != 6} { error "$path: unexpected columns: $names" }
+    if {[llength $names] != 7} { error "$path: unexpected columns: $names" }
     set rises {}
+    set p1_rises {}
     set clk_fall ""
+    set clk_rise ""
     set x1_peak 0.0
     set x2_peak 0.0
     set previous ""
     while {[gets $channel line] >= 0} {
-        if {[llength $line] != 6} continue
-        lassign $line time clk p2 x1 x2
+        if {[llength $line] != 7} continue
+        lassign $line time clk p2 x1 x2 dout p1
         if {$time >= $window_start && $time <= $window_end} {
             if {abs($x1) > $x1_peak} { set x1_peak [expr {abs($x1)}] }
             if {abs($x2) > $x2_peak} { set x2_peak [expr {abs($x2)}] }
         }
         if {$previous ne ""} {
-            lassign $previous t0 clk0 p20 x10 x20
+            lassign $previous t0 clk0 p20 x10 x20 p10
             if {$clk0 >= $half && $clk < $half} {
                 set clk_fall [expr {$t0 + ($time - $t0) * ($clk0 - $half) / ($clk0 - $clk)}]
+            }
+            if {$clk0 < $half && $clk >= $half} {
+                set clk_rise [expr {$t0 + ($time - $t0) * ($half - $clk0) / ($clk - $clk0)}]
             }
             if {$p20 < $half && $p2 >= $half && $clk_fall ne ""} {
                 set rise [expr {$t0 + ($time - $t0) * ($half - $p20) / ($p2 - $p20)}]
                 lappend rises [list $rise [between $t0 $x20 $time $x2 $rise] [expr {$rise - $clk_fall}]]
             }
+            if {$p10 < $half && $p1 >= $half && $clk_rise ne ""} {
+                set rise [expr {$t0 + ($time - $t0) * ($half - $p10) / ($p1 - $p10)}]
+                lappend p1_rises [list $rise [expr {$rise - $clk_rise}]]
+            }
         }
-        set previous [list $time $clk $p2 $x1 $x2]
+        set previous [list $time $clk $p2 $x1 $x2 $p1]
     }
     close $channel
     if {$previous eq ""} { error "$path: no waveform" }
-    return [dict create rises $rises x1_peak $x1_peak x2_peak $x2_peak]
+    return [dict create rises $rises p1_rises $p1_rises x1_peak $x1_peak x2_peak $x2_peak]
 }
 
 # Decisions on the wrong side of a comparator threshold within max_offset, where x2 is more
@@ -371,21 +393,23 @@ proc loop::wrong_decisions {decisions} {
 }
 
 # Decisions against the sign of x2 at P2's rise, less the comparator offset, P2's delays,
-# and marker coverage
-proc loop::judge {waveform bits p2_delay} {
+# and marker coverage of P2's and P1's rises
+proc loop::judge {waveform bits timing} {
     variable period
     variable reset_cycles
     set delays {}
     set decisions {}
     set cycles [llength $bits]
+    if {$timing ne ""} {
+        lassign [marker_window $timing] early late p1_early p1_late
+    }
     foreach rise [dict get $waveform rises] {
         lassign $rise time x2 delay
         set k [expr {int(floor($time / $period)) - $reset_cycles}]
         if {$k < 0 || $k >= $cycles} continue
         lappend decisions [list $x2 [lindex $bits $k]]
         lappend delays $delay
-        if {$p2_delay ne ""} {
-            lassign [marker_window $p2_delay] early late
+        if {$timing ne ""} {
             set position [expr {$time - [cycle_start $k]}]
             if {$position < $early || $position > $late} {
                 error [format "P2 rises %.2f ns after CLK's fall in cycle %d, outside the step markers" \
@@ -396,30 +420,52 @@ proc loop::judge {waveform bits p2_delay} {
     if {[llength $decisions] != $cycles} {
         error "found [llength $decisions] P2 rises for $cycles decisions"
     }
+    if {$timing ne ""} {
+        set covered 0
+        foreach rise [dict get $waveform p1_rises] {
+            lassign $rise time delay
+            set k [expr {int(floor($time / $period)) - $reset_cycles}]
+            if {$k < 0 || $k >= $cycles} continue
+            set position [expr {$time - [cycle_start $k]}]
+            if {$position < $p1_early || $position > $p1_late} {
+                error [format "P1 rises %.2f ns after CLK's rise in cycle %d, outside the step markers" \
+                           [expr {$delay * 1e9}] $k]
+            }
+            incr covered
+        }
+        if {$covered < $cycles - 1} {
+            error "found $covered P1 rises for $cycles decisions"
+        }
+    }
     lassign [wrong_decisions $decisions] wrong offset
     set sorted [lsort -real $delays]
     return [dict create wrong $wrong offset $offset delay_min [lindex $sorted 0] delay_max [lindex $sorted end]]
 }
 
-# P2's delay after CLK's fall, from a short run of the whole loop held in reset
-proc loop::p2_delay {folder} {
+# P2's delay after CLK's fall and P1's after CLK's rise, from a short run of the whole loop held in reset
+proc loop::phase_delays {folder} {
     set deck [file join $folder delay.sp]
-    deck $deck "MUDSIG P2 delay" [dict create input 0 cycles 5 test 0 tpol {0 1} p2_delay "" idd_window "" held 1]
+    deck $deck "MUDSIG phase delays" [dict create input 0 cycles 5 test 0 tpol {0 1} timing "" idd_window "" held 1]
     run $folder [list $deck]
-    set rises [dict get [waveform [file join $folder delay.wave] 0 0] rises]
-    if {[llength $rises] < 3} { error "delay run: [llength $rises] P2 rises" }
-    lassign [lindex $rises end-1] time x2 before
-    lassign [lindex $rises end] time x2 delay
-    if {abs($delay - $before) > 0.25e-9} { error "delay run: P2's delay still moving" }
-    return $delay
+    set waveform [waveform [file join $folder delay.wave] 0 0]
+    set timing {}
+    foreach {phase key column} {P2 rises 2 P1 p1_rises 1} {
+        set rises [dict get $waveform $key]
+        if {[llength $rises] < 3} { error "delay run: [llength $rises] $phase rises" }
+        set before [lindex $rises end-1 $column]
+        set delay [lindex $rises end $column]
+        if {abs($delay - $before) > 0.25e-9} { error "delay run: ${phase}'s delay still moving" }
+        lappend timing $delay
+    }
+    return $timing
 }
 
 # Bits, judged decisions and state peaks of one run, the peaks over count decisions after skip
-proc loop::measure {folder name cycles skip count p2_delay} {
+proc loop::measure {folder name cycles skip count timing} {
     set bits [bits [file join $folder $name.dout] $cycles]
     set waveform [waveform [file join $folder $name.wave] \
                       [cycle_start $skip] [cycle_start [expr {$skip + $count}]]]
-    set result [judge $waveform $bits $p2_delay]
+    set result [judge $waveform $bits $timing]
     dict set result bits $bits
     dict set result x1_peak [dict get $waveform x1_peak]
     dict set result x2_peak [dict get $waveform x2_peak]

@@ -10,10 +10,10 @@ set shown 6
 set folder [file join $root build plot_loop]
 loop::prepare $folder
 loop::typical $folder
-set p2_delay [loop::p2_delay $folder]
+set timing [loop::phase_delays $folder]
 set deck [file join $folder plot.sp]
 loop::deck $deck "MUDSIG whole loop for the waveform plot, DC input $input FS" \
-    [dict create input $input cycles $cycles test 0 tpol {0 1} p2_delay $p2_delay idd_window ""]
+    [dict create input $input cycles $cycles test 0 tpol {0 1} timing $timing idd_window ""]
 loop::run $folder [list $deck]
 
 # WINDOW IN MICROSECONDS
@@ -24,8 +24,8 @@ set table [open [file join $folder plot.dat] w]
 gets $source
 set rows 0
 while {[gets $source line] >= 0} {
-    if {[llength $line] != 6} continue
-    lassign $line time clk p2 x1 x2 dout
+    if {[llength $line] != 7} continue
+    lassign $line time clk p2 x1 x2 dout p1
     if {$time < $start || $time > $end} continue
     puts $table [format "%.6f %.5f %.5f %.4f" [expr {($time - $start) * 1e6}] $x1 $x2 $dout]
     incr rows

@@ -37,6 +37,16 @@ check skip_counts {bitstream::mean [concat [lrepeat 32 0] [lrepeat 256 1]] 32 25
 check too_short {bitstream::mean [lrepeat 100 1] 32 256} error
 check garbled_input {bitstream::error_pct_fs $::bits half} error
 
+check ones_window {bitstream::ones $::bits 32 256} 160
+check ones_skip {bitstream::ones [concat [lrepeat 32 1] [lrepeat 256 0]] 32 256} 0
+check ones_too_short {bitstream::ones [lrepeat 100 1] 32 256} error
+
+# BITSTREAMS PARTING
+check common_whole {bitstream::common_length {1 0 1 1} {1 0 1 1}} 4
+check common_parted {bitstream::common_length {1 0 1 1 0} {1 0 0 1 0}} 2
+check common_first {bitstream::common_length {0 1} {1 1}} 0
+check common_lengths {bitstream::common_length {1 0 1} {1 0}} error
+
 # WORST OF SEVERAL
 check worst_first_larger {bitstream::worst {1.5 0.2}} 1.5
 check worst_second_larger {bitstream::worst {0.2 1.5}} 1.5
