@@ -48,6 +48,12 @@ foreach {name input} $inputs {
     set error($name) [bitstream::error_pct_fs $bits($name) $input $skip $count]
 }
 set idd [expr {abs([loop::log_value [file join $folder zero.log] idd_average]) * 1e6}]
+set reference_currents {}
+foreach {name input} $inputs {
+    foreach source {vrefp vrefn vinp} {
+        lappend reference_currents $source $name [expr {abs([loop::log_value [file join $folder $name.log] ${source}_average]) * 1e6}]
+    }
+}
 
 # MODEL, NOISE OFF
 # Block runs at this corner and the same reset (both states zero). The model replays the
@@ -80,6 +86,9 @@ puts [format "error_neg_pct_fs = %.4f" $error(neg)]
 puts [format "error_zero_pct_fs = %.4f" $error(zero)]
 puts [format "error_pos_pct_fs = %.4f" $error(pos)]
 puts [format "idd_ua = %.3f" $idd]
+foreach {source name current} $reference_currents {
+    puts [format "i_%s_%s_ua = %.4f" $source $name $current]
+}
 puts "wrong_decisions = $wrong"
 puts [format "comparator_offset_mv = %.2f" [tcl::mathfunc::max {*}$offsets]]
 puts [format "p2_delay_min_ns = %.2f" [expr {[tcl::mathfunc::min {*}$delays] * 1e9}]]

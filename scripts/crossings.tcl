@@ -132,14 +132,14 @@ foreach bench $benches {
 
         # signoff shortens a long line to "... and N more", so the rest come from ngspice's log.
         if {[regexp -line "^$bench $corner: .* and \\d+ more\$" $text]} {
-            set log [open $out/$bench/$corner/spec/$bench/$corner/run.log]
+            set run_log [open $out/$bench/$corner/spec/$bench/$corner/run.log]
             set printed [dict create]
-            foreach line [split [read $log] \n] {
+            foreach line [split [read $run_log] \n] {
                 if {[regexp {^(\w+)\s*=\s*([-+0-9.eE]+)\s*$} $line -> name value]} {
                     dict set printed $name $value
                 }
             }
-            close $log
+            close $run_log
             dict for {name value} $printed {
                 if {![dict exists $figures $name]} {
                     lappend figures $name $value

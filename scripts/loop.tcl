@@ -205,7 +205,7 @@ proc loop::deck {path title options} {
     }
     lappend lines "" ".control"
     lappend lines "set num_threads=1"
-    lappend lines "save v(dout) v(clk) v(xdut.p2) v(xdut.p1) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) i(vdd)"
+    lappend lines "save v(dout) v(clk) v(xdut.p2) v(xdut.p1) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) i(vdd) i(vrefp) i(vrefn) i(vinp)"
     # tstep is the period, so linearize gives one sample a clock.
     lappend lines [format "tran %.9g %.9g 0 %.9g" $period $stop $max_step]
     set window [dict get $options idd_window]
@@ -216,6 +216,11 @@ proc loop::deck {path title options} {
         lappend lines [format "meas tran idd_average avg i(vdd) from=%.9g to=%.9g" \
                            [expr {[cycle_start $first] + $fall}] [expr {[cycle_start [expr {$last + 1}]] + $fall}]]
         lappend lines {echo "idd_average = $&idd_average"}
+        foreach source {vrefp vrefn vinp} {
+            lappend lines [format "meas tran %s_average avg i(%s) from=%.9g to=%.9g" $source $source \
+                               [expr {[cycle_start $first] + $fall}] [expr {[cycle_start [expr {$last + 1}]] + $fall}]]
+            lappend lines "echo \"${source}_average = \$&${source}_average\""
+        }
     }
     lappend lines "set wr_singlescale" "set wr_vecnames"
     lappend lines "let x1 = v(xdut.x1p) - v(xdut.x1n)" "let x2 = v(xdut.x2p) - v(xdut.x2n)"
