@@ -27,6 +27,9 @@ set quantization [expr {$signal_v2 * pow(10, -[dict get $quiet_figures sndr_db] 
 set total [expr {$signal_v2 * pow(10, -[dict get $figures sndr_db] / 10) * 1e9}]
 
 # FIGURES
+foreach name {ib1_ua ib2_ua vcm_v} {
+    puts [format "%s = %.4f" $name [dict get $blocks $name]]
+}
 puts [format "sndr_db = %.3f" [dict get $figures sndr_db]]
 puts [format "snr_db = %.3f" [dict get $figures snr_db]]
 puts [format "hd3_dbc = %.2f" [dict get $figures hd3_dbc]]

@@ -10,8 +10,13 @@ file delete -force $spectrum $gain
 
 set deck [file join $work cds_noise.sp]
 ota_params::noise_deck $deck $spectrum $gain $load
-if {[catch {exec ngspice -b $deck >& [file join $work cds_noise.log]} message]} {
+set log [file join $work cds_noise.log]
+if {[catch {exec ngspice -b $deck >& $log} message]} {
     puts stderr "cds_noise: ngspice failed: $message"
+    exit 1
+}
+if {[catch {ota_params::bias_figures [ota_params::check_log $log] $log [loop::setting SIGNOFF_VDD]} bias]} {
+    puts stderr "cds_noise: $bias"
     exit 1
 }
 
@@ -29,6 +34,9 @@ if {[catch {
 }
 
 puts "cds_noise: an estimate from the OTA's .noise spectrum through the sampling transfers, not a transient noise run"
+dict for {name value} $bias {
+    puts [format "%s = %.4f" $name $value]
+}
 puts [format "flicker_alpha = %.3f" $alpha]
 puts [format "unity_gain_mhz = %.3f" [expr {$unity / 1e6}]]
 puts [format "aliases = %d" $aliases]

@@ -20,8 +20,8 @@ namespace eval int_params {
     }
 }
 
-if {[info procs ::loop::run] eq ""} {
-    source [file join $int_params::root scripts loop.tcl]
+if {[info procs ::ota_params::bias] eq ""} {
+    source [file join $int_params::root scripts ota_params.tcl]
 }
 
 proc int_params::measure {folder} {
@@ -68,9 +68,15 @@ proc int_params::measure {folder} {
         error "ngspice failed: [join $failures {; }]"
     }
 
+    # BIAS AND RUN LOGS
+    set log [file join $folder start.log]
+    set result [ota_params::bias_figures [ota_params::check_log $log] $log $vdd]
+    foreach name {integrator1 comparator capacitors} {
+        ota_params::check_log [file join $folder $name.log]
+    }
+
     # FIRST INTEGRATOR
     set log [file join $folder integrator1.log]
-    set result [dict create]
     foreach name {a1 g offset_v} {
         dict set result $name [loop::log_value $log $name]
     }
@@ -323,10 +329,10 @@ proc int_params::integrator_circuit {header netlist vdd} {
 
     set lines [list ".include $header" ".include $netlist"]
     lappend lines ".include [file join $root spice integrator1.spice]"
-    lappend lines "" "* SUPPLY, REFERENCES AND VCM" "vdd vdd 0 $vdd"
+    lappend lines "" "* SUPPLY AND REFERENCES" "vdd vdd 0 $vdd"
     lappend lines "vrefp refp_src 0 1.2" "rrefp refp_src vrefp 100" "crefp vrefp 0 1n"
     lappend lines "vrefn refn_src 0 0.6" "rrefn refn_src vrefn 100" "crefn vrefn 0 1n"
-    lappend lines "vvcm vcm_src 0 0.9" "rvcm vcm_src vcm 100" "cvcm vcm 0 1n" "ibias vdd ib1 1u"
+    lappend lines {*}[ota_params::bias 1 ib1]
 
     lappend lines "" "* CLOCK, RESET AND DECISIONS"
     lappend lines [format "vclk clk_src 0 pulse(%s 0 %.9g 2n 2n %.9g %.9g)" \
@@ -361,8 +367,9 @@ proc int_params::start_deck {path header netlist vdd} {
     set lines [list "MUDSIG first integrator start"]
     lappend lines {*}[integrator_circuit $header $netlist $vdd]
     lappend lines "" "bservo servo 0 v=v(ib1)+(v(x1p)+v(x1n))/2-v(vcm)" "lservo servo xint1.xota.cmfb 1T"
-    lappend lines "" ".control" "set num_threads=1" "op"
-    lappend lines "let cmfb_v = v(xint1.xota.cmfb)" {echo "cmfb_v = $&cmfb_v"}
+    lappend lines "" ".control" "set num_threads=1" {*}[ota_params::bias_op ib1]
+    lappend lines "let cmfb_v = -1e30" "let cmfb_v = v(xint1.xota.cmfb)"
+    lappend lines "if cmfb_v gt -1e29" {  echo "cmfb_v = $&cmfb_v"} "end"
     lappend lines ".endc" ".end"
     write $path $lines
 }

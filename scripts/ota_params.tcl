@@ -16,21 +16,53 @@ source [file join $ota_params::root scripts loop.tcl]
 # DECK PARTS
 proc ota_params::head {title {vrefp 1.2} {vrefn 0.6}} {
     return [list $title ".include [loop::setting SIGNOFF_HEADER]" ".include [loop::setting SIGNOFF_NETLIST]" \
-                "" "* SUPPLIES, REFERENCES AND CONTROL LEVELS" \
-                "vdd vdd 0 {vdd}" "vcm vcm 0 0.9" \
+                "" "* SUPPLIES, REFERENCES AND CONTROL LEVELS" "vdd vdd 0 {vdd}" \
                 "vrp vrp_source 0 $vrefp" "rrp vrp_source vrefp 100" "crp vrefp 0 1n" \
                 "vrn vrn_source 0 $vrefn" "rrn vrn_source vrefn 100" "crn vrefn 0 1n" \
                 "von hi 0 {vdd}" "voff lo 0 0"]
 }
 
-# One PMOS mirror output for each OTA, as the bias cell feeds the IBIAS pin
-proc ota_params::mirror {current outputs} {
-    set device "vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1"
-    set lines [list "" "* BIAS CURRENT" "iref nref 0 $current" "xmref nref nref $device"]
-    foreach output $outputs {
-        lappend lines "xm$output $output nref $device"
+# BIAS CELL
+# One cell for each OTA's IBIAS pin, IB1 for OTA1 and IB2 for OTA2. The other output goes into
+# a replica of the OTA's bias diode, two nfet_01v8 W 1 L 4 as XMB0. The first cell's VCM is the
+# bench's VCM net, loaded as in the loop; the others drive their own wire load.
+proc ota_params::bias {ota pins} {
+    set diode "sky130_fd_pr__nfet_01v8 L=4 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1"
+    set lines [list "" "* BIAS CELL"]
+    foreach pin $pins {
+        set vcm [expr {$pin eq [lindex $pins 0] ? "vcm" : "vcm_$pin"}]
+        lappend lines "xbias_$pin vdd 0 vrefp vrefn ib1_$pin ib2_$pin $vcm bias" "cw$vcm $vcm 0 30f"
+        set replica [expr {$ota == 1 ? 2 : 1}]
+        lappend lines "vsib${ota}_$pin ib${ota}_$pin $pin 0" "vsib${replica}_$pin ib${replica}_$pin rep_$pin 0"
+        foreach copy {a b} {
+            lappend lines "xrep${copy}_$pin rep_$pin rep_$pin 0 0 $diode"
+        }
     }
     return $lines
+}
+
+# The operating point on its own first, since a failed one would otherwise turn silently into a
+# transient one. Its figures keep their sentinels unless it converged.
+proc ota_params::bias_op {pin} {
+    return [list "" "* OPERATING POINT" "let ib1_ua = -1e30" "let ib2_ua = -1e30" "let vcm_v = -1e30" "op" \
+                "let ib1_ua = i(vsib1_$pin) * 1e6" "let ib2_ua = i(vsib2_$pin) * 1e6" "let vcm_v = v(vcm)" \
+                "if ib1_ua gt -1e29" {  echo "ib1_ua = $&ib1_ua"} "end" \
+                "if ib2_ua gt -1e29" {  echo "ib2_ua = $&ib2_ua"} "end" \
+                "if vcm_v gt -1e29" {  echo "vcm_v = $&vcm_v"} "end"]
+}
+
+# IB1, IB2 and VCM that a deck ran on, from its log
+proc ota_params::bias_figures {text log vdd} {
+    set figures [dict create]
+    foreach name {ib1_ua ib2_ua vcm_v} {
+        dict set figures $name [value $text $name $log]
+    }
+    dict with figures {
+        if {$ib1_ua <= 0 || $ib2_ua <= 0 || $vcm_v <= 0 || $vcm_v >= $vdd} {
+            error "$log: bias cell at IB1 $ib1_ua uA, IB2 $ib2_ua uA, VCM $vcm_v V"
+        }
+    }
+    return $figures
 }
 
 # The SC CMFB node has no DC path with the phases held. A servo through 1 TH gives it the
@@ -139,12 +171,12 @@ proc ota_params::loop_gain_lines {name} {
 proc ota_params::small_deck {path ota} {
     if {$ota == 1} {
         set lines [head "OTA1 loop gains and input capacitance in the first integrator"]
-        lappend lines {*}[input_lines] {*}[mirror 1u {iba ibf ibc}]
+        lappend lines {*}[input_lines] {*}[bias 1 {iba ibf ibc}]
         lappend lines {*}[ota1_integrating] {*}[ota1_follower]
         set loops {a f}
     } else {
         set lines [head "OTA2 loop gain and input capacitance in the second integrator"]
-        lappend lines {*}[mirror 0.5u {iba ibc}]
+        lappend lines {*}[bias 2 {iba ibc}]
         lappend lines {*}[ota2_integrating]
         set loops {a}
     }
@@ -155,7 +187,7 @@ proc ota_params::small_deck {path ota} {
         foreach node {y x o} { lappend saves v(${node}${name}p) v(${node}${name}n) }
         lappend saves i(vtx${name}p) i(vtx${name}n)
     }
-    lappend lines "" ".control" "set num_threads=1" "save $saves" \
+    lappend lines "" ".control" "set num_threads=1" {*}[bias_op iba] "save $saves" \
         "" "* VOLTAGE INJECTION, THEN CURRENT INJECTION" "ac dec 40 1 1e9"
     foreach name $loops {
         foreach side {p n} {
@@ -189,12 +221,12 @@ proc ota_params::sweep_deck {path ota} {
     variable points
     if {$ota == 1} {
         set lines [head "OTA1 gain against output voltage in the first integrator"]
-        lappend lines {*}[input_lines] {*}[mirror 1u {iba}] {*}[ota1_integrating]
+        lappend lines {*}[input_lines] {*}[bias 1 {iba}] {*}[ota1_integrating]
     } else {
         set lines [head "OTA2 gain against output voltage in the second integrator"]
-        lappend lines {*}[mirror 0.5u {iba}] {*}[ota2_integrating]
+        lappend lines {*}[bias 2 {iba}] {*}[ota2_integrating]
     }
-    lappend lines "" ".control" "set num_threads=1" "save v(xap) v(xan) v(oap) v(oan)"
+    lappend lines "" ".control" "set num_threads=1" {*}[bias_op iba] "save v(xap) v(xan) v(oap) v(oan)"
     set index 0
     foreach point $points {
         lappend lines "" [format "alter @vxa\[dc\]=%.4f" [expr {$point / 2}]] \
@@ -217,7 +249,7 @@ proc ota_params::ota1_slew_deck {path} {
     variable window
     lassign $ota1_steps first second
     set lines [head "OTA1 slew in the first integrator"]
-    lappend lines {*}[input_lines] {*}[mirror 1u {iba}]
+    lappend lines {*}[input_lines] {*}[bias 1 {iba}]
     lappend lines "" "* DECISION" \
         {*}[control d1 [list 1 [expr {$first - 5e-9}] 0 $second 1]] \
         {*}[control d0 [list 0 $first 1 [expr {$second - 5e-9}] 0]]
@@ -242,7 +274,7 @@ proc ota_params::ota2_slew_deck {path} {
     lassign $ota2_steps first second
     set hold [expr {$second - 0.5e-6}]
     set lines [head "OTA2 slew in the second integrator"]
-    lappend lines {*}[mirror 0.5u {iba}]
+    lappend lines {*}[bias 2 {iba}]
     lappend lines "" "* PHASES" \
         {*}[control vcm2 [list 1 [expr {$first - 40e-9}] 0 [expr {$hold + 40e-9}] 1 [expr {$second - 40e-9}] 0]] \
         {*}[control smp2 [list 1 [expr {$first - 30e-9}] 0 [expr {$hold + 50e-9}] 1 [expr {$second - 30e-9}] 0]] \
@@ -264,7 +296,7 @@ proc ota_params::ota2_slew_deck {path} {
 }
 
 proc ota_params::slew_control {path stop} {
-    return [list "" ".control" "set num_threads=1" "save v(oap) v(oan)" \
+    return [list "" ".control" "set num_threads=1" {*}[bias_op iba] "" "save v(oap) v(oan)" \
                 [format "tran 1n %.9g 0 2n" $stop] \
                 "let out = v(oap) - v(oan)" "set wr_singlescale" "set wr_vecnames" \
                 "wrdata [file rootname $path].out out" ".endc" ".end"]
@@ -276,16 +308,19 @@ proc ota_params::slew_control {path stop} {
 proc ota_params::noise_deck {path spectrum gain load} {
     set lines [list "OTA1 input noise" ".include [loop::setting SIGNOFF_HEADER]" \
                    ".include [loop::setting SIGNOFF_NETLIST]" \
-                   "vdd vdd 0 {vdd}" "von hi 0 {vdd}" "voff lo 0 0" "vcm vcm 0 0.9" "ibias vdd ib 1u" \
-                   "xota vdd 0 inp inn outp outn ib vcm lo hi hi lo ota" \
-                   "lfp outp inn 1T" "lfn outn inp 1T" \
-                   "vin in 0 dc 0 ac 1" "cin in inp 1" "cref inn 0 1" \
-                   "clp outp 0 $load" "cln outn 0 $load" \
-                   "bservo servo 0 v=v(ib)+(v(outp)+v(outn))/2-v(vcm)" "lservo servo xota.cmfb 1T" \
-                   ".control" "set num_threads=1" \
-                   "noise v(outp,outn) vin dec 20 1 100meg" "setplot noise1" "wrdata $spectrum inoise_spectrum" \
-                   "ac dec 20 1 1g" "let open_loop = mag(v(outp) - v(outn))" "wrdata $gain open_loop" \
-                   ".endc" ".end"]
+                   "vdd vdd 0 {vdd}" "von hi 0 {vdd}" "voff lo 0 0" \
+                   "vrp vrp_source 0 1.2" "rrp vrp_source vrefp 100" "crp vrefp 0 1n" \
+                   "vrn vrn_source 0 0.6" "rrn vrn_source vrefn 100" "crn vrefn 0 1n"]
+    lappend lines {*}[bias 1 ib]
+    lappend lines "" "xota vdd 0 inp inn outp outn ib vcm lo hi hi lo ota" \
+        "lfp outp inn 1T" "lfn outn inp 1T" \
+        "vin in 0 dc 0 ac 1" "cin in inp 1" "cref inn 0 1" \
+        "clp outp 0 $load" "cln outn 0 $load" \
+        "bservo servo 0 v=v(ib)+(v(outp)+v(outn))/2-v(vcm)" "lservo servo xota.cmfb 1T" \
+        "" ".control" "set num_threads=1" {*}[bias_op ib] \
+        "noise v(outp,outn) vin dec 20 1 100meg" "setplot noise1" "wrdata $spectrum inoise_spectrum" \
+        "ac dec 20 1 1g" "let open_loop = mag(v(outp) - v(outn))" "wrdata $gain open_loop" \
+        ".endc" ".end"
     write $path $lines
 }
 
@@ -545,12 +580,14 @@ proc ota_params::measure {folder} {
     foreach pair {{ota1_sweep ota2_sweep} {ota1_slew ota2_slew} {ota1_small ota2_small} {ota1_noise}} {
         run $folder $pair
     }
+    set vdd [loop::setting SIGNOFF_VDD]
     foreach name {ota1_sweep ota2_sweep ota1_slew ota2_slew ota1_small ota2_small ota1_noise} {
         check_log [file join $folder $name.err]
         set text($name) [check_log [file join $folder $name.log]]
+        set bias($name) [bias_figures $text($name) [file join $folder $name.log] $vdd]
     }
+    set result $bias(ota1_small)
 
-    set result [dict create]
     foreach ota {1 2} {
         # GAIN AGAINST OUTPUT VOLTAGE
         set log [file join $folder ota${ota}_sweep.log]
