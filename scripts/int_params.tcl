@@ -28,7 +28,7 @@ proc int_params::measure {folder} {
     variable full_scale
     loop::prepare $folder
     set header [loop::setting SIGNOFF_HEADER]
-    set netlist [loop::setting SIGNOFF_NETLIST]
+    set netlist [ota_params::netlist]
     set vdd [loop::setting SIGNOFF_VDD]
     set kelvin [expr {[loop::setting SIGNOFF_TEMP] + 273.15}]
 

@@ -15,11 +15,23 @@ source [file join $ota_params::root scripts loop.tcl]
 
 # DECK PARTS
 proc ota_params::head {title {vrefp 1.2} {vrefn 0.6}} {
-    return [list $title ".include [loop::setting SIGNOFF_HEADER]" ".include [loop::setting SIGNOFF_NETLIST]" \
+    return [list $title ".include [loop::setting SIGNOFF_HEADER]" ".include [netlist]" \
                 "" "* SUPPLIES, REFERENCES AND CONTROL LEVELS" "vdd vdd 0 {vdd}" \
                 "vrp vrp_source 0 $vrefp" "rrp vrp_source vrefp 100" "crp vrefp 0 1n" \
                 "vrn vrn_source 0 $vrefn" "rrn vrn_source vrefn 100" "crn vrefn 0 1n" \
                 "von hi 0 {vdd}" "voff lo 0 0"]
+}
+
+# The run's cells, which must hold the bias cell
+proc ota_params::netlist {} {
+    set path [loop::setting SIGNOFF_NETLIST]
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    if {![regexp -nocase -line {^\.subckt\s+bias\s} $text]} {
+        error "$path has no bias cell, so the bench's cell list must name bias"
+    }
+    return $path
 }
 
 # BIAS CELL
@@ -307,7 +319,7 @@ proc ota_params::slew_control {path stop} {
 # so the OTA is open at every frequency of the sweeps with its integrating-phase switches.
 proc ota_params::noise_deck {path spectrum gain load} {
     set lines [list "OTA1 input noise" ".include [loop::setting SIGNOFF_HEADER]" \
-                   ".include [loop::setting SIGNOFF_NETLIST]" \
+                   ".include [netlist]" \
                    "vdd vdd 0 {vdd}" "von hi 0 {vdd}" "voff lo 0 0" \
                    "vrp vrp_source 0 1.2" "rrp vrp_source vrefp 100" "crp vrefp 0 1n" \
                    "vrn vrn_source 0 0.6" "rrn vrn_source vrefn 100" "crn vrefn 0 1n"]
