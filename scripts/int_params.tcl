@@ -102,18 +102,30 @@ proc int_params::measure {folder} {
     dict set result comparator_offset_v [expr {-$trip}]
 
     # KT/C
-    # Each of the four sampling events leaves kT Cs1 of charge a side on Ci1, seen at x1 as
-    # kT Cs1 / Ci1^2 a side and referred to the input through the measured a1.
-    variable boltzmann
     variable period
     variable band
-    set cs1 [dict get $result cs1_f]
-    set ci1 [dict get $result ci1_f]
-    set at_x1 [expr {4 * 2 * $boltzmann * $kelvin * $cs1 / ($ci1 * $ci1)}]
-    set variance [expr {$at_x1 / ($a1 * $a1)}]
+    set variance [ktc_sample $kelvin [dict get $result cs1_f] [dict get $result ci1_f] $a1]
     dict set result ktc_sample_v2 $variance
     dict set result ktc_inband_nv2 [expr {$variance * 2 * $band * $period * 1e9}]
     return $result
+}
+
+# Input-referred kT/C of one cycle, V^2 differential. Each side's Cs1 is frozen twice a cycle.
+#   End of P1: Cs1 lies between the input switch and the summing node that the follower holds,
+#   and keeps kT Cs1 of charge noise. The follower's own noise is OTA1's, counted with the OTA.
+#   End of P2: Cs1 lies between the reference switch and the virtual ground, and the charge
+#   that Ci1 keeps holds the reference switch's kT Cs1.
+# Ci1 takes the difference of the two charges, so it holds 2 kT Cs1 a side, and the sides are
+# uncorrelated: 4 kT Cs1 / Ci1^2 differential at x1, or 4 kT / Cs1 at the input through
+# a1 = Cs1 / Ci1.
+proc int_params::ktc_sample {kelvin cs1 ci1 a1} {
+    variable boltzmann
+    foreach value [list $kelvin $cs1 $ci1 $a1] {
+        if {![string is double -strict $value] || $value <= 0} { error "kT/C from $kelvin K, $cs1 F, $ci1 F, a1 $a1" }
+    }
+    set events 2
+    set at_x1 [expr {$events * 2 * $boltzmann * $kelvin * $cs1 / ($ci1 * $ci1)}]
+    return [expr {$at_x1 / ($a1 * $a1)}]
 }
 
 # NETLIST

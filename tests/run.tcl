@@ -108,8 +108,10 @@ check merge_keeps_capacitor {string equal [lindex $::merged 3] {C0 A VSS 1f}} 1
 check merge_garbled {merge_fingers {{X0 A B C VSS sky130_fd_pr__nfet_01v8 w=1 l=half ad=1 as=1 pd=1 ps=1}}} error
 check merge_missing_area {merge_fingers {{X0 A B C VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5}}} error
 
-# BIAS FIGURES
-source [file join $root scripts ota_params.tcl]
+# MODEL MEASUREMENTS
+source [file join $root scripts model.tcl]
+check ktc_known {int_params::ktc_sample 300.0 2e-12 8e-12 0.25} 8.283894e-9 1e-14
+check ktc_garbled {int_params::ktc_sample 300.0 2p 8e-12 0.25} error
 set text "ib1_ua = 1.025\nib2_ua = 0.5125\nvcm_v = 0.9001"
 check bias_ib1 {dict get [ota_params::bias_figures $::text deck.log 1.8] ib1_ua} 1.025
 check bias_vcm {dict get [ota_params::bias_figures $::text deck.log 1.8] vcm_v} 0.9001
