@@ -30,6 +30,8 @@ set total [expr {$signal_v2 * pow(10, -[dict get $figures sndr_db] / 10) * 1e9}]
 foreach name {ib1_ua ib2_ua vcm_v} {
     puts [format "%s = %.4f" $name [dict get $blocks $name]]
 }
+puts [format "x1_clip_v = %.4f" [dict get $parameters X1_CLIP]]
+puts [format "x2_clip_v = %.4f" [dict get $parameters X2_CLIP]]
 puts [format "sndr_db = %.3f" [dict get $figures sndr_db]]
 puts [format "snr_db = %.3f" [dict get $figures snr_db]]
 puts [format "hd3_dbc = %.2f" [dict get $figures hd3_dbc]]

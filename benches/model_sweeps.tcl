@@ -6,6 +6,8 @@ set folder $env(SIGNOFF_DIR)
 set length 65536
 set cycles [expr {512 + $length}]
 lassign [model::measure $folder] parameters blocks
+puts [format "x1_clip_v = %.4f" [dict get $parameters X1_CLIP]]
+puts [format "x2_clip_v = %.4f" [dict get $parameters X2_CLIP]]
 dict set parameters SEED 1
 model::build [file join $folder noisy] $parameters
 

@@ -16,6 +16,7 @@ module mudsig_model #(
     parameter real TAU1 = 0.0,             // s, closed loop at the integrating feedback factor
     parameter real SLEW1 = 1e12,           // V/s differential
     parameter real OFFSET1 = 0.0,          // V at the input, left after CDS
+    parameter real X1_CLIP = 1e9,          // V differential, from OTA1's output range
 
     // SECOND INTEGRATOR
     parameter real CIN2 = 0.0,
@@ -24,6 +25,7 @@ module mudsig_model #(
     parameter real INV_GAIN2_2 = 0.0,
     parameter real TAU2 = 0.0,
     parameter real SLEW2 = 1e12,
+    parameter real X2_CLIP = 1e9,
 
     // COMPARATOR AND NOISE
     parameter real COMPARATOR_OFFSET = 0.0, // V at x2
@@ -66,6 +68,10 @@ module mudsig_model #(
         return slew * tau / size * $exp(-(SETTLE_TIME - slewing) / tau);
     endfunction
 
+    function automatic real clip(input real value, input real limit);
+        return (value > limit) ? limit : (value < -limit) ? -limit : value;
+    endfunction
+
     function automatic real uniform();
         return ($unsigned($random(state)) + 0.5) / 4294967296.0;
     endfunction
@@ -79,6 +85,8 @@ module mudsig_model #(
     //   x1[n] (1 + (1 + a1 + cin1) / A1(x1[n])) = x1[n-1] (1 + 1 / A1(x1[n-1]))
     //                                            + a1 FS (u[n] + os1 + noise - v[n]) - g x2[n]
     //   x1 then falls short of its target by the unsettled part of its travel from the follower level.
+    //   Its sides sit at VCM +- x1/2 and keep 60 dB of gain from low1 to high1, so
+    //   |x1| <= X1_CLIP = 2 min(high1 - VCM, VCM - low1).
     always @(negedge clk) begin
         real target, carried;
         if (!rstn) begin
@@ -93,12 +101,13 @@ module mudsig_model #(
             repeat (3)
                 target = (carried + A1 * (FULL_SCALE * (sample - v) + OFFSET1 + NOISE_SIGMA * gaussian())
                           - G * x2) / (1.0 + (1.0 + A1 + CIN1) * inverse_gain1(target));
-            x1 = target * (1.0 - unsettled(target, TAU1, SLEW1));
+            x1 = clip(target * (1.0 - unsettled(target, TAU1, SLEW1)), X1_CLIP);
         end
     end
 
     // P1: the second integrator's charge transfer, the step leaving x2 where it was held
     //   x2[n+1] (1 + (1 + a2 + b2 + cin2) / A2(x2[n+1])) = x2[n] (1 + 1 / A2(x2[n])) + a2 x1[n] - b2 FS v[n]
+    //   |x2| <= X2_CLIP = 2 min(high2 - VCM, VCM - low2), from OTA2's range as for x1
     always @(posedge clk) begin
         real target, carried;
         if (!rstn) begin
@@ -110,7 +119,7 @@ module mudsig_model #(
             repeat (3)
                 target = (carried + A2 * x1 - B2 * FULL_SCALE * v)
                          / (1.0 + (1.0 + A2 + B2 + CIN2) * inverse_gain2(target));
-            x2 = target - (target - x2) * unsettled(target - x2, TAU2, SLEW2);
+            x2 = clip(target - (target - x2) * unsettled(target - x2, TAU2, SLEW2), X2_CLIP);
         end
     end
 

@@ -49,6 +49,16 @@ proc model::inverse_gain_fit {table} {
     return $result
 }
 
+# Differential clip of a state from one side's output range about the common mode. Each side
+# is VCM + x/2 or VCM - x/2, so both stay within low to high while |x| <= 2 min(high - VCM, VCM - low).
+proc model::clip {low high vcm} {
+    foreach value [list $low $high $vcm] {
+        if {![string is double -strict $value]} { error "output range $low to $high V about $vcm V" }
+    }
+    if {$low >= $vcm || $high <= $vcm} { error "output range $low to $high V does not hold VCM $vcm V" }
+    return [expr {2 * min($high - $vcm, $vcm - $low)}]
+}
+
 # Block runs at the corner, then the model's parameters
 proc model::measure {folder} {
     variable full_scale
@@ -76,6 +86,9 @@ proc model::measure {folder} {
     }
     dict set parameters OFFSET1 [expr {[dict get $blocks offset_fs] * $full_scale}]
     dict set parameters COMPARATOR_OFFSET [dict get $blocks comparator_offset_v]
+    set vcm [dict get $blocks vcm_v]
+    dict set parameters X1_CLIP [clip [dict get $blocks out_low_v] [dict get $blocks out_high_v] $vcm]
+    dict set parameters X2_CLIP [clip [dict get $blocks out_half_low_v] [dict get $blocks out_half_high_v] $vcm]
     dict set parameters NOISE_SIGMA [expr {sqrt([dict get $blocks ktc_sample_v2]
                                                 + [dict get $blocks ota1_noise_sample_v2])}]
     return [list $parameters $blocks]

@@ -336,6 +336,21 @@ proc ota_params::noise_deck {path spectrum gain load} {
     write $path $lines
 }
 
+# OUTPUT RANGE DECK
+# benches/ota_swing.sp as it stands, on this run's models and cells, whose own copies are dropped
+proc ota_params::swing_deck {path} {
+    variable root
+    set channel [open [file join $root benches ota_swing.sp] r]
+    set deck [split [read $channel] \n]
+    close $channel
+    set lines [list [lindex $deck 0] ".include [loop::setting SIGNOFF_HEADER]" ".include [netlist]"]
+    foreach line [lrange $deck 1 end] {
+        if {[regexp -nocase {^\s*\.(include|lib)\s} $line]} continue
+        lappend lines $line
+    }
+    write $path $lines
+}
+
 proc ota_params::write {path lines} {
     set channel [open $path w]
     puts $channel [join $lines \n]
@@ -589,16 +604,26 @@ proc ota_params::measure {folder} {
     ota1_slew_deck [file join $folder ota1_slew.sp]
     ota2_slew_deck [file join $folder ota2_slew.sp]
     noise_deck [file join $folder ota1_noise.sp] $spectrum $gain 1.8p
-    foreach pair {{ota1_sweep ota2_sweep} {ota1_slew ota2_slew} {ota1_small ota2_small} {ota1_noise}} {
+    swing_deck [file join $folder ota_swing.sp]
+    foreach pair {{ota1_sweep ota2_sweep} {ota1_slew ota2_slew} {ota1_small ota2_small} {ota1_noise ota_swing}} {
         run $folder $pair
     }
     set vdd [loop::setting SIGNOFF_VDD]
-    foreach name {ota1_sweep ota2_sweep ota1_slew ota2_slew ota1_small ota2_small ota1_noise} {
+    foreach name {ota1_sweep ota2_sweep ota1_slew ota2_slew ota1_small ota2_small ota1_noise ota_swing} {
         check_log [file join $folder $name.err]
         set text($name) [check_log [file join $folder $name.log]]
-        set bias($name) [bias_figures $text($name) [file join $folder $name.log] $vdd]
+        if {$name ne "ota_swing"} {
+            set bias($name) [bias_figures $text($name) [file join $folder $name.log] $vdd]
+        }
     }
     set result $bias(ota1_small)
+
+    # OUTPUT RANGE
+    # Each side's lowest and highest output with 60 dB of DC gain, OTA1 on IB1 and OTA2 on IB2
+    set log [file join $folder ota_swing.log]
+    foreach name {out_low_v out_high_v out_half_low_v out_half_high_v} {
+        dict set result $name [value $text(ota_swing) $name $log]
+    }
 
     foreach ota {1 2} {
         # GAIN AGAINST OUTPUT VOLTAGE

@@ -112,6 +112,11 @@ check merge_missing_area {merge_fingers {{X0 A B C VSS sky130_fd_pr__nfet_01v8 w
 source [file join $root scripts model.tcl]
 check ktc_known {int_params::ktc_sample 300.0 2e-12 8e-12 0.25} 8.283894e-9 1e-14
 check ktc_garbled {int_params::ktc_sample 300.0 2p 8e-12 0.25} error
+check clip_known {model::clip 0.5 1.3 0.9} 0.8
+check clip_low_side {model::clip 0.6 1.3 0.9} 0.6
+check clip_high_side {model::clip 0.5 1.2 0.9} 0.6
+check clip_outside {model::clip 0.95 1.3 0.9} error
+check clip_garbled {model::clip 0.5 {} 0.9} error
 set text "ib1_ua = 1.025\nib2_ua = 0.5125\nvcm_v = 0.9001"
 check bias_ib1 {dict get [ota_params::bias_figures $::text deck.log 1.8] ib1_ua} 1.025
 check bias_vcm {dict get [ota_params::bias_figures $::text deck.log 1.8] vcm_v} 0.9001
