@@ -40,6 +40,8 @@ module mudsig_model #(
     input  logic test,
     input  logic tpol,
     input  real  u,                        // input in FS
+    input  logic replay = 1'b0,            // decision taken from replayed_decision
+    input  logic replayed_decision = 1'b0,
     output logic dout,
     output real  x1,                       // V differential
     output real  x2
@@ -81,7 +83,7 @@ module mudsig_model #(
     endfunction
 
     // P2: decision, then the first integrator's charge transfer
-    //   v[n] = sign(x2[n] + offset)
+    //   v[n] = sign(x2[n] + offset), or the replayed bit
     //   x1[n] (1 + (1 + a1 + cin1) / A1(x1[n])) = x1[n-1] (1 + 1 / A1(x1[n-1]))
     //                                            + a1 FS (u[n] + os1 + noise - v[n]) - g x2[n]
     //   x1 then falls short of its target by the unsettled part of its travel from the follower level.
@@ -93,7 +95,10 @@ module mudsig_model #(
             v <= -1.0;
             dout <= #20 1'b0;
         end else begin
-            v = (x2 + COMPARATOR_OFFSET >= 0.0) ? 1.0 : -1.0;
+            if (replay)
+                v = replayed_decision ? 1.0 : -1.0;
+            else
+                v = (x2 + COMPARATOR_OFFSET >= 0.0) ? 1.0 : -1.0;
             dout <= #20 (v > 0.0);
             sample = test ? (tpol ? 0.25 : -0.25) : u;
             carried = x1 * (1.0 + inverse_gain1(x1));

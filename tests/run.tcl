@@ -123,5 +123,16 @@ check bias_vcm {dict get [ota_params::bias_figures $::text deck.log 1.8] vcm_v} 
 check bias_missing {ota_params::bias_figures "ib1_ua = 1.025\nvcm_v = 0.9" deck.log 1.8} error
 check bias_dead {ota_params::bias_figures "ib1_ua = 0\nib2_ua = 0.5\nvcm_v = 0.9" deck.log 1.8} error
 
+# REPLAYED DECISIONS
+# A run at +0.1 FS gives ones and zeros mixed, so a run of six of each comes only from the file.
+set model_folder [file join $root build tests model]
+model::build $model_folder {FULL_SCALE 0.6 A1 0.25 G 6e-4 A2 0.5 B2 0.125}
+set replayed [bitstream::read_bits [file join $root tests cases replay_decisions.txt]]
+set run {model::run $::model_folder replay +dc=0.1 +cycles=64 +replay=[file join $::root tests cases replay_decisions.txt]}
+check replay_first_bits {expr {[lrange [dict get [eval $::run] bits] 0 15] eq $::replayed}} 1
+check replay_free_after {expr {[lsort -unique [lrange [dict get [eval $::run] bits] 16 end]] eq {0 1}}} 1
+check replay_garbled {model::run $::model_folder garbled +cycles=64 +replay=[file join $::root tests cases garbled_bits.txt]} error
+check replay_missing {model::run $::model_folder missing +cycles=64 +replay=/nonexistent/decisions.txt} error
+
 puts "tests: $passed passed, $failed failed"
 exit [expr {$failed > 0}]
