@@ -20,15 +20,15 @@ namespace eval int_params {
     }
 }
 
-if {[info procs ::loop::run] eq ""} {
-    source [file join $int_params::root scripts loop.tcl]
+if {[info procs ::ota_params::bias] eq ""} {
+    source [file join $int_params::root scripts ota_params.tcl]
 }
 
 proc int_params::measure {folder} {
     variable full_scale
     loop::prepare $folder
     set header [loop::setting SIGNOFF_HEADER]
-    set netlist [loop::setting SIGNOFF_NETLIST]
+    set netlist [ota_params::netlist]
     set vdd [loop::setting SIGNOFF_VDD]
     set kelvin [expr {[loop::setting SIGNOFF_TEMP] + 273.15}]
 
@@ -68,9 +68,15 @@ proc int_params::measure {folder} {
         error "ngspice failed: [join $failures {; }]"
     }
 
+    # BIAS AND RUN LOGS
+    set log [file join $folder start.log]
+    set result [ota_params::bias_figures [ota_params::check_log $log] $log $vdd]
+    foreach name {integrator1 comparator capacitors} {
+        ota_params::check_log [file join $folder $name.log]
+    }
+
     # FIRST INTEGRATOR
     set log [file join $folder integrator1.log]
-    set result [dict create]
     foreach name {a1 g offset_v} {
         dict set result $name [loop::log_value $log $name]
     }
@@ -96,18 +102,30 @@ proc int_params::measure {folder} {
     dict set result comparator_offset_v [expr {-$trip}]
 
     # KT/C
-    # Each of the four sampling events leaves kT Cs1 of charge a side on Ci1, seen at x1 as
-    # kT Cs1 / Ci1^2 a side and referred to the input through the measured a1.
-    variable boltzmann
     variable period
     variable band
-    set cs1 [dict get $result cs1_f]
-    set ci1 [dict get $result ci1_f]
-    set at_x1 [expr {4 * 2 * $boltzmann * $kelvin * $cs1 / ($ci1 * $ci1)}]
-    set variance [expr {$at_x1 / ($a1 * $a1)}]
+    set variance [ktc_sample $kelvin [dict get $result cs1_f] [dict get $result ci1_f] $a1]
     dict set result ktc_sample_v2 $variance
     dict set result ktc_inband_nv2 [expr {$variance * 2 * $band * $period * 1e9}]
     return $result
+}
+
+# Input-referred kT/C of one cycle, V^2 differential. Each side's Cs1 is frozen twice a cycle.
+#   End of P1: Cs1 lies between the input switch and the summing node that the follower holds,
+#   and keeps kT Cs1 of charge noise. The follower's own noise is OTA1's, counted with the OTA.
+#   End of P2: Cs1 lies between the reference switch and the virtual ground, and the charge
+#   that Ci1 keeps holds the reference switch's kT Cs1.
+# Ci1 takes the difference of the two charges, so it holds 2 kT Cs1 a side, and the sides are
+# uncorrelated: 4 kT Cs1 / Ci1^2 differential at x1, or 4 kT / Cs1 at the input through
+# a1 = Cs1 / Ci1.
+proc int_params::ktc_sample {kelvin cs1 ci1 a1} {
+    variable boltzmann
+    foreach value [list $kelvin $cs1 $ci1 $a1] {
+        if {![string is double -strict $value] || $value <= 0} { error "kT/C from $kelvin K, $cs1 F, $ci1 F, a1 $a1" }
+    }
+    set events 2
+    set at_x1 [expr {$events * 2 * $boltzmann * $kelvin * $cs1 / ($ci1 * $ci1)}]
+    return [expr {$at_x1 / ($a1 * $a1)}]
 }
 
 # NETLIST
@@ -323,10 +341,10 @@ proc int_params::integrator_circuit {header netlist vdd} {
 
     set lines [list ".include $header" ".include $netlist"]
     lappend lines ".include [file join $root spice integrator1.spice]"
-    lappend lines "" "* SUPPLY, REFERENCES AND VCM" "vdd vdd 0 $vdd"
+    lappend lines "" "* SUPPLY AND REFERENCES" "vdd vdd 0 $vdd"
     lappend lines "vrefp refp_src 0 1.2" "rrefp refp_src vrefp 100" "crefp vrefp 0 1n"
     lappend lines "vrefn refn_src 0 0.6" "rrefn refn_src vrefn 100" "crefn vrefn 0 1n"
-    lappend lines "vvcm vcm_src 0 0.9" "rvcm vcm_src vcm 100" "cvcm vcm 0 1n" "ibias vdd ib1 1u"
+    lappend lines {*}[ota_params::bias 1 ib1]
 
     lappend lines "" "* CLOCK, RESET AND DECISIONS"
     lappend lines [format "vclk clk_src 0 pulse(%s 0 %.9g 2n 2n %.9g %.9g)" \
@@ -361,8 +379,9 @@ proc int_params::start_deck {path header netlist vdd} {
     set lines [list "MUDSIG first integrator start"]
     lappend lines {*}[integrator_circuit $header $netlist $vdd]
     lappend lines "" "bservo servo 0 v=v(ib1)+(v(x1p)+v(x1n))/2-v(vcm)" "lservo servo xint1.xota.cmfb 1T"
-    lappend lines "" ".control" "set num_threads=1" "op"
-    lappend lines "let cmfb_v = v(xint1.xota.cmfb)" {echo "cmfb_v = $&cmfb_v"}
+    lappend lines "" ".control" "set num_threads=1" {*}[ota_params::bias_op ib1]
+    lappend lines "let cmfb_v = -1e30" "let cmfb_v = v(xint1.xota.cmfb)"
+    lappend lines "if cmfb_v gt -1e29" {  echo "cmfb_v = $&cmfb_v"} "end"
     lappend lines ".endc" ".end"
     write $path $lines
 }
