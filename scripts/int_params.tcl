@@ -49,6 +49,7 @@ proc int_params::measure {folder} {
     if {[catch {
         exec ngspice -b start.sp >& start.log
         set cmfb [loop::log_value start.log cmfb_v]
+        if {$cmfb <= 0 || $cmfb >= $vdd} { error "start.log: the CMFB servo sits at a rail, $cmfb V" }
         integrator_deck $integrator $header $netlist $vdd $cmfb
         set pipe [open "|ngspice -b [file tail $integrator] >& integrator1.log" w]
         foreach deck [list $comparator $caps] {
@@ -374,11 +375,13 @@ proc int_params::integrator_circuit {header netlist vdd} {
 
 # OTA1's CMFB node has no DC path, so a plain operating point leaves its outputs near VDD and
 # the SC CMFB then takes about ten cycles to bring them back. A servo through 1 TH finds the
-# node's level here, and the transient starts from it.
+# node's level here, and the transient starts from it. The servo is held within the rails,
+# since unheld it let the operating point settle at ff_hot with IBIAS at -0.63 V.
 proc int_params::start_deck {path header netlist vdd} {
     set lines [list "MUDSIG first integrator start"]
     lappend lines {*}[integrator_circuit $header $netlist $vdd]
-    lappend lines "" "bservo servo 0 v=v(ib1)+(v(x1p)+v(x1n))/2-v(vcm)" "lservo servo xint1.xota.cmfb 1T"
+    lappend lines "" "bservo servo 0 v=max(0, min(v(vdd), v(ib1)+(v(x1p)+v(x1n))/2-v(vcm)))" \
+        "lservo servo xint1.xota.cmfb 1T"
     lappend lines "" ".control" "set num_threads=1" {*}[ota_params::bias_op ib1]
     lappend lines "let cmfb_v = -1e30" "let cmfb_v = v(xint1.xota.cmfb)"
     lappend lines "if cmfb_v gt -1e29" {  echo "cmfb_v = $&cmfb_v"} "end"

@@ -58,20 +58,24 @@ proc ota_params::bias {ota pins} {
 proc ota_params::bias_op {pin} {
     return [list "" "* OPERATING POINT" "let ib1_ua = -1e30" "let ib2_ua = -1e30" "let vcm_v = -1e30" "op" \
                 "let ib1_ua = i(vsib1_$pin) * 1e6" "let ib2_ua = i(vsib2_$pin) * 1e6" "let vcm_v = v(vcm)" \
+                "let ibias_v = -1e30" "let ibias_v = v($pin)" \
                 "if ib1_ua gt -1e29" {  echo "ib1_ua = $&ib1_ua"} "end" \
                 "if ib2_ua gt -1e29" {  echo "ib2_ua = $&ib2_ua"} "end" \
-                "if vcm_v gt -1e29" {  echo "vcm_v = $&vcm_v"} "end"]
+                "if vcm_v gt -1e29" {  echo "vcm_v = $&vcm_v"} "end" \
+                "if ibias_v gt -1e29" {  echo "ibias_v = $&ibias_v"} "end"]
 }
 
-# IB1, IB2 and VCM that a deck ran on, from its log
+# IB1, IB2 and VCM that a deck ran on, from its log. An operating point can converge to a false
+# state, so the OTA's IBIAS pin must lie between the rails as well.
 proc ota_params::bias_figures {text log vdd} {
     set figures [dict create]
     foreach name {ib1_ua ib2_ua vcm_v} {
         dict set figures $name [value $text $name $log]
     }
+    set pin [value $text ibias_v $log]
     dict with figures {
-        if {$ib1_ua <= 0 || $ib2_ua <= 0 || $vcm_v <= 0 || $vcm_v >= $vdd} {
-            error "$log: bias cell at IB1 $ib1_ua uA, IB2 $ib2_ua uA, VCM $vcm_v V"
+        if {$ib1_ua <= 0 || $ib2_ua <= 0 || $vcm_v <= 0 || $vcm_v >= $vdd || $pin <= 0 || $pin >= $vdd} {
+            error "$log: bias cell at IB1 $ib1_ua uA, IB2 $ib2_ua uA, VCM $vcm_v V, IBIAS pin $pin V"
         }
     }
     return $figures
@@ -328,7 +332,7 @@ proc ota_params::noise_deck {path spectrum gain load} {
         "lfp outp inn 1T" "lfn outn inp 1T" \
         "vin in 0 dc 0 ac 1" "cin in inp 1" "cref inn 0 1" \
         "clp outp 0 $load" "cln outn 0 $load" \
-        "bservo servo 0 v=v(ib)+(v(outp)+v(outn))/2-v(vcm)" "lservo servo xota.cmfb 1T" \
+        "bservo servo 0 v=max(0, min(v(vdd), v(ib)+(v(outp)+v(outn))/2-v(vcm)))" "lservo servo xota.cmfb 1T" \
         "" ".control" "set num_threads=1" {*}[bias_op ib] \
         "noise v(outp,outn) vin dec 20 1 100meg" "setplot noise1" "wrdata $spectrum inoise_spectrum" \
         "ac dec 20 1 1g" "let open_loop = mag(v(outp) - v(outn))" "wrdata $gain open_loop" \

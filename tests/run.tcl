@@ -117,11 +117,12 @@ check clip_low_side {model::clip 0.6 1.3 0.9} 0.6
 check clip_high_side {model::clip 0.5 1.2 0.9} 0.6
 check clip_outside {model::clip 0.95 1.3 0.9} error
 check clip_garbled {model::clip 0.5 {} 0.9} error
-set text "ib1_ua = 1.025\nib2_ua = 0.5125\nvcm_v = 0.9001"
+set text "ib1_ua = 1.025\nib2_ua = 0.5125\nvcm_v = 0.9001\nibias_v = 0.65"
 check bias_ib1 {dict get [ota_params::bias_figures $::text deck.log 1.8] ib1_ua} 1.025
 check bias_vcm {dict get [ota_params::bias_figures $::text deck.log 1.8] vcm_v} 0.9001
-check bias_missing {ota_params::bias_figures "ib1_ua = 1.025\nvcm_v = 0.9" deck.log 1.8} error
-check bias_dead {ota_params::bias_figures "ib1_ua = 0\nib2_ua = 0.5\nvcm_v = 0.9" deck.log 1.8} error
+check bias_missing {ota_params::bias_figures "ib1_ua = 1.025\nvcm_v = 0.9\nibias_v = 0.65" deck.log 1.8} error
+check bias_dead {ota_params::bias_figures "ib1_ua = 0\nib2_ua = 0.5\nvcm_v = 0.9\nibias_v = 0.65" deck.log 1.8} error
+check bias_false_state {ota_params::bias_figures "ib1_ua = 1.35\nib2_ua = 0.67\nvcm_v = 0.9\nibias_v = -0.63" deck.log 1.8} error
 
 # REPLAYED DECISIONS
 # A run at +0.1 FS gives ones and zeros mixed, so a run of six of each comes only from the file.
