@@ -193,7 +193,10 @@ let op_ok = ib1_ua gt 0 and ib1_ua lt 100 and ib2_ua gt 0 and ib2_ua lt 100 and 
 if op_ok
   print ib1_ua ib2_ua vcm_v
 
-  * VOLTAGE INJECTION, THEN CURRENT INJECTION AND THE CMFB NODES
+  * VOLTAGE INJECTION, CURRENT INJECTION, THEN THE CMFB NODES
+  * The CMFB loops get a run of their own, since the differential injections
+  * reach them through the shared input and reference nodes and, with the
+  * drawn OTA's asymmetry, swamp their common mode above 1 MHz.
   ac dec 40 1 1e9
   alter @vtap[acmag]=0
   alter @vtan[acmag]=0
@@ -203,6 +206,11 @@ if op_ok
   alter @itan[acmag]=1
   alter @itfp[acmag]=1
   alter @itfn[acmag]=1
+  ac dec 40 1 1e9
+  alter @itap[acmag]=0
+  alter @itan[acmag]=0
+  alter @itfp[acmag]=0
+  alter @itfn[acmag]=0
   alter @vcmi[acmag]=1
   alter @vcmif[acmag]=1
   ac dec 40 1 1e9
@@ -216,8 +224,8 @@ if op_ok
   let iyf = ac2.i(vtfp) - ac2.i(vtfn)
   let tif = iyf/(2 - iyf)
   let tf = (tvf*tif - 1)/(tvf + tif + 2)
-  let tc = -ac2.v(xr.cmfb)/ac2.v(xc.cmfb)
-  let tcf = -ac2.v(xrf.cmfb)/ac2.v(xcf.cmfb)
+  let tc = -ac3.v(xr.cmfb)/ac3.v(xc.cmfb)
+  let tcf = -ac3.v(xrf.cmfb)/ac3.v(xcf.cmfb)
   let adiff = (ac1.v(oap) - ac1.v(oan))/(ac1.v(xap) - ac1.v(xan))
   let ta_db = db(ta)
   let ta_ph = 180/pi*cph(ta)

@@ -180,7 +180,9 @@ let op_ok = ib1_ua gt 0 and ib1_ua lt 100 and ib2_ua gt 0 and ib2_ua lt 100 and 
 if op_ok
   print ib1_ua ib2_ua vcm_v
 
-  * VOLTAGE INJECTION, THEN CURRENT INJECTION AND THE CMFB NODES
+  * VOLTAGE INJECTION, CURRENT INJECTION, THEN THE CMFB NODES
+  * The CMFB loops get a run of their own, since the differential injections
+  * reach them through the shared reference nodes.
   ac dec 40 1 1e9
   alter @vtaip[acmag]=0
   alter @vtain[acmag]=0
@@ -190,6 +192,11 @@ if op_ok
   alter @itain[acmag]=1
   alter @itahp[acmag]=1
   alter @itahn[acmag]=1
+  ac dec 40 1 1e9
+  alter @itaip[acmag]=0
+  alter @itain[acmag]=0
+  alter @itahp[acmag]=0
+  alter @itahn[acmag]=0
   alter @vcmii[acmag]=1
   alter @vcmih[acmag]=1
   ac dec 40 1 1e9
@@ -203,8 +210,8 @@ if op_ok
   let iyh = ac2.i(vtahp) - ac2.i(vtahn)
   let tih = iyh/(2 - iyh)
   let th = (tvh*tih - 1)/(tvh + tih + 2)
-  let tci = -ac2.v(xri.cmfb)/ac2.v(xci.cmfb)
-  let tch = -ac2.v(xrh.cmfb)/ac2.v(xch.cmfb)
+  let tci = -ac3.v(xri.cmfb)/ac3.v(xci.cmfb)
+  let tch = -ac3.v(xrh.cmfb)/ac3.v(xch.cmfb)
   let ai = (ac1.v(oaip) - ac1.v(oain))/(ac1.v(xaip) - ac1.v(xain))
   let ah = (ac1.v(oahp) - ac1.v(oahn))/(ac1.v(xahp) - ac1.v(xahn))
   let ti_db = db(ti)
