@@ -70,7 +70,7 @@ C {devices/lab_pin.sym} 1320 430 0 0 {name=l22 lab=fn}
 C {devices/lab_pin.sym} 1280 400 0 0 {name=l23 lab=vbp}
 C {devices/lab_pin.sym} 1320 400 0 1 {name=l24 lab=VDD}
 T {3.5 IBIAS, wide for headroom, long for low gm} 1320 330 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1560 400 0 0 {name=MPC1 W=3 L=1 nf=1 mult=8 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1560 400 0 0 {name=MPC1 W=4.5 L=1.5 nf=1 mult=8 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -78,8 +78,8 @@ C {devices/lab_pin.sym} 1580 370 0 0 {name=l25 lab=fp}
 C {devices/lab_pin.sym} 1580 430 0 0 {name=l26 lab=OUTP}
 C {devices/lab_pin.sym} 1540 400 0 0 {name=l27 lab=vbpc}
 C {devices/lab_pin.sym} 1580 400 0 1 {name=l28 lab=VDD}
-T {weak inversion for headroom, L=1 for gain} 1580 330 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1820 400 0 0 {name=MPC2 W=3 L=1 nf=1 mult=8 model=pfet_01v8_lvt spiceprefix=X
+T {weak inversion for headroom, L=1.5 for gain at the range ends, no longer for OTA2 margin} 1580 330 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1820 400 0 0 {name=MPC2 W=4.5 L=1.5 nf=1 mult=8 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -87,7 +87,7 @@ C {devices/lab_pin.sym} 1840 370 0 0 {name=l29 lab=fn}
 C {devices/lab_pin.sym} 1840 430 0 0 {name=l30 lab=OUTN}
 C {devices/lab_pin.sym} 1800 400 0 0 {name=l31 lab=vbpc}
 C {devices/lab_pin.sym} 1840 400 0 1 {name=l32 lab=VDD}
-T {weak inversion for headroom, L=1 for gain} 1840 330 0 0 0.2 0.2 {}
+T {weak inversion for headroom, L=1.5 for gain at the range ends, no longer for OTA2 margin} 1840 330 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2080 400 0 0 {name=MNC1 W=3 L=1 nf=1 mult=2 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -142,7 +142,7 @@ C {devices/lab_pin.sym} 800 690 0 0 {name=l54 lab=b1}
 C {devices/lab_pin.sym} 760 660 0 0 {name=l55 lab=vbp}
 C {devices/lab_pin.sym} 800 660 0 1 {name=l56 lab=VDD}
 T {one source unit} 800 590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1040 660 0 0 {name=MPB1C W=3 L=1 nf=1 mult=4 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1040 660 0 0 {name=MPB1C W=4.5 L=1.5 nf=1 mult=4 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -150,7 +150,7 @@ C {devices/lab_pin.sym} 1060 630 0 0 {name=l57 lab=b1}
 C {devices/lab_pin.sym} 1060 690 0 0 {name=l58 lab=vbp}
 C {devices/lab_pin.sym} 1020 660 0 0 {name=l59 lab=vbpc}
 C {devices/lab_pin.sym} 1060 660 0 1 {name=l60 lab=VDD}
-T {cascode at core density} 1060 590 0 0 0.2 0.2 {}
+T {replica of the cascodes at their density, so b1 tracks fp} 1060 590 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1300 660 0 0 {name=MNB2 W=1 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
