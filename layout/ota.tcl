@@ -238,34 +238,36 @@ foreach name {XMNC1 XMNC2 XMS5N XMS1N XMS3 XMS7 XMS6N XMS2N XMS4 XMS8} {
 
 # PMOS CASCODE ROW
 channel ch2 {IBIAS rpb rnb cmfb OUTP OUTN rp rn VCM vbpc vbp}
-set yP1 [expr {$y0 + 0.6 + (3 + 0.64 + 0.33) / 2.0 + 0.345}]
-set hpc [halfwidth 8 1]
-mos XMPC1 pfet_01v8_lvt 3 1 8 1 [expr {$xmid - $hpc}] $yP1
-mos XMPC2 pfet_01v8_lvt 3 1 8 1 [expr {$xmid + $hpc}] $yP1
-# The outer source columns of the cascodes, and the middle b1 column of
-# XMPB1C, join their neighbours on metal2 instead of dropping, to stay
-# clear of the PMOS source drains dropping from above.
+set wc 4.5
+set lc 1.5
+set yP1 [expr {$y0 + 0.6 + ($wc + 0.64 + 0.33) / 2.0 + 0.345}]
+set hpc [halfwidth 8 $lc]
+mos XMPC1 pfet_01v8_lvt $wc $lc 8 1 [expr {$xmid - $hpc}] $yP1
+mos XMPC2 pfet_01v8_lvt $wc $lc 8 1 [expr {$xmid + $hpc}] $yP1
+# The cascode source columns next to an opposite PMOS source drain, and
+# the middle b1 column of XMPB1C, join their neighbours on metal2 instead
+# of dropping, to stay clear of the drains dropping from above.
 proc strap {name k1 k2} {
     set y [expr {[rowy $name] + 1.0}]
     v1 [colx $name $k1] $y
     v1 [colx $name $k2] $y
     rect metal2 [colx $name $k1] [expr {$y - 0.13}] [colx $name $k2] [expr {$y + 0.13}]
 }
-foreach {name s d outer inner} {XMPC1 fp OUTP 0 2 XMPC2 fn OUTN 8 6} {
+foreach {name s d outer inner} {XMPC1 fp OUTP 2 4 XMPC2 fn OUTN 6 4} {
     gatebar $name 0 7 [gbot $name]
     drop vbpc [gatex $name 3] [gbot $name] ch2 1
     foreach k {0 2 4 6 8} {if {$k != $outer} {sd $name $k 0 $s ch3}}
     strap $name $outer $inner
     foreach k {1 3 5 7} {sd $name $k 0 $d ch2}
 }
-set x [expr {$xmid + 2 * $hpc + [halfwidth 4 1]}]
-mos XMPB1C pfet_01v8_lvt 3 1 4 1 $x $yP1
+set x [expr {$xmid + 2 * $hpc + [halfwidth 4 $lc]}]
+mos XMPB1C pfet_01v8_lvt $wc $lc 4 1 $x $yP1
 gatebar XMPB1C 0 3 [gbot XMPB1C]
 drop vbpc [gatex XMPB1C 1] [gbot XMPB1C] ch2 1
 foreach k {0 4} {sd XMPB1C $k 0 b1 ch3}
 strap XMPB1C 2 4
 foreach k {1 3} {sd XMPB1C $k 0 vbp ch2}
-set x [expr {$x + [halfwidth 4 1] + [halfwidth 1 1.2]}]
+set x [expr {$x + [halfwidth 4 $lc] + [halfwidth 1 1.2]}]
 mos XMPB2 pfet_01v8_lvt 0.42 1.2 1 1 $x $yP1
 drop vbpc [gatex XMPB2 0] [gbot XMPB2] ch2 1
 sd XMPB2 0 0 vbpc ch2
