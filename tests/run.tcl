@@ -37,6 +37,16 @@ check skip_counts {bitstream::mean [concat [lrepeat 32 0] [lrepeat 256 1]] 32 25
 check too_short {bitstream::mean [lrepeat 100 1] 32 256} error
 check garbled_input {bitstream::error_pct_fs $::bits half} error
 
+check ones_window {bitstream::ones $::bits 32 256} 160
+check ones_skip {bitstream::ones [concat [lrepeat 32 1] [lrepeat 256 0]] 32 256} 0
+check ones_too_short {bitstream::ones [lrepeat 100 1] 32 256} error
+
+# BITSTREAMS PARTING
+check common_whole {bitstream::common_length {1 0 1 1} {1 0 1 1}} 4
+check common_parted {bitstream::common_length {1 0 1 1 0} {1 0 0 1 0}} 2
+check common_first {bitstream::common_length {0 1} {1 1}} 0
+check common_lengths {bitstream::common_length {1 0 1} {1 0}} error
+
 # WORST OF SEVERAL
 check worst_first_larger {bitstream::worst {1.5 0.2}} 1.5
 check worst_second_larger {bitstream::worst {0.2 1.5}} 1.5
@@ -107,6 +117,32 @@ check merge_other_nets {regexp {^X2 A C B VSS .* l=0.5$} [lindex $::merged 2]} 1
 check merge_keeps_capacitor {string equal [lindex $::merged 3] {C0 A VSS 1f}} 1
 check merge_garbled {merge_fingers {{X0 A B C VSS sky130_fd_pr__nfet_01v8 w=1 l=half ad=1 as=1 pd=1 ps=1}}} error
 check merge_missing_area {merge_fingers {{X0 A B C VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5}}} error
+
+# MODEL MEASUREMENTS
+source [file join $root scripts model.tcl]
+check ktc_known {int_params::ktc_sample 300.0 2e-12 8e-12 0.25} 8.283894e-9 1e-14
+check ktc_garbled {int_params::ktc_sample 300.0 2p 8e-12 0.25} error
+check clip_known {model::clip 0.5 1.3 0.9} 0.8
+check clip_low_side {model::clip 0.6 1.3 0.9} 0.6
+check clip_high_side {model::clip 0.5 1.2 0.9} 0.6
+check clip_outside {model::clip 0.95 1.3 0.9} error
+check clip_garbled {model::clip 0.5 {} 0.9} error
+set text "ib1_ua = 1.025\nib2_ua = 0.5125\nvcm_v = 0.9001"
+check bias_ib1 {dict get [ota_params::bias_figures $::text deck.log 1.8] ib1_ua} 1.025
+check bias_vcm {dict get [ota_params::bias_figures $::text deck.log 1.8] vcm_v} 0.9001
+check bias_missing {ota_params::bias_figures "ib1_ua = 1.025\nvcm_v = 0.9" deck.log 1.8} error
+check bias_dead {ota_params::bias_figures "ib1_ua = 0\nib2_ua = 0.5\nvcm_v = 0.9" deck.log 1.8} error
+
+# REPLAYED DECISIONS
+# A run at +0.1 FS gives ones and zeros mixed, so a run of six of each comes only from the file.
+set model_folder [file join $root build tests model]
+model::build $model_folder {FULL_SCALE 0.6 A1 0.25 G 6e-4 A2 0.5 B2 0.125}
+set replayed [bitstream::read_bits [file join $root tests cases replay_decisions.txt]]
+set run {model::run $::model_folder replay +dc=0.1 +cycles=64 +replay=[file join $::root tests cases replay_decisions.txt]}
+check replay_first_bits {expr {[lrange [dict get [eval $::run] bits] 0 15] eq $::replayed}} 1
+check replay_free_after {expr {[lsort -unique [lrange [dict get [eval $::run] bits] 16 end]] eq {0 1}}} 1
+check replay_garbled {model::run $::model_folder garbled +cycles=64 +replay=[file join $::root tests cases garbled_bits.txt]} error
+check replay_missing {model::run $::model_folder missing +cycles=64 +replay=/nonexistent/decisions.txt} error
 
 puts "tests: $passed passed, $failed failed"
 exit [expr {$failed > 0}]
