@@ -177,6 +177,9 @@ lsrf srf xrf.cmfb 1T
 
 .control
 set num_threads=1
+* The transient fallback is deselected, so that a failed operating point
+* fails. Its state after 10 us is no DC solution with the 1 TH paths.
+optran 1 1 1 0 10u 0
 save v(yap) v(yan) v(xap) v(xan) v(oap) v(oan) v(yfp) v(yfn) v(xfp) v(xfn) i(vtap) i(vtan) i(vtfp) i(vtfn) v(xc.cmfb) v(xr.cmfb) v(xcf.cmfb) v(xrf.cmfb) i(vib1a) i(vib2a) v(vcma)
 
 * OPERATING POINT

@@ -164,6 +164,9 @@ lsrh srh xrh.cmfb 1T
 
 .control
 set num_threads=1
+* The transient fallback is deselected, so that a failed operating point
+* fails. Its state after 10 us is no DC solution with the 1 TH paths.
+optran 1 1 1 0 10u 0
 save v(yaip) v(yain) v(xaip) v(xain) v(oaip) v(oain) v(yahp) v(yahn) v(xahp) v(xahn) v(oahp) v(oahn) i(vtaip) i(vtain) i(vtahp) i(vtahn) v(xci.cmfb) v(xri.cmfb) v(xch.cmfb) v(xrh.cmfb) i(vib1ai) i(vib2ai) v(vcmai)
 
 * OPERATING POINT

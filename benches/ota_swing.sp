@@ -44,6 +44,9 @@ ls2 s2 x2.cmfb 1T
 
 .control
 set num_threads=1
+* The transient fallback is deselected, so that a failed operating point
+* fails. Its state after 10 us is no DC solution with the 1 TH paths.
+optran 1 1 1 0 10u 0
 
 * OPERATING POINT
 * A failed operating point leaves no vectors, so the bias figures stay at
