@@ -121,11 +121,14 @@ foreach bench $benches {
         regexp -line {Not a sign-off\. (\S+) of} $text -> source
         set source [string tolower $source]
         set figures {}
-        if {[regexp -line "^$bench $corner: (.*)\$" $text -> line]} {
+        # A bench whose rows run at several supplies prints one line for each, "BENCH CORNER vdd=V: ...",
+        # and its figures are named NAME@vdd=V.
+        foreach {match at line} [regexp -all -line -inline "^$bench ${corner}(| \\S+): (.*)\$" $text] {
+            set suffix [expr {$at eq "" ? "" : "@[string trim $at]"}]
             foreach pair [split $line ","] {
                 if {[regexp {^\s*(\S+)=(\S+)\s*$} $pair -> name value]} {
-                    lappend figures $name $value
-                    puts $csv "$config,$bench,$corner,$name,$value,$source"
+                    lappend figures $name$suffix $value
+                    puts $csv "$config,$bench,$corner,$name$suffix,$value,$source"
                 }
             }
         }
@@ -168,19 +171,21 @@ foreach {bench name bound limit} $targets {
     }
     foreach corner $corners {
         set values [dict create {*}$figure($bench,$corner)]
-        if {![dict exists $values $name]} {
+        set found [dict filter $values script {key value} {regexp "^${name}(@\\S+)?\$" $key}]
+        if {[dict size $found] == 0} {
             incr missed
             puts "MISSED $name at $corner: not printed ($bound $limit), $bench"
             continue
         }
-        set value [dict get $values $name]
-        set status met
-        if {($bound eq "min" && $value < $limit) || ($bound eq "max" && $value > $limit)} {
-            set status missed
-            incr missed
-            puts "MISSED $name at $corner: $value ($bound $limit), $bench"
+        dict for {key value} $found {
+            set status met
+            if {($bound eq "min" && $value < $limit) || ($bound eq "max" && $value > $limit)} {
+                set status missed
+                incr missed
+                puts "MISSED $key at $corner: $value ($bound $limit), $bench"
+            }
+            puts $rows "$config,$bench,$corner,$bench.$key,$value,$bound $limit,$status,plan"
         }
-        puts $rows "$config,$bench,$corner,$bench.$name,$value,$bound $limit,$status,plan"
     }
 }
 close $csv
