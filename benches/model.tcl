@@ -42,6 +42,7 @@ puts [format "ota1_noise_nv2 = %.4f" [dict get $blocks ota1_inband_noise_nv2]]
 puts [format "inband_nv2 = %.4f" $total]
 puts [format "x1_peak_v = %.4f" [dict get $noisy x1_peak_v]]
 puts [format "x2_peak_v = %.4f" [dict get $noisy x2_peak_v]]
+puts [format "x2_offset_mv = %.4f" [expr {[dict get $blocks x2_offset_v] * 1e3}]]
 foreach name {a1 g a2 b2 offset_fs comparator_offset_v ota1_gbw_hz ota1_slew_v_per_s ota2_gbw_hz ota2_slew_v_per_s} {
     puts [format "%s = %.6g" $name [dict get $blocks $name]]
 }

@@ -25,6 +25,7 @@ module mudsig_model #(
     parameter real INV_GAIN2_2 = 0.0,
     parameter real TAU2 = 0.0,
     parameter real SLEW2 = 1e12,
+    parameter real OFFSET2 = 0.0,          // V differential that each P1 leaves on x2 beside its charges
     parameter real X2_CLIP = 1e9,
 
     // COMPARATOR AND NOISE
@@ -112,6 +113,8 @@ module mudsig_model #(
 
     // P1: the second integrator's charge transfer, the step leaving x2 where it was held
     //   x2[n+1] (1 + (1 + a2 + b2 + cin2) / A2(x2[n+1])) = x2[n] (1 + 1 / A2(x2[n])) + a2 x1[n] - b2 FS v[n]
+    //                                                    + os2
+    //   os2 is what the transistors' P1 adds with x1 and v summing to zero, measured on both integrators.
     //   |x2| <= X2_CLIP = 2 min(high2 - VCM, VCM - low2), from OTA2's range as for x1
     always @(posedge clk) begin
         real target, carried;
@@ -122,7 +125,7 @@ module mudsig_model #(
             carried = x2 * (1.0 + inverse_gain2(x2));
             target = x2;
             repeat (3)
-                target = (carried + A2 * x1 - B2 * FULL_SCALE * v)
+                target = (carried + A2 * x1 - B2 * FULL_SCALE * v + OFFSET2)
                          / (1.0 + (1.0 + A2 + B2 + CIN2) * inverse_gain2(target));
             x2 = clip(target - (target - x2) * unsettled(target - x2, TAU2, SLEW2), X2_CLIP);
         end

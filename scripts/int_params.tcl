@@ -37,7 +37,10 @@ proc int_params::measure {folder} {
     set integrator [file join $folder integrator1.sp]
     set comparator [file join $folder comparator.sp]
     set caps [file join $folder capacitors.sp]
+    set start2 [file join $folder start2.sp]
+    set second [file join $folder integrator2.sp]
     start_deck $start $header $netlist $vdd
+    integrator2_start_deck $start2 $header $netlist $vdd
     comparator_deck $comparator $header $netlist
     capacitor_deck $caps $header $capacitors
 
@@ -52,10 +55,25 @@ proc int_params::measure {folder} {
         if {$cmfb <= 0 || $cmfb >= $vdd} { error "start.log: the CMFB servo sits at a rail, $cmfb V" }
         integrator_deck $integrator $header $netlist $vdd $cmfb
         set pipe [open "|ngspice -b [file tail $integrator] >& integrator1.log" w]
-        foreach deck [list $comparator $caps] {
+        foreach deck [list $comparator $caps $start2] {
             set name [file rootname [file tail $deck]]
             if {[catch {exec ngspice -b [file tail $deck] >& $name.log} message]} {
                 lappend failures "$name: $message"
+            }
+        }
+        if {![llength $failures]} {
+            foreach ota {1 2} {
+                if {[catch {loop::log_value start2.log cmfb${ota}_v} level($ota)]} {
+                    lappend failures $level($ota)
+                } elseif {$level($ota) <= 0 || $level($ota) >= $vdd} {
+                    lappend failures "start2.log: OTA$ota's CMFB servo sits at a rail, $level($ota) V"
+                }
+            }
+        }
+        if {![llength $failures]} {
+            integrator2_deck $second $header $netlist $vdd $level(1) $level(2)
+            if {[catch {exec ngspice -b [file tail $second] >& integrator2.log} message]} {
+                lappend failures "integrator2: $message"
             }
         }
         if {[catch {close $pipe} message]} {
@@ -72,9 +90,11 @@ proc int_params::measure {folder} {
     # BIAS AND RUN LOGS
     set log [file join $folder start.log]
     set result [ota_params::bias_figures [ota_params::check_log $log] $log $vdd]
-    foreach name {integrator1 comparator capacitors} {
+    foreach name {integrator1 comparator capacitors integrator2} {
         ota_params::check_log [file join $folder $name.log]
     }
+    set log [file join $folder start2.log]
+    ota_params::bias_figures [ota_params::check_log $log] $log $vdd
 
     # FIRST INTEGRATOR
     set log [file join $folder integrator1.log]
@@ -97,6 +117,9 @@ proc int_params::measure {folder} {
     }
     dict set result a2 [expr {[dict get $result cs2x_f] / [dict get $result ci2_f]}]
     dict set result b2 [expr {[dict get $result cs2r_f] / [dict get $result ci2_f]}]
+
+    # SECOND INTEGRATOR'S OFFSET
+    dict set result x2_offset_v [x2_offset [file join $folder integrator2.log]]
 
     # COMPARATOR
     set trip [loop::log_value [file join $folder comparator.log] trip_v]
@@ -554,4 +577,146 @@ proc int_params::write {path lines} {
     set channel [open $path w]
     puts $channel [join $lines \n]
     close $channel
+}
+
+# SECOND INTEGRATOR
+# The first integrator drives it as in the loop, with u at zero and the decisions from the bench in
+# the pattern +1 -1 -1 +1, so x1 steps through -a1 FS, 0, +a1 FS and 0. Over each four cycles
+# x1 and v sum to zero, and x2 comes back to where it was unless P1 leaves charge on Ci2 that
+# the equations lack.
+namespace eval int_params {
+    variable reset_cycles2 6
+    variable decisions2 {1 -1 -1 1 1 -1 -1 1 1 -1 -1 1 1 -1 -1 1}
+    variable d_delay2 150e-9        ;# after CLK's fall, past P2's rise at every corner
+}
+
+# Both integrators on one bias cell, IB1 to OTA1 and IB2 to OTA2, with the comparator as x2's load.
+# D changes after P2's rise, as the comparator's latch does, and holds through the next P1.
+proc int_params::integrator2_circuit {header netlist vdd} {
+    variable period
+    variable reset_cycles2
+    variable decisions2
+    variable d_delay2
+    variable root
+    set half [expr {$period / 2}]
+
+    set d_changes {}
+    set k $reset_cycles2
+    foreach v $decisions2 {
+        lappend d_changes [expr {$k * $period + $half + $d_delay2}] [expr {$v > 0 ? $vdd : 0}]
+        incr k
+    }
+    lappend d_changes [expr {$k * $period + $half + $d_delay2}] 0
+
+    set lines [list ".include $header" ".include $netlist"]
+    foreach block {integrator1 integrator2} {
+        lappend lines ".include [file join $root spice $block.spice]"
+    }
+    lappend lines "" "* SUPPLY AND REFERENCES" "vdd vdd 0 $vdd"
+    lappend lines "vrefp refp_src 0 1.2" "rrefp refp_src vrefp 100" "crefp vrefp 0 1n"
+    lappend lines "vrefn refn_src 0 0.6" "rrefn refn_src vrefn 100" "crefn vrefn 0 1n"
+    lappend lines "" "* BIAS CELL" "xbias vdd 0 vrefp vrefn ib1_cell ib2_cell vcm bias" \
+        "vsib1_ib2 ib1_cell ib1 0" "vsib2_ib2 ib2_cell ib2 0" "cwvcm vcm 0 30f"
+
+    lappend lines "" "* CLOCK, RESET AND DECISIONS"
+    lappend lines [format "vclk clk_src 0 pulse(%s 0 %.9g 2n 2n %.9g %.9g)" \
+                       $vdd [expr {$half - 1e-9}] [expr {$half - 2e-9}] $period]
+    lappend lines "rclk clk_src clk 50"
+    lappend lines "vrstn rstn_src 0 [steps 0 [list [expr {$reset_cycles2 * $period + $half / 4}] $vdd]]" \
+        "rrstn rstn_src rstn 50"
+    lappend lines "vtest test 0 0" "vtpol tpol 0 0"
+    lappend lines "vd d_src 0 [steps 0 $d_changes]" "rd d_src d 1k" "cwd d 0 10f"
+
+    lappend lines "" "* INPUT AT ZERO"
+    lappend lines "vin in_src 0 0.9" "rinp in_src inp 1k" "rinn in_src inn 1k"
+
+    lappend lines "" "* BLOCKS"
+    lappend lines "xclock vdd 0 clk rstn test tpol d p1 p1b p2 p2b in1 in1b ra1 ra1b ra0 ra0b rb1 rb1b rb0 rb0b"
+    lappend lines "+ int intb smp2 smp2b d2p d2pb d2n d2nb rst rstb clock_generator"
+    lappend lines "xint1 vdd 0 inp inn vrefp vrefn vcm ib1 x1p x1n x2p x2n"
+    lappend lines "+ p1 p1b p2 p2b in1 in1b ra1 ra1b ra0 ra0b rb1 rb1b rb0 rb0b int intb rst rstb integrator1"
+    lappend lines "xint2 vdd 0 x1p x1n vrefp vrefn vcm ib2 x2p x2n"
+    lappend lines "+ p1 p1b p2 p2b smp2 smp2b d2p d2pb d2n d2nb rst rstb integrator2"
+    lappend lines "xcomp vdd 0 x2p x2n p2 rstn dc dcb dcout comparator" "cdcout dcout 0 20f"
+    lappend lines "cwx1p x1p 0 20f" "cwx1n x1n 0 20f" "cwx2p x2p 0 10f" "cwx2n x2n 0 10f"
+    return $lines
+}
+
+# The CMFB nodes of both OTAs start from servos through 1 TH, as start_deck does for OTA1.
+proc int_params::integrator2_start_deck {path header netlist vdd} {
+    set lines [list "MUDSIG both integrators start"]
+    lappend lines {*}[integrator2_circuit $header $netlist $vdd]
+    lappend lines "" "bservo1 servo1 0 v=max(0, min(v(vdd), v(ib1)+(v(x1p)+v(x1n))/2-v(vcm)))" \
+        "lservo1 servo1 xint1.xota.cmfb 1T" \
+        "bservo2 servo2 0 v=max(0, min(v(vdd), v(ib2)+(v(x2p)+v(x2n))/2-v(vcm)))" \
+        "lservo2 servo2 xint2.xota.cmfb 1T"
+    lappend lines "" ".control" "set num_threads=1" {*}[ota_params::bias_op ib2]
+    foreach ota {1 2} {
+        lappend lines "let cmfb${ota}_v = -1e30" "let cmfb${ota}_v = v(xint$ota.xota.cmfb)" \
+            "if cmfb${ota}_v gt -1e29" "  echo \"cmfb${ota}_v = \$&cmfb${ota}_v\"" "end"
+    }
+    lappend lines ".endc" ".end"
+    write $path $lines
+}
+
+# x2 is read in the middle of each P2, where the comparator's kick and the resonator's charge
+# have died away, and x1 just before CLK rises at P2's end.
+proc int_params::integrator2_deck {path header netlist vdd cmfb1 cmfb2} {
+    variable period
+    variable reset_cycles2
+    variable decisions2
+    set half [expr {$period / 2}]
+    set count [llength $decisions2]
+    set first $reset_cycles2
+    set stop [expr {($first + $count + 1) * $period}]
+
+    set lines [list "MUDSIG second integrator offset"]
+    lappend lines {*}[integrator2_circuit $header $netlist $vdd]
+    lappend lines [format ".ic v(xint1.xota.cmfb)=%.6f v(xint2.xota.cmfb)=%.6f" $cmfb1 $cmfb2]
+    lappend lines ".options klu reltol=1e-4 trtol=1"
+
+    lappend lines "" ".control" "set num_threads=1"
+    lappend lines "save v(vdd) v(x1p) v(x1n) v(x2p) v(x2n)"
+    lappend lines [format "tran 1n %.9g 0 50n" $stop]
+    lappend lines "set ok = 1"
+    lappend lines "let tend = time\[length(time) - 1\]"
+    lappend lines [format "if tend < %.9g" [expr {$stop * 0.999}]] "  set ok = 0" "end"
+    lappend lines "let x1 = v(x1p) - v(x1n)" "let x2 = v(x2p) - v(x2n)"
+    for {set k 0} {$k <= $count} {incr k} {
+        set cycle [expr {$first + $k}]
+        lappend lines "let x2_$k = -99" \
+            [format "meas tran x2_$k find x2 at=%.9g" [expr {$cycle * $period + $half * 1.5}]] \
+            "let x1_$k = -99" \
+            [format "meas tran x1_$k find x1 at=%.9g" [expr {($cycle + 1) * $period - 20e-9}]] \
+            "if x2_$k < -9 or x1_$k < -9" "  set ok = 0" "end"
+    }
+    lappend lines "" "if \$ok = 1"
+    for {set k 0} {$k <= $count} {incr k} {
+        lappend lines "  echo \"x2_$k = \$&x2_$k\"" "  echo \"x1_$k = \$&x1_$k\""
+    }
+    lappend lines "else" {  echo "integrator2: a run or a measurement failed, so no figure is printed"} "end"
+    lappend lines ".endc" ".end"
+    write $path $lines
+}
+
+# x2's drift a cycle from the run's log. x1 must have followed the pattern's steps, or the
+# decisions did not reach the integrators.
+proc int_params::x2_offset {log} {
+    variable decisions2
+    variable full_scale
+    set count [llength $decisions2]
+    if {$count % 4 != 0} { error "the decision pattern has $count cycles, not whole groups of four" }
+    set step [expr {0.25 * $full_scale}]
+    set x1 0.0
+    for {set k 0} {$k <= $count} {incr k} {
+        set x2_$k [loop::log_value $log x2_$k]
+        if {!(abs([set x2_$k]) < 0.5)} { error "$log: x2 at cycle $k is [set x2_$k] V" }
+        if {$k == $count} break
+        set x1 [expr {$x1 - $step * [lindex $decisions2 $k]}]
+        set read [loop::log_value $log x1_$k]
+        if {abs($read - $x1) > 0.03} {
+            error [format "%s: x1 at cycle %d is %.4f V, not %.4f V" $log $k $read $x1]
+        }
+    }
+    return [expr {([set x2_$count] - $x2_0) / $count}]
 }

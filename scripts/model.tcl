@@ -85,6 +85,7 @@ proc model::measure {folder} {
         dict set parameters SLEW$stage [dict get $blocks ota${stage}_slew_v_per_s]
     }
     dict set parameters OFFSET1 [expr {[dict get $blocks offset_fs] * $full_scale}]
+    dict set parameters OFFSET2 [dict get $blocks x2_offset_v]
     dict set parameters COMPARATOR_OFFSET [dict get $blocks comparator_offset_v]
     set vcm [dict get $blocks vcm_v]
     dict set parameters X1_CLIP [clip [dict get $blocks out_low_v] [dict get $blocks out_high_v] $vcm]

@@ -127,6 +127,11 @@ check clip_low_side {model::clip 0.6 1.3 0.9} 0.6
 check clip_high_side {model::clip 0.5 1.2 0.9} 0.6
 check clip_outside {model::clip 0.95 1.3 0.9} error
 check clip_garbled {model::clip 0.5 {} 0.9} error
+set case [file join $root tests cases x2_offset_run.txt]
+check x2_offset_known {int_params::x2_offset $::case} 0.0065 1e-9
+check x2_offset_swapped {int_params::x2_offset [file join $::root tests cases x2_offset_swapped.txt]} error
+check x2_offset_garbled {int_params::x2_offset [file join $::root tests cases x2_offset_garbled.txt]} error
+check x2_offset_missing {int_params::x2_offset /nonexistent/integrator2.log} error
 set text "ib1_ua = 1.025\nib2_ua = 0.5125\nvcm_v = 0.9001\nibias_v = 0.65"
 check bias_ib1 {dict get [ota_params::bias_figures $::text deck.log 1.8] ib1_ua} 1.025
 check bias_vcm {dict get [ota_params::bias_figures $::text deck.log 1.8] vcm_v} 0.9001
