@@ -6,7 +6,7 @@ MUDSIG first integrator DC error at -1/2, 0 and +1/2 FS
 * P2's delay after CLK's fall, set from .control after a first short run
 .param tp2d = 40n
 
-* SUPPLY, REFERENCES AND VCM
+* SUPPLY AND REFERENCES
 vdd vdd 0 {vdd}
 vrefp refp_src 0 1.2
 vrefn refn_src 0 0.6
@@ -14,10 +14,16 @@ rrefp refp_src vrefp 100
 rrefn refn_src vrefn 100
 crefp vrefp 0 1n
 crefn vrefn 0 1n
-vvcm vcm_src 0 0.9
-rvcm vcm_src vcm 100
-cvcm vcm 0 1n
-ibias vdd ib1 1u
+
+* BIAS CELL
+xbias vdd 0 vrefp vrefn ib1 ib2 vcm bias
+vib1 ib1 ib1_ota 0
+vib2 ib2 ib2_load 0
+* OTA2's bias input, as XMB0 in the OTA
+xmb2a ib2_load ib2_load 0 0 sky130_fd_pr__nfet_01v8 L=4 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
++ nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1
+xmb2b ib2_load ib2_load 0 0 sky130_fd_pr__nfet_01v8 L=4 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
++ nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1
 
 * CLOCK AND RESET
 * CLK is high in P1 of cycle k from k tclk, and falls for P2 at k tclk + half.
@@ -61,7 +67,7 @@ vai2 ai2 0 0.9
 * BLOCKS
 xclock vdd 0 clk rstn test tpol d p1 p1b p2 p2b in1 in1b ra1 ra1b ra0 ra0b rb1 rb1b rb0 rb0b
 + int intb smp2 smp2b d2p d2pb d2n d2nb rst rstb clock_generator
-xint1 vdd 0 inp inn vrefp vrefn vcm ib1 x1p x1n x2p x2n
+xint1 vdd 0 inp inn vrefp vrefn vcm ib1_ota x1p x1n x2p x2n
 + p1 p1b p2 p2b in1 in1b ra1 ra1b ra0 ra0b rb1 rb1b rb0 rb0b int intb rst rstb integrator1
 xload x1p x1n vrefp vrefn vcm ai2 ai2 x2p x2n smp2 smp2b p2 p2b p1 p1b d2p d2pb d2n d2nb
 + rst rstb vdd 0 integrator2_sc
@@ -74,15 +80,46 @@ cwx1p x1p 0 20f
 cwx1n x1n 0 20f
 cwx2p x2p 0 10f
 cwx2n x2n 0 10f
+cwvcm vcm 0 30f
 
 .control
 set num_threads=1
-save v(vdd) v(clk) v(p2) v(int) v(vrefp) v(vrefn)
-+ v(xint1.xsc.cipl) v(xint1.xsc.cipr) v(xint1.xsc.cinl) v(xint1.xsc.cinr)
 set ok = 1
 
+* OPERATING POINT AND BIAS
+* A failed operating point leaves its vectors empty, and an empty comparison is false.
+op
+let op_points = length(v(vcm))
+if op_points > 0
+  let ib1_ua = abs(i(vib1)) * 1e6
+  let ib2_ua = abs(i(vib2)) * 1e6
+  let vcm_v = v(vcm)
+  let x1p_v = v(x1p)
+  let x1n_v = v(x1n)
+  echo "ib1_ua = $&ib1_ua"
+  echo "ib2_ua = $&ib2_ua"
+  echo "vcm_v = $&vcm_v"
+  set vcm_op = $&vcm_v
+  set x1p_op = $&x1p_v
+  set x1n_op = $&x1n_v
+else
+  set ok = 0
+  set vcm_op = -9
+  set x1p_op = -9
+  set x1n_op = -9
+  echo "int1_dc: the operating point did not converge"
+end
+
+save v(vdd) v(clk) v(p2) v(int) v(vrefp) v(vrefn) v(x1p) v(x1n) v(vcm)
++ v(xint1.xsc.cipl) v(xint1.xsc.cipr) v(xint1.xsc.cinl) v(xint1.xsc.cinr)
+
 * P2'S DELAY AFTER CLK'S FALL
+* Each transient must start from the operating point above.
 tran 1n 6.5u 0 10n
+let start_error = max(abs(v(vcm)[0] - ($vcm_op)), max(abs(v(x1p)[0] - ($x1p_op)), abs(v(x1n)[0] - ($x1n_op))))
+if start_error > 1m
+  set ok = 0
+end
 let vmid = v(vdd)[0] / 2
 let clk_fall = -1
 let p2_rise = -1
@@ -100,6 +137,10 @@ reset
 tran 1n 58.8u 0 10n
 let tend = time[length(time) - 1]
 if tend < 58.8u * 0.999
+  set ok = 0
+end
+let start_error = max(abs(v(vcm)[0] - ($vcm_op)), max(abs(v(x1p)[0] - ($x1p_op)), abs(v(x1n)[0] - ($x1n_op))))
+if start_error > 1m
   set ok = 0
 end
 let vmid = v(vdd)[0] / 2
