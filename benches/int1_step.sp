@@ -370,6 +370,7 @@ if $ok = 1
   let x1_peak_v = $x1_main[8] / 2
   let p2_delay_ns = $p2_delay * 1e9
   let cm_cycle2_v = $cm_main[1]
+  let cm_cycle6_v = $cm_main[5]
   let cm_step_v = $cm_main[6]
   let vcm_step_v = $vcm_main[6]
   echo "error_pct = $&error_pct"
@@ -384,6 +385,7 @@ if $ok = 1
   echo "offset_v = $&offset"
   echo "x1_peak_v = $&x1_peak_v"
   echo "cm_cycle2_v = $&cm_cycle2_v"
+  echo "cm_cycle6_v = $&cm_cycle6_v"
   echo "cm_step_v = $&cm_step_v"
   echo "vcm_step_v = $&vcm_step_v"
   echo "edge_sep_ns = $edge_sep_ns"
