@@ -166,9 +166,15 @@ foreach k 2 6 7 8 10 14
   end
   set x1s = ( $x1s $&x1_end )
 end
+* reference, VCM and output common mode late in P1 of cycle 8
 let ref7 = -99
+let vcm8 = -99
+let cm8 = -99
+let cm = (v(x1p) + v(x1n)) / 2
 meas tran ref7 find ref at=33u
-if ref7 < 0.5
+meas tran vcm8 find v(vcm) at=33u
+meas tran cm8 find cm at=33u
+if ref7 < 0.5 or vcm8 < 0 or cm8 < 0
   set ok = 0
 end
 
@@ -189,6 +195,8 @@ if $ok = 1
   echo "error_neg_pct_fs = $&error_neg"
   echo "offset_mv = $&offset_mv"
   echo "a1 = $&a1"
+  echo "vcm_cycle8_v = $&vcm8"
+  echo "cm_cycle8_v = $&cm8"
 else
   echo "int1_dc: a run or a measurement failed, so no figure is printed"
 end
