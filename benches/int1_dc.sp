@@ -5,6 +5,9 @@ MUDSIG first integrator DC error at -1/2, 0 and +1/2 FS
 .param half = {tclk / 2}
 * P2's delay after CLK's fall, set from .control after a first short run
 .param tp2d = 40n
+* Set from .control after the operating point: the CMFB node's level and the servo opened.
+.param cmfb0 = 0
+.param servo_r = 1
 
 * SUPPLY AND REFERENCES
 vdd vdd 0 {vdd}
@@ -24,6 +27,13 @@ xmb2a ib2_load ib2_load 0 0 sky130_fd_pr__nfet_01v8 L=4 W=1 nf=1 ad=0.29 as=0.29
 + nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1
 xmb2b ib2_load ib2_load 0 0 sky130_fd_pr__nfet_01v8 L=4 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 + nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1
+
+* CMFB START
+* OTA1's CMFB node has no DC path, so the operating point finds its level through a servo, and
+* the transients start from that level by .ic with the servo opened (servo_r = 1e20).
+bservo servo 0 v=v(ib1_ota)+(v(x1p)+v(x1n))/2-v(vcm)
+rservo servo xint1.xota.cmfb {servo_r}
+.ic v(xint1.xota.cmfb)={cmfb0}
 
 * CLOCK AND RESET
 * CLK is high in P1 of cycle k from k tclk, and falls for P2 at k tclk + half.
@@ -94,29 +104,37 @@ if op_points > 0
   let ib1_ua = abs(i(vib1)) * 1e6
   let ib2_ua = abs(i(vib2)) * 1e6
   let vcm_v = v(vcm)
+  let cmfb_v = v(xint1.xota.cmfb)
   let x1p_v = v(x1p)
   let x1n_v = v(x1n)
   echo "ib1_ua = $&ib1_ua"
   echo "ib2_ua = $&ib2_ua"
   echo "vcm_v = $&vcm_v"
+  echo "cmfb_v = $&cmfb_v"
   set vcm_op = $&vcm_v
+  set cmfb_op = $&cmfb_v
   set x1p_op = $&x1p_v
   set x1n_op = $&x1n_v
 else
   set ok = 0
   set vcm_op = -9
+  set cmfb_op = -9
   set x1p_op = -9
   set x1n_op = -9
   echo "int1_dc: the operating point did not converge"
 end
+alterparam cmfb0 = $cmfb_op
+alterparam servo_r = 1e20
 
-save v(vdd) v(clk) v(p2) v(int) v(vrefp) v(vrefn) v(x1p) v(x1n) v(vcm)
+save v(vdd) v(clk) v(p2) v(int) v(vrefp) v(vrefn) v(x1p) v(x1n) v(vcm) v(xint1.xota.cmfb)
 + v(xint1.xsc.cipl) v(xint1.xsc.cipr) v(xint1.xsc.cinl) v(xint1.xsc.cinr)
 
 * P2'S DELAY AFTER CLK'S FALL
 * Each transient must start from the operating point above.
+reset
 tran 1n 6.5u 0 10n
-let start_error = max(abs(v(vcm)[0] - ($vcm_op)), max(abs(v(x1p)[0] - ($x1p_op)), abs(v(x1n)[0] - ($x1n_op))))
+let start_error = max(max(abs(v(vcm)[0] - ($vcm_op)), abs(v(xint1.xota.cmfb)[0] - ($cmfb_op))),
++ max(abs(v(x1p)[0] - ($x1p_op)), abs(v(x1n)[0] - ($x1n_op))))
 if start_error > 1m
   set ok = 0
 end
@@ -139,7 +157,8 @@ let tend = time[length(time) - 1]
 if tend < 58.8u * 0.999
   set ok = 0
 end
-let start_error = max(abs(v(vcm)[0] - ($vcm_op)), max(abs(v(x1p)[0] - ($x1p_op)), abs(v(x1n)[0] - ($x1n_op))))
+let start_error = max(max(abs(v(vcm)[0] - ($vcm_op)), abs(v(xint1.xota.cmfb)[0] - ($cmfb_op))),
++ max(abs(v(x1p)[0] - ($x1p_op)), abs(v(x1n)[0] - ($x1n_op))))
 if start_error > 1m
   set ok = 0
 end
