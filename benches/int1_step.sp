@@ -61,6 +61,9 @@ xmb2b ib2_load ib2_load 0 0 sky130_fd_pr__nfet_01v8 L=4 W=1 nf=1 ad=0.29 as=0.29
 bservo servo 0 v=v(ib1_ota)+(v(x1p)+v(x1n))/2-v(vcm)
 rservo servo xint1.xota.cmfb {servo_r}
 .ic v(xint1.xota.cmfb)={cmfb0}
+* Without a starting guess the servo can settle with the node at -0.77 V, where the CMFB switches
+* conduct to IBIAS (int1_dc at ff_hot).
+.nodeset v(xint1.xota.cmfb)=0.7
 
 * CLOCK AND RESET
 vclk clk_src 0 pwl(0 {vdd} {fall0 - 1n} {vdd} {fall0 + 1n} 0 {rise1 - 1n} 0 {rise1 + 1n} {vdd}
@@ -147,6 +150,11 @@ if op_points > 0
   echo "ib2_ua = $&ib2_ua"
   echo "vcm_v = $&vcm_v"
   echo "cmfb_v = $&cmfb_v"
+  let servo_error = abs((v(x1p) + v(x1n)) / 2 - v(vcm))
+  if v(ib1_ota) < 0.3 or servo_error > 50m
+    set ok = 0
+    echo "int1_step: the servo found a false operating point"
+  end
   set vcm_op = $&vcm_v
   set cmfb_op = $&cmfb_v
   set x1p_op = $&x1p_v
