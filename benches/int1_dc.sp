@@ -5,8 +5,11 @@ MUDSIG first integrator DC error at -1/2, 0 and +1/2 FS
 .param half = {tclk / 2}
 * P2's delay after CLK's fall, set from .control after a first short run
 .param tp2d = 40n
+* Set from .control after the operating point: the CMFB node's level and the servo opened.
+.param cmfb0 = 0
+.param servo_r = 1
 
-* SUPPLY, REFERENCES AND VCM
+* SUPPLY AND REFERENCES
 vdd vdd 0 {vdd}
 vrefp refp_src 0 1.2
 vrefn refn_src 0 0.6
@@ -14,10 +17,26 @@ rrefp refp_src vrefp 100
 rrefn refn_src vrefn 100
 crefp vrefp 0 1n
 crefn vrefn 0 1n
-vvcm vcm_src 0 0.9
-rvcm vcm_src vcm 100
-cvcm vcm 0 1n
-ibias vdd ib1 1u
+
+* BIAS CELL
+xbias vdd 0 vrefp vrefn ib1 ib2 vcm bias
+vib1 ib1 ib1_ota 0
+vib2 ib2 ib2_load 0
+* OTA2's bias input, as XMB0 in the OTA
+xmb2a ib2_load ib2_load 0 0 sky130_fd_pr__nfet_01v8 L=4 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
++ nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1
+xmb2b ib2_load ib2_load 0 0 sky130_fd_pr__nfet_01v8 L=4 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
++ nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1
+
+* CMFB START
+* OTA1's CMFB node has no DC path, so the operating point finds its level through a servo, and
+* the transients start from that level by .ic with the servo opened (servo_r = 1e20).
+bservo servo 0 v=v(ib1_ota)+(v(x1p)+v(x1n))/2-v(vcm)
+rservo servo xint1.xota.cmfb {servo_r}
+.ic v(xint1.xota.cmfb)={cmfb0}
+* Without a starting guess the servo can settle with the node at -0.77 V, where the CMFB switches
+* conduct to IBIAS (int1_dc at ff_hot).
+.nodeset v(xint1.xota.cmfb)=0.7
 
 * CLOCK AND RESET
 * CLK is high in P1 of cycle k from k tclk, and falls for P2 at k tclk + half.
@@ -61,7 +80,7 @@ vai2 ai2 0 0.9
 * BLOCKS
 xclock vdd 0 clk rstn test tpol d p1 p1b p2 p2b in1 in1b ra1 ra1b ra0 ra0b rb1 rb1b rb0 rb0b
 + int intb smp2 smp2b d2p d2pb d2n d2nb rst rstb clock_generator
-xint1 vdd 0 inp inn vrefp vrefn vcm ib1 x1p x1n x2p x2n
+xint1 vdd 0 inp inn vrefp vrefn vcm ib1_ota x1p x1n x2p x2n
 + p1 p1b p2 p2b in1 in1b ra1 ra1b ra0 ra0b rb1 rb1b rb0 rb0b int intb rst rstb integrator1
 xload x1p x1n vrefp vrefn vcm ai2 ai2 x2p x2n smp2 smp2b p2 p2b p1 p1b d2p d2pb d2n d2nb
 + rst rstb vdd 0 integrator2_sc
@@ -74,15 +93,59 @@ cwx1p x1p 0 20f
 cwx1n x1n 0 20f
 cwx2p x2p 0 10f
 cwx2n x2n 0 10f
+cwvcm vcm 0 30f
 
 .control
 set num_threads=1
-save v(vdd) v(clk) v(p2) v(int) v(vrefp) v(vrefn)
-+ v(xint1.xsc.cipl) v(xint1.xsc.cipr) v(xint1.xsc.cinl) v(xint1.xsc.cinr)
 set ok = 1
 
+* OPERATING POINT AND BIAS
+* A failed operating point leaves its vectors empty, and an empty comparison is false.
+op
+let op_points = length(v(vcm))
+if op_points > 0
+  let ib1_ua = abs(i(vib1)) * 1e6
+  let ib2_ua = abs(i(vib2)) * 1e6
+  let vcm_v = v(vcm)
+  let cmfb_v = v(xint1.xota.cmfb)
+  let x1p_v = v(x1p)
+  let x1n_v = v(x1n)
+  echo "ib1_ua = $&ib1_ua"
+  echo "ib2_ua = $&ib2_ua"
+  echo "vcm_v = $&vcm_v"
+  echo "cmfb_v = $&cmfb_v"
+  let servo_error = abs((v(x1p) + v(x1n)) / 2 - v(vcm))
+  if v(ib1_ota) < 0.3 or servo_error > 50m
+    set ok = 0
+    echo "int1_dc: the servo found a false operating point"
+  end
+  set vcm_op = $&vcm_v
+  set cmfb_op = $&cmfb_v
+  set x1p_op = $&x1p_v
+  set x1n_op = $&x1n_v
+else
+  set ok = 0
+  set vcm_op = -9
+  set cmfb_op = -9
+  set x1p_op = -9
+  set x1n_op = -9
+  echo "int1_dc: the operating point did not converge"
+end
+alterparam cmfb0 = $cmfb_op
+alterparam servo_r = 1e20
+
+save v(vdd) v(clk) v(p2) v(int) v(vrefp) v(vrefn) v(x1p) v(x1n) v(vcm) v(xint1.xota.cmfb)
++ v(xint1.xsc.cipl) v(xint1.xsc.cipr) v(xint1.xsc.cinl) v(xint1.xsc.cinr)
+
 * P2'S DELAY AFTER CLK'S FALL
+* Each transient must start from the operating point above.
+reset
 tran 1n 6.5u 0 10n
+let start_error = max(max(abs(v(vcm)[0] - ($vcm_op)), abs(v(xint1.xota.cmfb)[0] - ($cmfb_op))),
++ max(abs(v(x1p)[0] - ($x1p_op)), abs(v(x1n)[0] - ($x1n_op))))
+if start_error > 1m
+  set ok = 0
+end
 let vmid = v(vdd)[0] / 2
 let clk_fall = -1
 let p2_rise = -1
@@ -100,6 +163,11 @@ reset
 tran 1n 58.8u 0 10n
 let tend = time[length(time) - 1]
 if tend < 58.8u * 0.999
+  set ok = 0
+end
+let start_error = max(max(abs(v(vcm)[0] - ($vcm_op)), abs(v(xint1.xota.cmfb)[0] - ($cmfb_op))),
++ max(abs(v(x1p)[0] - ($x1p_op)), abs(v(x1n)[0] - ($x1n_op))))
+if start_error > 1m
   set ok = 0
 end
 let vmid = v(vdd)[0] / 2
@@ -125,9 +193,15 @@ foreach k 2 6 7 8 10 14
   end
   set x1s = ( $x1s $&x1_end )
 end
+* reference, VCM and output common mode late in P1 of cycle 8
 let ref7 = -99
+let vcm8 = -99
+let cm8 = -99
+let cm = (v(x1p) + v(x1n)) / 2
 meas tran ref7 find ref at=33u
-if ref7 < 0.5
+meas tran vcm8 find v(vcm) at=33u
+meas tran cm8 find cm at=33u
+if ref7 < 0.5 or vcm8 < 0 or cm8 < 0
   set ok = 0
 end
 
@@ -148,6 +222,8 @@ if $ok = 1
   echo "error_neg_pct_fs = $&error_neg"
   echo "offset_mv = $&offset_mv"
   echo "a1 = $&a1"
+  echo "vcm_cycle8_v = $&vcm8"
+  echo "cm_cycle8_v = $&cm8"
 else
   echo "int1_dc: a run or a measurement failed, so no figure is printed"
 end
