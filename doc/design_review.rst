@@ -96,3 +96,63 @@ The plan was read by three independent reviews before design work, and again aft
      - serious
      - Cs1 2 pF and Ci1 8 pF a side (250 fF units), resonator shunt 75 fF for g near 6e-4; the switches are kept, since int1_step shows the full-scale step settled to 0.006% at ss_cold; the model's slew rate is measured on the loop's largest travel (0.3 V differential)
      - int1_step on the drawn integrator: 0.00167, 0.00600 and 0.00100% at tt, ss_cold and ff_hot, a1 0.2500 to 0.2503, g 5.30e-4 to 6.35e-4 (int1 run, SIGNOFF PASS); the model at the three corners (run with signoff sim); the whole loop at every corner in the CI run of this revision; g at ff_hot lies 6% above the plan's floor of 5e-4
+   * - R18 block benches on an ideal bias
+     - ota1_ac, ota2_ac, ota_swing, int1_step, int1_dc and the block runs of ota_params and int_params fed the OTAs from a fixed 1 uA (0.5 uA for OTA2), where the bias cell gives 0.766 uA at ss_cold and 1.320 uA at ff_hot with 1.62 V; on the chip's bias ota1_range_high failed at ff_hot with 1.62 V (1.235 V)
+     - serious
+     - every block bench and block run instantiates the bias cell from its own supply and references, IB1 and IB2 into the OTAs (or into a replica of the OTA's IBIAS input), VCM from the cell
+     - every OTA, integrator and model row rerun at the three corners (run with signoff sim, figures before and after in doc/failures.rst); int1_settling then fails at ss_cold (2.20% drawn), see R20
+   * - R19 output range set by the PMOS cascodes
+     - at ff_hot and 1.62 V the high side's cascode had 0.18 V of Vds, and the range was 0.583 to 1.235 V on the chip's bias
+     - serious
+     - the review's W 6 L 2 cascodes (attempt 1) met both range rows but took OTA2's holding margin to 40.7 degrees, so the cascodes and their replica are W 4.5 L 1.5 (attempt 2), redrawn
+     - ota_swing drawn at both supply ends of every corner: 0.543 to 1.275 V at ff_hot and 1.62 V, the least margin (run with signoff sim); the crossings (doc/crossings.rst); `signoff run signoff/ota.toml` SIGNOFF PASS; ota1_range_low left the pending list
+   * - R20 int1_step during the CMFB's recovery
+     - from a plain operating point OTA1's output common mode was 1.002 V at the step against 0.910 V in the loop, and the bench read x1 on Ci1, not the OTA output that Cs2x samples
+     - serious
+     - the step and its reference runs start from the CMFB servo's operating point (common mode 0.909 V entering the step at tt); error_pct is the worse of x1 on Ci1 and the OTA output at VCM2's opening; int1_dc starts from the same point
+     - int1_step drawn at the three corners in both configurations: 0.0052% at tt and 0.0007% at ff_hot, but 2.20% at ss_cold on the chip's 0.766 uA, which four recorded attempts did not mend without breaking the range, gain or noise rows; int1_settling stands in the pending list (doc/failures.rst)
+   * - R21 folding sources carry half of OTA1's thermal noise
+     - the sources' gm equals the input pair's and the sinks add 0.22 of it
+     - serious
+     - longer, narrower sources tried; each gain in noise cost range at ff_hot and 1.62 V, so the sources stay at W 8 L 2
+     - ota_params at every corner on the chip's bias: 0.182 nV² at ff_hot drawn against the aim of 0.12 and the own row's 0.2 (run with signoff sim; attempts in doc/failures.rst)
+   * - R22 kT/C counted twice, states never clip
+     - four 2kT/C events a cycle gave 0.178 nV² in band at ff_hot where the circuit has two a side, and x2 reached 4.8 V differential at 0 dBFS
+     - moderate
+     - the noise events derived from the circuit's phases beside the code (4kT/Cs1 differential); x1 and x2 clip at the OTAs' measured range from a block run of ota_swing at the corner
+     - the model's sndr at the three corners and the crossings, the sweep at ff_hot redrawn, the resonator fault still caught (run with signoff sim and make sweeps)
+   * - R23 CI's cost
+     - 254 core-minutes and 48 minutes on 8 cores, too long for a 2-core machine
+     - serious
+     - the agreement window of 256 cycles after 32 (agree at 288 cycles, 4320 loop cycles in CI); the other savings (markers, comparator_decide, step limits, clock generator) are not taken in this revision
+     - the CI run's wall and CPU time in the README's run-time section; ci_time stays in the pending list
+   * - R24 one decision of margin in the agreement window
+     - the bitstreams part within 3 to 78 cycles of reset, before the window opens
+     - serious
+     - the model replays the transistor run's first 32 decisions and runs free from cycle 33; agree prints the decisions both share and the difference in ones; the replay showed x2 drifting 6.8 mV a cycle against the model at tt, traced to 27.5 fF from FOLB onto X2P in the drawn first integrator, and the model takes that drift as OFFSET2 from a block run of both integrators
+     - agree at the three corners with the ones difference 0 at every input (run with signoff sim); the CI run
+   * - R25 the noise aim against the range rows
+     - 0.12 nV² needs the folding sources at a third of their gm, more overdrive than the PMOS stack has at 1.62 V
+     - serious
+     - attempt 1 of ota1_range_low was the review's cascode change alone, recorded first; a source change was kept only if both range rows held at ff, 85 C and 1.62 V
+     - the noise attempts in doc/failures.rst; ota1_range_high held at every corner and supply end
+   * - R26 the worst corner may be a crossing
+     - every crossing figure was taken on the ideal bias and the 1 pF integrator
+     - serious
+     - every block bench of the crossings and the model's sndr rerun on the chip's bias with the redrawn OTA and the 2 pF integrator
+     - make crossings (doc/crossings.rst): the model's SNDR is 82.20 to 83.37 dB at the crossings, above ff_hot's, so ff_hot is the worst corner and the datasheet names it; every row held at the crossings except int1_settling, which misses there as at ss_cold
+   * - R27 nothing shows which bias a run used
+     - int1_step, int1_dc and int_params kept an ideal VCM, and no run printed its bias
+     - moderate
+     - IB1, IB2 and VCM from the bias cell, printed by every block bench and block run; a run whose operating point did not converge or whose servo sits at a rail fails
+     - the printed IB1 of 0.766, 1.024 and 1.347 uA at ss_cold, tt and ff_hot match the bias cell's own bench
+   * - R28 lighter time steps validated where the fault never showed
+     - comparator_decide's failure was at ff, 85 C and 1.62 V, and the planned lighter markers would be validated on today's clock generator
+     - serious
+     - not taken in this revision, since the markers and comparator_decide's steps are unchanged; the loop decks now also cap the step through P1's rise and P1D's
+     - comparator_decide at the four crossings, 0 errors (make crossings)
+   * - Lesser items
+     - CMFB margin shown in one phase only; the latch flip in a long step; the datasheet's missing currents
+     - lesser
+     - ota1_ac prints the CMFB margin in both phases and the row takes the worse; the loop decks cap the step through P1's rise; the datasheet gives the mean reference current from agree
+     - ota1_ac at every corner and supply end; agree at tt (reference currents); the latch flip has not been reproduced, so its cure is not shown

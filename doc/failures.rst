@@ -129,3 +129,48 @@ AIN carrying more wiring than AIP
 
 OTA1 slew deck too large for 2 pF
   ota_params turned Cs1 over between references widened to 1.5 and 0.3 V, a 0.6 V differential step. With 2 pF in Cs1 that step did not finish within P2 at ss_cold, and the bench stopped on its own check. The deck now uses the normal references, a 0.3 V step, the loop's largest travel.
+
+Block benches on an ideal bias
+  Every block bench and block run fed its OTAs from an ideal 1 uA (0.5 uA for OTA2) and an ideal 0.9 V VCM, where the bias cell gives IB1 of 0.766 uA at ss_cold, 1.024 uA at tt, 1.347 uA at ff_hot and 1.320 uA at ff_hot with 1.62 V. On the chip's bias the old OTA's range at ff_hot and 1.62 V went from 0.566 to 1.251 V to 0.583 to 1.235 V (ota_swing, schematic), so ota1_range_high, met on the ideal bias, failed as well. Every bench and block run now instantiates the bias cell from its own supply and references, takes VCM from it and prints IB1, IB2 and VCM. The model's block runs moved little at tt, while at ss_cold OTA1's bandwidth fell from 3.01 to 2.39 MHz and its slew rate from 0.64 to 0.49 V/us, and at ff_hot they rose to 3.79 MHz and 1.13 V/us (ota_params inside the model bench).
+
+Output range set by the PMOS cascodes
+  With the cascodes MPC1 and MPC2 at W 3 L 1, the high side's cascode had 0.18 V of Vds and a gm/gds of 12 at the range's end at ff_hot and 1.62 V, and one differential swing sets both range figures. The review's change, W 6 L 2 for the cascodes and their replica (attempt 1), gave 0.526 to 1.292 V there, but the fourfold gate area on the folding nodes lowered the second pole and took OTA2's holding margin to 40.7 degrees at ff_hot and 1.62 V. W 5.25 L 1.75 gave 44.9 degrees. W 4.5 L 1.5 (attempt 2) gives 0.543 to 1.275 V at ff_hot and 1.62 V and keeps OTA2's margin at 52.7 degrees drawn. The replica cascode XMPB1C follows the cascodes, since with the old replica the folding sources' drain sat about 33 mV from the bias branch's.
+
+CMFB loop read through the differential injection
+  On the drawn OTA the follower-phase CMFB loop read about +10 dB from 1 to 100 MHz, a false instability, because the 1 A differential injections of the same AC run reached the common-mode loop through the shared input source and the references, and the drawn OTA's unequal parasitics turned them into common mode. The CMFB loops now have an AC run of their own in ota1_ac and ota2_ac. A current kick into the closed follower CMFB (drawn, tt) recovered in about 0.3 us.
+
+Failed operating point taken as good
+  With every convergence aid off, ngspice fell back to a 10 us transient operating point, which is not a DC solution with the 1 TH feedback paths, and ota_swing printed 0.338 V for the lower range end instead of 0.492 V at tt and 1.62 V. The OTA benches switch the transient fallback off (optran), and a failed operating point prints no figure.
+
+Cascode straps crossing after the redraw
+  The 1.79 um finger pitch of the wider cascodes moved source columns of XMPC2 under drains of the other side, and one drop sat 0.26 um from the other net's. The layout script's own overlap check caught it, while Magic's DRC read 0. Two columns are now strapped on metal 2 instead.
+
+OTA1 noise aim missed
+  We aimed at 0.12 nV² of OTA1 noise in band at ff_hot by moving the folding sources toward strong inversion. At W 6 L 3 the noise fell 1% for 5 mV of range. At W 4 L 4 it fell to 0.170 nV², but the range at ff_hot and 1.62 V shrank to 0.566 to 1.249 V and both range rows failed. At W 2 L 4 the gain fell to 63.6 dB. The sources stay at W 8 L 2, which gives 0.178 nV² on the schematic and 0.182 nV² drawn. The sinks can only change with every IBIAS unit of the OTA, and they carry about a tenth of the excess noise. The sampled thermal noise does not depend on gm, so only a lower excess factor helps, and at 1.62 V the PMOS stack has no headroom for it.
+
+Servo outside the rails in the integrator block run
+  With VCM from the bias cell, int_params' operating point at ff_hot converged to a false state, with the IBIAS pin at -0.63 V and the CMFB node at -0.77 V. g moved by 8%, the offset grew 3.4 times and the model read 81.47 dB. That servo was not held within the rails as the OTA runs' servos were. Every servo is now held within the rails, and a block run fails when its IBIAS pin leaves them or its servo sits at a rail.
+
+Model clipping and kT/C
+  int_params counted four 2kT/C events a cycle, while the circuit has two a side, at the end of P1 and at the end of P2, since the follower's sampled noise is OTA1's own and already in its row. The count is now 4kT/Cs1 differential, which halves kT/C in band (0.178 to 0.089 nV² at ff_hot). The model's states never clipped and x2 reached 4.8 V differential at 0 dBFS. x1 and x2 are now held within twice the smaller distance from VCM to either end of the OTA's measured range. The top of the sweep falls from 52.69 to 49.50 dB at 0 dBFS.
+
+Comparator output flipped at P1's rise, step capped
+  The latch flip at P1's rise noted above came in a 13 ns gear step. The loop decks now measure P1's delay after CLK's rise in the delay run and put breakpoints 2 ns apart from 6 ns before P1's rise to 8 ns after it and 4 ns apart to 22 ns after it, where P1D lets D drive the reference switches. Each loop bench fails when a P1 rise falls outside them. This costs about 12% more time points (459 a cycle at tt against 409). It caps the step where the flip was seen, but a flip is numerical and we have no case that reproduces it, so the cure is not shown.
+
+Crossings table lost for long logs and supply runs
+  The crossings script reused a global array's name for a file handle and stopped once a bench printed more figures than signoff's summary line holds, and it did not read the lines of a bench whose rows run at two supplies. The handle has its own name, and a figure from such a line is named with its supply.
+
+Model parted from the transistors after the replayed lead-in
+  With the model replaying the transistor run's first 32 decisions, x1 agreed within 1 mV at the end of every P2, but x2 drifted apart by +6 mV a cycle at all three DC inputs, 0.19 to 0.21 V after 32 cycles, and the model parted at the first free decision. The drawn first integrator couples 27.5 fF from FOLB onto X2P against 1.3 fF onto X2N, and FOLB swings the full supply at both ends of P1, so each cycle leaves a one-sided charge on Ci2 (6.8 mV at tt, 0.9 mV at ss_cold and 11.5 mV at ff_hot in a block run of both integrators; 0.09 mV with every cell from its schematic, and -0.03 mV with that coupling set to X2N's). In the closed loop the drift is shaped like the second integrator's offset and the DC rows do not see it. The model now takes it as OFFSET2 from that block run, and x2 no longer ramps against the transistors. The kick's remainder still shifts x2 at P2's rise by a few millivolts, which a constant term cannot follow, so the bitstreams still part early at some inputs.
+
+Second-integrator run without the first integrator
+  A first run for the second integrator's offset drove x1 from bench sources and read x2 at P2's rise. It gave a2 of about 0.46, b2 of about 0.115 and no offset, because the drawn first integrator, whose wiring carries the coupling, was missing, and because x2 at P2's rise still carries the kick. The run now includes both integrators and reads x2 in the middle of P2.
+
+First integrator unsettled at ss_cold on the chip's bias
+  On the ideal 1 uA, int1_step gave 0.006% at ss_cold. With IB1 from the bias cell (0.766 uA) and the OTA output read at VCM2's opening, it gives 2.20% drawn and 0.28% on the schematic for the step that ends at x1's peak, against 0.1%. At P2's start the summing nodes jump about 0.67 V differential and throw the output the wrong way, to about -0.57 V. The tail (5 IB) then exceeds the folding source (3.5 IB), so the folded node starves at 0.16 V and OTA1 slews at about 0.46 V/us through the whole phase. We tried four changes on the schematic at ss_cold, and each broke another row. With IB1's mirror raised by half (1.14 uA at ss_cold), the error fell to 0.001%, but at ff_hot and 1.62 V IB1 reached 1.97 uA and the range shrank to 0.577 to 1.242 V. With the tail at 4 IB, the error fell to 0.0067%, but the sinks could not carry the larger folded current, so the output common mode sat 57 mV high, the gain fell to 62.9 dB and the range to 0.691 to 1.222 V, and the noise rose to 0.208 nV². With the tail at 3.5 IB, the error fell to 0.0058%, but ota_swing found no output level with 60 dB of gain at ff_hot and 1.62 V. With the tail at 4 IB and three sink units, the gain was 64.9 dB, the range 0.576 to 1.244 V and the noise 0.224 nV². The bias cell's spread (0.77 to 1.35 uA) sets slewing at ss_cold against headroom at ff_hot and 1.62 V, so a fix needs a bias with less spread over the corners or an output stage that slews without starving. The row stands in the pending list.
+
+Servo on a false point in int1_dc
+  With the bias cell, int1_dc's servo at ff_hot settled with the CMFB node at -0.77 V and IBIAS at -0.63 V, where the CMFB's P2 switch conducts to IBIAS. A nodeset at 0.7 V now guides it, and the bench fails when IB1's node sits below 0.3 V or the output common mode is more than 50 mV from VCM.
+
+int1_dc read during the CMFB's recovery
+  From a plain operating point the output common mode was still 0.981 V in cycle 8 at tt (0.908 V in the loop). int1_dc now starts from the servo point as int1_step does, and prints the common mode in cycle 8.
