@@ -48,10 +48,11 @@ load integrator1_sc
 
 # CHANNEL TRACKS
 # One metal-3 track a net. The summing nodes run on top, between VCM and the arrays' dummy rings,
-# and VSS runs between the two T-network middle nodes.
+# and VSS runs between the two T-network middle nodes. X2P and X2N run between two VSS shields,
+# since FOLB on the track beside X2P put 27 fF on that side alone and moved x2 every cycle.
 set order {
     RST RSTB P2 P2B RA1 RA1B RA0 RA0B RB1 RB1B RB0 RB0B IN1 IN1B INT INTB FOL FOLB
-    X2P X2N RXP RMP VSS RMN RXN INP INN VREFP VREFN LAP LBP LAN LBN
+    SHIELD_LOW X2P X2N SHIELD_HIGH RXP RMP VSS RMN RXN INP INN VREFP VREFN LAP LBP LAN LBN
     AOP AON CIPR CINR CIPL CINL VCM AIN AIP
 }
 set channel 7.0
@@ -272,6 +273,12 @@ foreach {name w top_net bottom_net} {
 
 # TRACKS AND PORTS
 # Port tracks run to the left edge, where they are labelled.
+# The shields span the X2 tracks and meet VSS's own drop at the left end.
+set x2_end [tcl::mathfunc::max {*}$reach(X2P) {*}$reach(X2N)]
+foreach shield {SHIELD_LOW SHIELD_HIGH} {
+    set reach($shield) [list 0.0 $x2_end]
+    via via2 0.6 $track($shield)
+}
 set ports {INP INN VREFP VREFN AIP AIN AOP AON X2P X2N VCM IN1 IN1B RA1 RA1B RA0 RA0B RB1 RB1B
     RB0 RB0B FOL FOLB INT INTB P2 P2B RST RSTB}
 foreach net $order {
