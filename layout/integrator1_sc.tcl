@@ -273,12 +273,14 @@ foreach {name w top_net bottom_net} {
 
 # TRACKS AND PORTS
 # Port tracks run to the left edge, where they are labelled.
-# The shields span the X2 tracks and meet VSS's own drop at the left end.
+# The shields span the X2 tracks and meet VSS's own drop at the left end. X2P runs on past its
+# last switch to where X2N ends, so that the two outputs of OTA2 carry the same wiring load.
 set x2_end [tcl::mathfunc::max {*}$reach(X2P) {*}$reach(X2N)]
 foreach shield {SHIELD_LOW SHIELD_HIGH} {
     set reach($shield) [list 0.0 $x2_end]
     via via2 0.6 $track($shield)
 }
+lappend reach(X2P) $x2_end
 set ports {INP INN VREFP VREFN AIP AIN AOP AON X2P X2N VCM IN1 IN1B RA1 RA1B RA0 RA0B RB1 RB1B
     RB0 RB0B FOL FOLB INT INTB P2 P2B RST RSTB}
 foreach net $order {
