@@ -129,7 +129,7 @@ The plan was read by three independent reviews before design work, and again aft
    * - R24 one decision of margin in the agreement window
      - the bitstreams part within 3 to 78 cycles of reset, before the window opens
      - serious
-     - the model replays the transistor run's first 32 decisions and runs free from cycle 33; agree prints the decisions both share and the difference in ones; the replay showed x2 drifting 6.8 mV a cycle against the model at tt, traced to 27.5 fF from FOLB onto X2P in the drawn first integrator, and the model takes that drift as OFFSET2 from a block run of both integrators
+     - the model replays the transistor run's first 32 decisions and runs free from cycle 33; agree prints the decisions both share and the difference in ones; the replay showed x2 drifting 6.8 mV a cycle against the model at tt, traced to 27.5 fF from FOLB onto X2P in the drawn first integrator, which is now shielded (0.14 fF); the model takes the second integrator's drift as OFFSET2 from a block run of both integrators
      - agree at the three corners with the ones difference 0 at every input (run with signoff sim); the CI run
    * - R25 the noise aim against the range rows
      - 0.12 nV² needs the folding sources at a third of their gm, more overdrive than the PMOS stack has at 1.62 V

@@ -161,7 +161,7 @@ Crossings table lost for long logs and supply runs
   The crossings script reused a global array's name for a file handle and stopped once a bench printed more figures than signoff's summary line holds, and it did not read the lines of a bench whose rows run at two supplies. The handle has its own name, and a figure from such a line is named with its supply.
 
 Model parted from the transistors after the replayed lead-in
-  With the model replaying the transistor run's first 32 decisions, x1 agreed within 1 mV at the end of every P2, but x2 drifted apart by +6 mV a cycle at all three DC inputs, 0.19 to 0.21 V after 32 cycles, and the model parted at the first free decision. The drawn first integrator couples 27.5 fF from FOLB onto X2P against 1.3 fF onto X2N, and FOLB swings the full supply at both ends of P1, so each cycle leaves a one-sided charge on Ci2 (6.8 mV at tt, 0.9 mV at ss_cold and 11.5 mV at ff_hot in a block run of both integrators; 0.09 mV with every cell from its schematic, and -0.03 mV with that coupling set to X2N's). In the closed loop the drift is shaped like the second integrator's offset and the DC rows do not see it. The model now takes it as OFFSET2 from that block run, and x2 no longer ramps against the transistors. The kick's remainder still shifts x2 at P2's rise by a few millivolts, which a constant term cannot follow, so the bitstreams still part early at some inputs.
+  With the model replaying the transistor run's first 32 decisions, x1 agreed within 1 mV at the end of every P2, but x2 drifted apart by +6 mV a cycle at all three DC inputs, 0.19 to 0.21 V after 32 cycles, and the model parted at the first free decision. The drawn first integrator couples 27.5 fF from FOLB onto X2P against 1.3 fF onto X2N, and FOLB swings the full supply at both ends of P1, so each cycle leaves a one-sided charge on Ci2 (6.8 mV at tt, 0.9 mV at ss_cold and 11.5 mV at ff_hot in a block run of both integrators; 0.09 mV with every cell from its schematic, and -0.03 mV with that coupling set to X2N's). In the closed loop the drift is shaped like the second integrator's offset and the DC rows do not see it. The layout now runs VSS shields on both sides of the X2P and X2N tracks and carries X2P on to X2N's end, so FOLB couples 0.14 fF onto X2P and 0.005 fF onto X2N, the two outputs carry 77.5 and 78.0 fF of wiring, and the drift reads 0.001, 0.08 and -0.09 mV a cycle at tt, ss_cold and ff_hot. The model keeps the term as OFFSET2, measured by the block run of both integrators, so a coupling of this kind shows in the agreement bench.
 
 Second-integrator run without the first integrator
   A first run for the second integrator's offset drove x1 from bench sources and read x2 at P2's rise. It gave a2 of about 0.46, b2 of about 0.115 and no offset, because the drawn first integrator, whose wiring carries the coupling, was missing, and because x2 at P2's rise still carries the kick. The run now includes both integrators and reads x2 in the middle of P2.
