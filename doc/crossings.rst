@@ -51,12 +51,12 @@ crossings/mudsig.toml includes signoff/mudsig.toml, so it has the same cells, be
 
 ``make crossings`` runs scripts/crossings.tcl, which calls ``signoff sim crossings/mudsig.toml BENCH --corner C -j 1 --out build/crossings/BENCH/C`` for seven benches at the four corners. Three runs go at a time, each ngspice run on one thread. signoff empties a bench's sim folder when a run starts, so each run gets its own --out folder, and the corners of one bench run one after another. The script writes build/crossings/table.md (every figure printed), figures.csv and rows.csv (every row and plan target with its status). ``tclsh scripts/crossings.tcl --table`` rebuilds them from the saved runs.
 
-The last whole run took 24 minutes of wall time, with other runs sharing the machine. int1_step takes 5 to 7 minutes a corner, and every other bench under 3 minutes.
+``tclsh scripts/crossings.tcl model`` adds the model's sndr at the four corners (about 3 minutes a corner). int1_step takes about 4 minutes a corner, and every other bench under 3 minutes.
 
 Results
 -------
 
-Every figure comes from the schematics with estimated wire loads (configuration crossings/mudsig.toml, source schematic). The OTA range and g have no row, so the script holds them to the architecture's targets.
+Every bench runs on the chip's own bias (IB1, IB2 and VCM from the bias cell at the corner and supply), with the first OTA's cascodes at W 4.5 L 1.5 and the 2 pF first integrator, both drawn and extracted, and the other blocks from their schematics with estimated wire loads (configuration crossings/mudsig.toml). The OTA range and g have no row at the crossings, so the script holds them to the architecture's targets. ota_swing runs at both supply ends, as its rows do, so the two ff, 85 C corners at high passives give the same range (the OTA contains no kit resistor). The runs were made on the revisions of 2026-12-24 before the first integrator's X2 tracks were shielded, except int1_step at the two high-passive ff corners, which ran after it, and the model's sndr ran with the block run's OFFSET2 at 1.1 to 9.1 mV before the shielding.
 
 .. list-table::
    :header-rows: 1
@@ -75,96 +75,103 @@ Every figure comes from the schematics with estimated wire loads (configuration 
      - 10.17 us
      - 8.82 us
      - bias_start
-   * - IB1 at the operating point
+   * - IB1 from the bias cell
      - 0.5 to 2 uA
      - 1.078 uA
      - 1.320 uA
-     - 0.949 uA
+     - 0.948 uA
      - 0.969 uA
-     - bias_start
+     - bias_start, every block bench
    * - OTA1 DC gain (ota1_gain)
      - at least 60 dB
+     - 71.4 dB
+     - 69.7 dB
+     - 68.9 dB
      - 69.4 dB
-     - 67.2 dB
-     - 67.2 dB
-     - 68.4 dB
      - ota1_ac
    * - OTA1 phase margin, integrating (ota1_pm)
      - at least 60°
-     - 83.2°
-     - 83.2°
-     - 84.7°
-     - 84.9°
+     - 82.7°
+     - 83.4°
+     - 85.0°
+     - 85.4°
      - ota1_ac
    * - OTA1 phase margin as follower (ota1_follower_pm)
      - at least 45°
-     - 85.9°
-     - 81.0°
-     - 83.7°
-     - 83.2°
+     - 90.0°
+     - 83.9°
+     - 85.5°
+     - 84.9°
      - ota1_ac
-   * - OTA1 CMFB phase margin (ota1_cmfb_pm)
+   * - OTA1 CMFB phase margin, worse phase (ota1_cmfb_pm)
      - at least 45°
-     - 87.7°
-     - 86.6°
-     - 86.4°
-     - 86.2°
+     - 91.7°
+     - 90.3°
+     - 89.8°
+     - 89.5°
      - ota1_ac
    * - OTA2 phase margin, worse phase (ota2_pm)
      - at least 45°
-     - 61.1°
-     - 58.0°
-     - 60.9°
-     - 61.3°
+     - 59.1°
+     - 52.7°
+     - 56.3°
+     - 56.5°
      - ota2_ac
    * - OTA2 CMFB phase margin, worse phase (ota2_cmfb_pm)
      - at least 45°
-     - 62.8°
-     - 61.7°
-     - 56.7°
-     - 56.4°
+     - 70.2°
+     - 69.6°
+     - 64.4°
+     - 64.2°
      - ota2_ac
-   * - OTA1 output range a side, gain at least 60 dB
+   * - OTA1 output range a side at 1.62 V (ota1_range_low, ota1_range_high)
      - 0.55 to 1.25 V
-     - 0.491 to 1.318 V
-     - **0.566** to 1.251 V
-     - **0.566** to 1.251 V
-     - 0.289 to 1.538 V
+     - 0.460 to 1.349 V
+     - 0.543 to 1.275 V
+     - 0.522 to 1.295 V
+     - 0.522 to 1.295 V
      - ota_swing
-   * - OTA2 output range a side (IB 0.5 uA)
+   * - OTA1 output range a side at 1.98 V
      - 0.55 to 1.25 V
-     - 0.467 to 1.342 V
-     - 0.540 to 1.276 V
-     - 0.540 to 1.276 V
-     - 0.261 to 1.565 V
+     - 0.218 to 1.601 V
+     - 0.293 to 1.535 V
+     - 0.273 to 1.553 V
+     - 0.273 to 1.553 V
      - ota_swing
-   * - first integrator error (int1_settling)
+   * - OTA2 output range a side at 1.62 V
+     - 0.55 to 1.25 V
+     - 0.434 to 1.375 V
+     - 0.506 to 1.310 V
+     - 0.497 to 1.319 V
+     - 0.497 to 1.319 V
+     - ota_swing
+   * - first integrator error, worse of x1 and the OTA output (int1_settling)
      - at most 0.1%
-     - 0.00024%
-     - 0.0069%
-     - 0.0086%
-     - 0.00033%
+     - 0.0057%
+     - 0.0007%
+     - 0.0076%
+     - 0.0087%
      - int1_step
    * - a1
-     -
-     - 0.2426
-     - 0.2426
-     - 0.2523
-     - 0.2524
+     - 
+     - 0.2500
+     - 0.2503
+     - 0.2502
+     - 0.2503
      - int1_step
    * - g
      - 5e-4 to 8e-4
-     - 5.28e-4
-     - 5.36e-4
-     - 6.34e-4
-     - 6.18e-4
+     - 5.68e-4
+     - 5.68e-4
+     - 6.29e-4
+     - 6.17e-4
      - int1_step
    * - smallest switch-edge separation (clock_edge_separation)
      - at least 8 ns
-     - 22.6 ns
-     - 17.2 ns
-     - 21.1 ns
-     - 12.5 ns
+     - 22.9 ns
+     - 17.1 ns
+     - 22.1 ns
+     - 12.8 ns
      - clock_edges
    * - glitches on RA*, RB*, D2P, D2N (clock_glitches)
      - 0
@@ -174,17 +181,17 @@ Every figure comes from the schematics with estimated wire loads (configuration 
      - 0
      - clock_edges
    * - P2's delay after CLK's fall
-     -
-     - 58.3 ns
-     - 41.3 ns
-     - 52.9 ns
-     - 33.4 ns
+     - 
+     - 63.7 ns
+     - 45.7 ns
+     - 52.4 ns
+     - 33.3 ns
      - clock_edges
-   * - comparator wrong decisions in 10 (comparator_errors)
+   * - wrong decisions (comparator_errors)
      - 0
      - 0
-     - 0 (5 with 0.2 ns steps)
-     - 0 (5 with 0.2 ns steps)
+     - 0
+     - 0
      - 0
      - comparator_decide
    * - D moving on a repeat (comparator_hold)
@@ -195,21 +202,28 @@ Every figure comes from the schematics with estimated wire loads (configuration 
      - 0
      - comparator_decide
    * - comparator decision, CK to D
-     -
+     - 
      - 1.96 ns
      - 1.07 ns
      - 1.07 ns
      - 0.99 ns
      - comparator_decide
+   * - SNDR, -3 dBFS at 300.8 Hz (sndr)
+     - at least 80 dB
+     - 83.37 dB
+     - 82.32 dB
+     - 82.84 dB
+     - 82.20 dB
+     - model
 
-With the bench change below, every row holds at every crossing. The OTA's bench feeds IBIAS from an ideal 1 uA (OTA1) or 0.5 uA (OTA2) mirror, and the comparator contains no kit resistor or capacitor, so ota_swing and comparator_decide give the same figures with low and high passives.
+Every row and target holds at every crossing. The least SNDR of the crossings, 82.20 dB at ff_hot_highrc, lies above ff_hot's 81.57 dB (model bench, same revision), so ff_hot is the worst corner for the sndr row, and no crossing needs a row of its own. The range at ff_hot_lowv is ff_hot's at 1.62 V, which ota1_range_low and ota1_range_high hold in CI. The first integrator misses int1_settling at the locked ss_cold, where the bias cell gives 0.766 uA, and not at ss_cold_lowrc, where the low resistors give 1.078 uA (doc/failures.rst).
 
 Failures at the crossings
 -------------------------
 
 **Comparator decisions at ff, 85 C and 1.62 V.** The first run gave 5 wrong decisions in 10 (comparator_errors) at ff_hot_lowv and ff_hot_lowv_highrc. Every ±1 mV input was decided with the wrong sign, and every ±0.3 V input was right. The comparator was not at fault. The latch regenerates in about 0.75 ns there, and the bench's 0.2 ns transient steps spanned that. With 0.1 ns steps the same deck makes no wrong decision, and the offset bench (0.05 ns steps) finds the trip point within 6 uV of zero at that corner. benches/comparator_decide.sp now uses 0.1 ns steps. The locked corners still give 0 errors with it (tt, ss_cold, ff_hot), and CK to D reads 1.11, 1.96 and 0.99 ns, against 1.36, 2.08 and 0.89 ns with the coarser steps. Each run takes about two minutes instead of one.
 
-**OTA1 output range at ff, 85 C and 1.62 V.** With gain at least 60 dB, OTA1 reaches 0.566 to 1.251 V a side, 17 mV short of the architecture's 0.9 ± 0.35 V on the low side. The range is symmetric about the output common mode (0.909 V, 8.8 mV above VCM), so both ends come from one limit, which the other output reaches at 1.252 V when this one is at 0.566 V. At 1.98 V the same OTA reaches down to 0.289 V, so that limit moves with the supply and is the PMOS side, at VDD - 0.37 V. At ss_cold it lies at VDD - 0.30 V, so the likely cause is the larger saturation voltage of the PMOS sources and cascodes at 85 C. OTA2 at 0.5 uA covers the range (0.540 to 1.276 V). No row uses the range, and x1 needs about 0.19 V a side, so the loop is not at risk. In the loop the bias cell gives OTA1 1.32 uA at ff_hot_lowv, which will narrow the range a little further. Meeting 0.55 to 1.25 V takes about 17 mV more PMOS headroom. Moving the output common mode down to VCM alone would just meet it, with under 1 mV to spare. More PMOS cascode units or a slightly lower PMOS cascode bias can give it. We did not change the OTA, since it is being drawn at the same time.
+**OTA1 output range at ff, 85 C and 1.62 V.** On the ideal 1 uA and with the first cascodes (W 3 L 1), OTA1 reached 0.566 to 1.251 V a side, 17 mV short on the low side, and on the chip's 1.32 uA it reached only 0.583 to 1.235 V. The high side's PMOS cascodes set the limit. They are now W 4.5 L 1.5, with the bias branch's replica following, and the range is 0.543 to 1.275 V there.
 
 Comparator offset under mismatch
 --------------------------------
@@ -260,6 +274,6 @@ Rows kept from the crossings
 ---------------------------
 
 - comparator_decide now steps at 0.1 ns, which mends the bench fault found at ff_hot_lowv. The comparator rows were not given an ``at`` on the supply, because the fault was in the bench and not in the block.
-- ota1_range_low and ota1_range_high hold ota_swing at both supply ends of every locked corner (``at = {vdd = [1.62, 1.98]}``). ota1_range_low fails at ff_hot with 1.62 V, as it did at ff_hot_lowv, and stands in signoff/pending until the OTA gains the headroom.
+- ota1_range_low and ota1_range_high hold ota_swing at both supply ends of every locked corner (``at = {vdd = [1.62, 1.98]}``), which covers ff_hot_lowv.
 - The crossings with low passives at slow corners and high passives at fast ones cannot be rows of signoff/mudsig.toml, since ``at`` does not move resistors and capacitors. They passed, so they stay in this note.
 - The comparator offset rows run at tt with 30 samples, about 4 core-minutes.

@@ -140,7 +140,7 @@ The plan was read by three independent reviews before design work, and again aft
      - every crossing figure was taken on the ideal bias and the 1 pF integrator
      - serious
      - every block bench of the crossings and the model's sndr rerun on the chip's bias with the redrawn OTA and the 2 pF integrator
-     - make crossings (doc/crossings.rst): the model's SNDR is 82.20 to 83.37 dB at the crossings, above ff_hot's, so ff_hot is the worst corner and the datasheet names it; every row held at the crossings except int1_settling, which misses there as at ss_cold
+     - make crossings (doc/crossings.rst): the model's SNDR is 82.20 to 83.37 dB at the crossings, above ff_hot's, so ff_hot is the worst corner and the datasheet names it; every row held at the four crossings, and int1_settling misses only at the locked ss_cold
    * - R27 nothing shows which bias a run used
      - int1_step, int1_dc and int_params kept an ideal VCM, and no run printed its bias
      - moderate

@@ -104,15 +104,15 @@ The test logic passes its Icarus bench with no failure and no unknown output aft
 
 ![In-band spectrum](spectrum.png)
 
-The spectrum of the bitstream at ff_hot, the corner with the least SNDR (model, `make sweeps`). The noise floor is flat to about 1 kHz and rises at 40 dB a decade above it.
+The spectrum of the bitstream at ff_hot, the corner with the least SNDR (model, `make sweeps`, the same run as below). The noise floor is flat to about 1 kHz and rises at 40 dB a decade above it.
 
 ![SNDR against amplitude](sndr_amplitude.png)
 
-SNDR against input amplitude at ff_hot (model, `make sweeps`). The peak is 81.54 dB at -4 dBFS, -2 dBFS still gives 80.08 dB, and the modulator overloads above it (75.32 dB at -1 dBFS, 52.69 dB at 0 dBFS). Over eight tone phases (0 to 7π/4) at -3 dBFS the SNDR lies between 81.17 and 81.80 dB.
+SNDR against input amplitude at ff_hot, the corner with the least SNDR of the locked corners and the crossings (model, `make sweeps` on the bias cell, with two kT/C events a side and the states clipped at the OTAs' measured range, before the second integrator's offset term was added). The peak is 82.21 dB at -3 dBFS, -2 dBFS gives 81.22 dB, and the modulator overloads above it (75.17 dB at -1 dBFS, 49.50 dB at 0 dBFS). Over eight tone phases (0 to 7π/4) at -3 dBFS the SNDR lies between 81.79 and 82.99 dB.
 
 | Amplitude (dBFS) | -80 | -60 | -40 | -20 | -12 | -6 | -4 | -3 | -2 | -1 | 0 |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| SNDR (dB) | 4.28 | 24.48 | 46.39 | 66.21 | 73.93 | 79.63 | 81.54 | 81.35 | 80.08 | 75.32 | 52.69 |
+| SNDR (dB) | 5.24 | 25.54 | 47.46 | 67.26 | 74.91 | 80.84 | 81.60 | 82.21 | 81.22 | 75.17 | 49.50 |
 
 ![First integrator settling](int1_settling.png)
 
@@ -120,11 +120,11 @@ x1 on Ci1 during P2 after a full-scale step (u = +FS after v = -1, 0.3 V differe
 
 ![First integrator layout](integrator1_sc_layout.png)
 
-The first integrator's switches and capacitors (377 x 186 um). Cs1 is a 2 x 8 common-centroid array and Ci1 an 8 x 8 array, each in a ring of dummies, with the resonator T-networks beside Ci1.
+The first integrator's switches and capacitors (377 x 188 um). VSS tracks shield X2P and X2N from the control lines beside them. Cs1 is a 2 x 8 common-centroid array and Ci1 an 8 x 8 array, each in a ring of dummies, with the resonator T-networks beside Ci1.
 
 ![First OTA layout](ota_layout.png)
 
-The first OTA (46.8 x 67.5 um), with an ABBA input pair and cross-quad CMFB sinks.
+The first OTA (56.0 x 69.0 um), with an ABBA input pair, cross-quad CMFB sinks and the PMOS cascodes at W 4.5 L 1.5.
 
 ## Production test
 
