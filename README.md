@@ -14,46 +14,38 @@ The first integrator samples the input on Cs1 while its OTA runs as a follower (
 
 ## Status
 
-Every block is on transistors, and the whole loop converts on them inside CI at tt, ss_cold and ff_hot. The layout core is drawn: the first OTA (ota) and the first integrator's switches and capacitors (integrator1_sc) come from Magic Tcl scripts in layout/, pass DRC and LVS, and are simulated from their extracted netlists in every configuration, the whole loop included. The other blocks are simulated from their schematics with estimated wire loads. A real-number SystemVerilog model (model/mudsig_model.sv) takes its parameters from block runs at each corner and gives the SNDR row, and the agreement bench compares it with the transistor loop. The production test logic (rtl/test_logic.sv) passes its Icarus bench and the kit's OpenROAD flow. doc/datasheet.md gives the pins, timing, operating conditions and figures. The rows that are not met stand in signoff/pending with their reason, and CI prints that list.
+Every block is on transistors, and the whole loop converts on them inside CI at tt, ss_cold and ff_hot. The layout core is drawn: the first OTA (ota) and the first integrator's switches and capacitors (integrator1_sc) come from Magic Tcl scripts in layout/, pass DRC and LVS, and are simulated from their extracted netlists in every configuration, the whole loop included. The other blocks are simulated from their schematics with estimated wire loads. Every block bench and block run takes IB1, IB2 and VCM from the bias cell at its own corner and supply, and prints them. A real-number SystemVerilog model (model/mudsig_model.sv) takes its parameters from block runs at each corner and gives the SNDR row, and the agreement bench compares it with the transistor loop over the DC rows' own window. The production test logic (rtl/test_logic.sv) passes its Icarus bench and the kit's OpenROAD flow. doc/datasheet.md gives the pins, timing, operating conditions and figures.
 
-The first integrator now samples on 2 pF and integrates on 8 pF a side, twice the plan's capacitors, because with 1 pF the model gave 79.13 dB at ff_hot (doc/design_review.rst, R17).
+On the chip's own bias (0.766 uA at ss_cold) the first integrator misses int1_settling at ss_cold: OTA1 slews through the whole of P2 and its output is 2.22% short when VCM2 opens. Four attempts on the schematic mended the settling but each broke the range, gain or noise rows at ff_hot and 1.62 V (doc/failures.rst). The row stands in signoff/pending for both configurations that hold it, so integrator1_sc and mudsig end SIGNOFF OPEN, and ota ends SIGNOFF PASS.
+
+The first integrator samples on 2 pF and integrates on 8 pF a side, twice the plan's capacitors, because with 1 pF the model gave 79.13 dB at ff_hot (doc/design_review.rst, R17).
 
 ## Results
 
-tt is 1.8 V and 27 C, ss_cold is 1.62 V and -40 C, and ff_hot is 1.98 V and 85 C. "drawn" means that ota and integrator1_sc are simulated from their extracted netlists, "model" the real-number model with the drawn core's block parameters at the same corner. "sim" is `signoff sim signoff/mudsig.toml BENCH --corner X` on this revision, and "int1 run" is `signoff run signoff/integrator1_sc.toml` (SIGNOFF PASS). The datasheet has the same figures with more rows.
+tt is 1.8 V and 27 C, ss_cold is 1.62 V and -40 C, and ff_hot is 1.98 V and 85 C. "drawn" means that ota and integrator1_sc are simulated from their extracted netlists, "model" the real-number model with the drawn core's block parameters at the same corner. Every figure below comes from the CI run of this design (.ci/run on a clean clone of 00d961e with an empty HOME, 2026-12-24), except where the run column says otherwise.
 
-| Figure | tt | ss_cold | ff_hot | Limit | Margin | Run |
-|---|---|---|---|---|---|---|
-| SNDR in 1 kHz, -3 dBFS at 300.8 Hz (sndr) | 82.81 dB | 83.66 dB | 81.35 dB | at least 80 dB | 1.35 dB | model, sim model |
-| SNDR over eight tone phases | | | 81.17 to 81.80 dB | | | model, `make sweeps` |
-| quantization and harmonics, in band | 0.237 nV² | 0.180 nV² | 0.204 nV² | | | model, noise off, sim model |
-| kT/C in band | 0.131 nV² | 0.090 nV² | 0.178 nV² | | | drawn, sim model |
-| OTA1 thermal and residual 1/f after CDS (ota1_noise_budget, own row) | 0.133 nV² | 0.090 nV² | 0.184 nV² | at most 0.2 nV² | 0.016 nV² | drawn, estimate from .noise, sim model |
-| OTA1 gain fitted at the centre of its output | 69.51 dB | 69.49 dB | 68.35 dB | at least 60 dB (ota1_gain) | 8.35 dB | drawn, sim model |
-| first integrator error at P2's end (int1_settling) | 0.00167% | 0.00600% | 0.00100% | at most 0.1% | 0.094% | drawn, int1 run |
-| a1 and g | 0.25018, 6.04e-4 | 0.25003, 6.35e-4 | 0.25030, 5.30e-4 | g 5e-4 to 8e-4 | | drawn, int1 run |
-| smallest switch-edge separation (own row) | 18.79 ns | 34.27 ns | 12.39 ns | at least 8 ns | 4.39 ns | drawn, int1 run |
-| test logic: failures, unknown outputs after reset | 0, 0 | | | 0, 0 | | Icarus around the model, sim logic_bench |
-| test logic: setup slack (slow), hold slack (fast), route violations | 1866 ns, 0.196 ns, 0 | | | at least 0, 0, at most 0 | | OpenROAD flow, sim logic_flow |
+| Figure | tt | ss_cold | ff_hot | Limit | Run |
+|---|---|---|---|---|---|
+| SNDR in 1 kHz, -3 dBFS at 300.8 Hz (sndr) | 83.18 dB | 83.34 dB | 81.77 dB | at least 80 dB | model |
+| in-band quantization and harmonics, kT/C, OTA1 | 0.226, 0.066, 0.132 nV² | 0.244, 0.045, 0.089 nV² | 0.239, 0.089, 0.182 nV² | OTA1 at most 0.2 nV² (own row) | model, OTA1 an estimate from .noise |
+| IB1 from the bias cell | 1.024 uA | 0.766 uA | 1.347 uA | | every block bench |
+| OTA1 gain, phase margin, follower margin, CMFB margin (worse phase) | 70.9 dB, 84.9°, 85.1°, 89.9° | 70.7 dB, 84.3°, 90.2°, 91.0° | 70.3 dB, 84.0°, 83.2°, 90.0° | 60 dB, 60°, 45°, 45° | ota1_ac, drawn |
+| OTA1 range a side at 1.62 V, 60 dB of gain | | | 0.543 to 1.275 V | at most 0.55 V, at least 1.25 V | ota_swing, drawn (least margin) |
+| OTA2 phase margin, CMFB margin | 56.3°, 67.0° | 61.3°, 65.2° | 52.8°, 69.5° | 45°, 45° | ota2_ac, drawn OTA |
+| first integrator error, worse of x1 and OTA output (int1_settling) | 0.0048% | **2.22%** | 0.0011% | at most 0.1%, missed at ss_cold (pending) | int1_step, drawn |
+| a1 and g | 0.2502, 5.91e-4 | 0.2501, 6.26e-4 | 0.2503, 5.52e-4 | g 5e-4 to 8e-4 | int1_step, drawn |
+| offset and gain error, first integrator (dc_error) | 0.101 %FS | 0.037 %FS | 0.101 %FS | at most 0.5 %FS | int1_dc, drawn; 0.112 %FS at worst over four mismatch seeds |
+| bitstream error at -1/2, 0, +1/2 FS, 256 cycles after 32 | 0, 0, 0 %FS | 0, 0, 0.781 %FS | 0, 0, 0 %FS | at most 2 %FS | agree, drawn |
+| model against transistors, same window (model_agreement) | 0 %FS | 0.781 %FS | 0 %FS | at most 1.5 %FS | agree, drawn and model |
+| decisions shared after reset at -1/2, 0, +1/2 FS | 44, 74, 32 | 32, 90, 60 | 44, 66, 43 | | agree (the first 32 are replayed) |
+| supply current at 0 FS (supply_current) | 17.20 uA | 12.67 uA | 24.39 uA | at most 45 uA at tt | agree, drawn |
+| mean VREFP current at 0 FS | 1.17 uA | 1.13 uA | 1.25 uA | | agree, drawn |
+| wrong decisions in 864 | 0 | 0 | 0 | 0 (own row) | agree, drawn |
+| bitstream error at 0 FS, mismatch seeds 1 to 4 | 0 %FS in each | | | at most 2 %FS | loop_zero, drawn |
+| TEST mode error, worse of ±1/4 FS (self_test) | 0 %FS | | | at most 2 %FS | self_test, drawn |
+| in-band 1/f reduction by CDS (stretch) | | 20.06 dB (least) | | at least 10 dB | cds_noise, estimate from .noise |
 
-The whole-loop rows come from the CI run of this design (.ci/run on a clean clone of 4ad5f45 with an empty HOME, 2026-12-23), with the drawn core:
-
-| Figure | tt | ss_cold | ff_hot | Limit | Margin | Run |
-|---|---|---|---|---|---|---|
-| bitstream error at -1/2, 0, +1/2 FS, cycles 33 to 288 (dc_*, converts_typical) | 0.000, 0.000, 0.000 %FS | 0.000, 0.000, 0.781 %FS | 0.000, 0.000, 0.000 %FS | at most 2 %FS | 1.22 %FS | agree, drawn, CI |
-| supply current at 0 FS, counted cycles (supply_current) | 17.20 uA | 12.66 uA | 24.41 uA | at most 45 uA at tt | 27.8 uA | agree, drawn, CI |
-| model against transistors, 512 cycles after 32 (model_agreement) | 0.000 %FS | 0.000 %FS | 0.000 %FS | at most 1.5 %FS | 1.5 %FS | agree, drawn and model, CI |
-| wrong decisions in 1632 (own row) | 0 | 0 | 0 | 0 | | agree, drawn, CI |
-| P2's delay range in the loop runs | 39.0 to 39.7 ns | 73.5 to 74.5 ns | 25.9 to 26.3 ns | | | agree, drawn, CI |
-| peaks of x1 and x2, differential | 0.747, 0.380 V | 0.751, 0.382 V | 0.738, 0.406 V | | | agree, drawn, CI (x1's peak is the kick as P1 starts) |
-| bitstream error at 0 FS and wrong decisions, mismatch seeds 1 to 4 (dc_zero_mismatch) | 0.000 %FS and 0 in each | | | at most 2 %FS | 2 %FS | loop_zero, drawn, CI |
-| TEST mode error, worse of +1/4 and -1/4 FS (self_test) | 0.000 %FS | | | at most 2 %FS | 2 %FS | self_test, drawn, CI |
-| offset and gain error, first integrator (dc_error, own row) | 0.099 %FS | 0.048 %FS | 0.096 %FS | at most 0.5 %FS | 0.40 %FS | int1_dc, drawn, CI; 0.127 %FS at worst over four mismatch seeds |
-| OTA1 phase margins: integrating, follower, CMFB | 86.0°, 86.7°, 90.4° | 84.7°, 93.1°, 91.5° | 85.6°, 85.2°, 90.4° | 60°, 45°, 45° | 24.7° | ota1_ac, drawn, CI |
-
-With 2 pF the kick as P1 starts takes x1 to 0.375 V a side at ss_cold (0.33 V with 1 pF), still inside the OTA range of 0.41 V below VCM there.
-
-OTA1 keeps 60 dB of gain down to 0.566 V a side at ff_hot with VDD at 1.62 V, against the 0.55 V of the own row ota1_range_low, which stands in signoff/pending (ota_swing, drawn OTA). doc/crossings.rst gives every block at the four crossing corners, with the 1 pF integrator.
+The model's SNDR at the four crossing corners is 82.20 to 83.37 dB (doc/crossings.rst), so ff_hot is the corner where SNDR is least. The test logic fails no check, leaves no output unknown after reset, and closes with 1866 ns of setup slack and 0.196 ns of hold slack with no route violation (logic_bench and logic_flow in the same CI run).
 
 ## Ideal loop
 
@@ -71,20 +63,20 @@ Without the resonator the loop has no margin against the 80 dB limit even before
 
 ## Run time
 
-Costs of one whole-loop run at tt, +1/2 FS, 19 cycles of which 7 are reset and lead-in, one core on a quiet 8-core machine (scratch runs with the decks that scripts/loop.tcl writes, read from ngspice's `rusage`):
+The CI run of 00d961e (.ci/run on a clean clone with an empty HOME, under `/usr/bin/time`, nothing else running on the 8-core machine) took 33.2 minutes of wall time and 188.7 CPU-minutes (11246 s user, 78 s system), and exited 0. Its spec check of signoff/mudsig.toml took 1431 s. The loop benches run 4320 loop cycles: agree's three inputs at 288 cycles, loop_zero's four mismatch seeds at 288 and self_test's 576. With 6624 loop cycles, a clean-clone CI run measured at the review of the landed design took 47.7 minutes and 254 CPU-minutes, so the shorter agreement window saved about a quarter. CI still exceeds 150 core-minutes, and on a 2-core machine the same work would take at least 95 minutes, so ci_time stays in signoff/pending.
+
+Costs of one whole-loop run at tt, one core (scratch runs with the decks that scripts/loop.tcl writes, read from ngspice's `rusage`, earlier revisions):
 
 | Deck | s a cycle | Time points a cycle | Note |
 |---|---|---|---|
-| schematic, gear, KLU | 2.9 | 383 | the previous revision's setting, 3.65 s a cycle in the loaded CI run |
-| schematic, gear, KLU, bypass | 2.0 to 2.2 | 383 | this revision's setting: 30% less load time, the same decisions |
+| schematic, gear, KLU | 2.9 | 383 | |
+| schematic, gear, KLU, bypass | 2.0 to 2.2 | 383 | the setting the decks use |
 | schematic, gear, reltol 2e-3 | 2.5 | 316 | not taken, since it moves x2 by a few tenths of a millivolt |
 | schematic, trapezoidal | 2.0 to 2.2 | 300 | not taken: the comparator latch flipped in P2 in earlier runs |
-| drawn core, Magic's extraction | 3.2 | 388 | every finger a device: 84 MOS in each OTA instead of 31 |
-| drawn core, fingers merged | 2.0 | 389 | what the loop benches simulate (scripts/merge_fingers.tcl) |
+| drawn core, Magic's extraction | 3.2 | 388 | every finger a device |
+| drawn core, fingers merged, P1 markers | 1.3 | 459 | what the loop benches simulate now (loop_zero at tt, 288 cycles in 6.3 minutes with other runs on the machine) |
 
-Most time points fall in the 100 ns after CLK's fall, where P1, IN1, P2, INT, SMP2 and the reference switches move one after another and the step markers add 32 points. The load of the device models takes two thirds of the time.
-
-The CI run of 4ad5f45 (the 2 pF first integrator, with the model and the test logic) took 85.8 minutes of wall time and about 600 CPU-minutes on 8 cores, and ended SIGNOFF PASS for ota and integrator1_sc and SIGNOFF OPEN for mudsig, with 34 of 35 rows met, the only failure (ota1_range_low) on the pending list, and all three planted faults caught. The CI run of the previous revision (1 pF, before the model and the test logic) took 88.9 minutes of wall time and 617 core-minutes on 8 cores, of which signoff/mudsig.toml took 79 minutes. It ended SIGNOFF PASS for ota and integrator1_sc and SIGNOFF OPEN for mudsig, with 27 of 34 rows passed and every failure on the pending list. The one before it took 60.5 minutes and 442 core-minutes. The 6624 loop cycles alone need about 300 core-minutes at 2.0 to 2.7 s a cycle (the slower figure when eight runs share the machine), against the 150 planned and CI's 200 in all, so a 2-core machine would not finish within CI's 120 minutes, and ci_time stays in signoff/pending. Each loop bench's `minutes` allows for the slowdown when signoff runs the benches side by side (agree and self_test 100, loop_zero 60). The block benches take under a minute each, except int1_step (5 to 8 minutes a corner, and about 10 drawn), int1_dc (about 4 minutes a run, 7 runs) and comparator_decide (about 2 minutes a corner). The model bench takes about 2 minutes a corner, most of it the block runs of int_params (about 35 s) and ota_params (about 15 s) and two 66048-cycle Icarus runs; agree makes the same block runs after its transistor runs. logic_bench takes 1 s and logic_flow about 2 minutes on 2 cores.
+The markers through P1's rise add about 12% of time points. Most time points fall in the 100 ns after each CLK edge, where the phases move one after another. The block benches take under a minute each, except int1_step (about 4 minutes a corner drawn, with three transients), int1_dc (about 2.5 minutes a run, 7 runs) and comparator_decide (about 1 minute a corner). The model bench takes about 3 minutes a corner, most of it the block runs. logic_flow takes about 2 minutes on 2 cores.
 
 ## Usage
 

@@ -1,6 +1,6 @@
 # MUDSIG datasheet
 
-MUDSIG is a second-order switched-capacitor delta-sigma modulator on SKY130 for the readout channel of bridge and temperature sensors. From a 1.8 V supply it draws about 17 uA at tt and gives better than 80 dB SNDR in a 1 kHz band. It is clocked at 256 kHz (OSR 128) and has a 1-bit quantizer. The first integrator samples the input with correlated double sampling (CDS), which removes the first OTA's offset and 1/f noise. A resonator feedback (g ≈ 6e-4) places the noise-transfer zeros near ±700 Hz. For production test, a TEST pin makes the modulator convert +FS/4 and -FS/4 from its own references. A small digital block (test_logic) then counts the ones and shifts the counts out of one pin.
+MUDSIG is a second-order switched-capacitor delta-sigma modulator on SKY130 for the readout channel of bridge and temperature sensors. From a 1.8 V supply it draws about 17 uA at tt and gives better than 80 dB SNDR in a 1 kHz band (the model at every corner). It is clocked at 256 kHz (OSR 128) and has a 1-bit quantizer. The first integrator samples the input with correlated double sampling (CDS), which removes the first OTA's offset and 1/f noise. A resonator feedback (g ≈ 6e-4) places the noise-transfer zeros near ±700 Hz. For production test, a TEST pin makes the modulator convert +FS/4 and -FS/4 from its own references. A small digital block (test_logic) then counts the ones and shifts the counts out of one pin.
 
 Full scale (FS) is VREFP - VREFN, 0.6 V differential. An input u in FS means INP = 0.9 + 0.3u V and INN = 0.9 - 0.3u V. The bitstream mean, with DOUT high read as +1 and low as -1, follows u.
 
@@ -57,48 +57,52 @@ VREFP and VREFN must never rise above VDD + 0.3 V, because the n-wells of the VR
 
 ## Figures
 
-tt is 1.8 V and 27 C, ss_cold is ss, 1.62 V and -40 C with high resistors and capacitors, and ff_hot is ff, 1.98 V and 85 C with low resistors and capacitors. The layout core (the first OTA and the first integrator's switches and capacitors) is simulated from its extraction ("drawn"), the other blocks from their schematics with estimated wire loads. "model" means the real-number model with block parameters measured at the same corner on the drawn core. Rows of the specification are marked with their name.
+tt is 1.8 V and 27 C, ss_cold is ss, 1.62 V and -40 C with high resistors and capacitors, and ff_hot is ff, 1.98 V and 85 C with low resistors and capacitors. The layout core (the first OTA and the first integrator's switches and capacitors) is simulated from its extraction ("drawn"), the other blocks from their schematics with estimated wire loads. Every block runs on IB1, IB2 and VCM from the bias cell at the same corner and supply. "model" means the real-number model with block parameters measured at the same corner on the drawn core. Rows of the specification are marked with their name.
 
-Runs: "sim" is `signoff sim signoff/mudsig.toml BENCH --corner X` on the revision of this datasheet, and "CI" is the CI run of 4ad5f45 (.ci/run on a clean clone, 2026-12-23). "int1 run" is `signoff run signoff/integrator1_sc.toml` on the same first integrator (SIGNOFF PASS).
-
-| Figure | Min | Typical (tt) | Max | Limit | Run |
-|---|---|---|---|---|---|
-| SNDR in 1 kHz, -3 dBFS at 300.8 Hz (sndr) | 81.35 dB (ff_hot) | 82.81 dB | 83.66 dB (ss_cold) | at least 80 dB | model, sim model |
-| SNR | 82.62 dB (ff_hot) | 83.91 dB | 84.74 dB (ss_cold) | | model, sim model |
-| third harmonic | -90.48 dBc (ss_cold) | -89.67 dBc | -87.58 dBc (ff_hot) | | model, sim model |
-| in-band noise and distortion | 0.389 nV² (ss_cold) | 0.472 nV² | 0.661 nV² (ff_hot) | | model, sim model |
-| of which quantization and harmonics | 0.180 nV² (ss_cold) | 0.237 nV² | 0.237 nV² (tt) | | model, sim model, noise off |
-| of which kT/C, four sampling events | 0.090 nV² (ss_cold) | 0.131 nV² | 0.178 nV² (ff_hot) | | drawn, int_params inside sim model |
-| OTA1 thermal and residual 1/f after CDS | 0.090 nV² (ss_cold) | 0.133 nV² | 0.184 nV² (ff_hot) | at most 0.2 nV² (own row) | drawn, estimate from .noise, ota_params inside sim model |
-| OTA1 DC gain, fitted at the output's centre | 68.35 dB (ff_hot) | 69.51 dB | 69.51 dB (tt) | at least 60 dB (ota1_gain) | drawn, ota_params inside sim model |
-| OTA1 CMFB phase margin (ota1_cmfb_pm) | 90.4° (tt) | 90.4° | 91.5° (ss_cold) | at least 45° | drawn, ota1_ac, CI |
-| OTA1 closed-loop bandwidth times 1/β, integrating | 2.89 MHz (ff_hot) | 2.94 MHz | 3.01 MHz (ss_cold) | | drawn, ota_params inside sim model |
-| OTA1 slew rate, differential, 0.3 V step | 0.64 V/us (ss_cold) | 0.73 V/us | 0.85 V/us (ff_hot) | | drawn, ota_params inside sim model |
-| first integrator error at P2's end, full-scale step (int1_settling) | 0.00100% (ff_hot) | 0.00167% | 0.00600% (ss_cold) | at most 0.1% | drawn, int1 run |
-| a1 | 0.25003 (ss_cold) | 0.25018 | 0.25030 (ff_hot) | | drawn, int1 run |
-| g | 5.30e-4 (ff_hot) | 6.04e-4 | 6.35e-4 (ss_cold) | 5e-4 to 8e-4 (the architecture's range) | drawn, int1 run (int_params: 5.55e-4 to 6.31e-4) |
-| residual offset after CDS | -0.024% FS (ss_cold) | -0.032% FS | -0.041% FS (ff_hot) | | drawn, int_params inside sim model |
-| capacitors Cs1 and Ci1 a side | 1.73, 6.92 pF (ff_hot) | 2, 8 pF drawn | | | drawn, int_params (ff_hot) |
-| smallest switch-edge separation at P2's end | 12.39 ns (ff_hot) | 18.79 ns | 34.27 ns (ss_cold) | at least 8 ns (own row) | drawn, int1 run |
-
-The whole-loop figures below come from the CI run of this design ("CI": .ci/run on a clean clone of 4ad5f45, 2026-12-23), with every block on transistors and the core drawn.
+Every figure comes from the CI run of 00d961e (.ci/run on a clean clone, 2026-12-24), which ended SIGNOFF PASS for ota and SIGNOFF OPEN for integrator1_sc and mudsig, with int1_settling the one row missed.
 
 | Figure | Min | Typical (tt) | Max | Limit | Run |
 |---|---|---|---|---|---|
-| bitstream error at -1/2, 0 and +1/2 FS, 256 cycles after 32 (dc_minus_half, dc_zero, dc_plus_half) | 0.000 %FS | 0.000 %FS | 0.781 %FS (ss_cold, +1/2 FS) | at most 2 %FS | drawn, agree, CI |
-| supply current at 0 FS (supply_current) | 12.66 uA (ss_cold) | 17.20 uA | 24.41 uA (ff_hot) | at most 45 uA at tt | drawn, agree, CI |
-| model against transistors, 512 cycles after 32 (model_agreement) | 0.000 %FS | 0.000 %FS | 0.000 %FS | at most 1.5 %FS | drawn and model, agree, CI |
-| bitstream error at 0 FS, four mismatch seeds (dc_zero_mismatch) | | 0.000 %FS in each | | at most 2 %FS | drawn, loop_zero, CI |
-| TEST mode error at ±FS/4 (self_test) | | 0.000 %FS | | at most 2 %FS | drawn, self_test, CI |
-| offset and gain error of the first integrator (own row) | 0.048 %FS (ss_cold) | 0.099 %FS | 0.099 %FS (tt) | at most 0.5 %FS | drawn, int1_dc, CI |
-| OTA1 phase margin, integrating (ota1_pm) | 84.7° (ss_cold) | 86.0° | 86.0° (tt) | at least 60° | drawn, ota1_ac, CI |
-| OTA1 phase margin as follower (ota1_follower_pm) | 85.2° (ff_hot) | 86.7° | 93.1° (ss_cold) | at least 45° | drawn, ota1_ac, CI |
-| OTA2 phase margin, worse phase (ota2_pm) | 59.1° (ff_hot) | 60.7° | 64.8° (ss_cold) | at least 45° | drawn OTA, ota2_ac, CI |
-| bias start-up (bias_startup) | 8.77 us (ff_hot) | 9.83 us | 11.33 us (ss_cold) | at most 20 us | schematic, bias_start, CI |
-| comparator offset, worst of 30 mismatch seeds (own row) | | 17.73 mV | | at most 25 mV | schematic, comparator_offset, CI |
-| OTA1 lowest output with 60 dB, VDD 1.62 V (own row) | 0.491 V (ss_cold) | 0.528 V | 0.566 V (ff_hot) | at most 0.55 V, missed at ff_hot | drawn, ota_swing, CI |
+| SNDR in 1 kHz, -3 dBFS at 300.8 Hz (sndr) | 81.77 dB (ff_hot) | 83.18 dB | 83.34 dB (ss_cold) | at least 80 dB | model |
+| SNR | 83.14 dB (ff_hot) | 84.50 dB | 84.59 dB (ss_cold) | | model |
+| third harmonic | -89.56 dBc (ss_cold) | -89.21 dBc | -87.58 dBc (ff_hot) | | model |
+| in-band noise and distortion | 0.418 nV² (ss_cold) | 0.434 nV² | 0.601 nV² (ff_hot) | | model |
+| of which quantization and harmonics | 0.226 nV² (tt) | 0.226 nV² | 0.244 nV² (ss_cold) | | model, noise off |
+| of which kT/C, two sampling events a side | 0.045 nV² (ss_cold) | 0.066 nV² | 0.089 nV² (ff_hot) | | drawn capacitors, int_params inside model |
+| OTA1 thermal and residual 1/f after CDS | 0.089 nV² (ss_cold) | 0.132 nV² | 0.182 nV² (ff_hot) | at most 0.2 nV² (own row) | drawn, estimate from .noise, ota_params |
+| IB1 from the bias cell | 0.766 uA (ss_cold) | 1.024 uA | 1.347 uA (ff_hot) | | every block bench |
+| OTA1 DC gain (ota1_gain) | 70.28 dB (ff_hot) | 70.91 dB | 70.91 dB (tt) | at least 60 dB | drawn, ota1_ac |
+| OTA1 phase margin, integrating (ota1_pm) | 84.0° (ff_hot) | 84.9° | 84.9° (tt) | at least 60° | drawn, ota1_ac |
+| OTA1 phase margin as follower (ota1_follower_pm) | 83.2° (ff_hot) | 85.1° | 90.2° (ss_cold) | at least 45° | drawn, ota1_ac |
+| OTA1 CMFB phase margin, worse of P1 and P2 (ota1_cmfb_pm) | 89.9° (tt) | 89.9° | 91.0° (ss_cold) | at least 45° | drawn, ota1_ac |
+| OTA1 range a side with 60 dB, VDD 1.62 V | 0.543 to 1.275 V (ff_hot) | | | at most 0.55 V and at least 1.25 V (own rows) | drawn, ota_swing |
+| OTA1 closed-loop bandwidth times 1/β, integrating | 2.37 MHz (ss_cold) | 2.98 MHz | 3.76 MHz (ff_hot) | | drawn, ota_params |
+| OTA1 slew rate, differential | 0.49 V/us (ss_cold) | 0.75 V/us | 1.13 V/us (ff_hot) | | drawn, ota_params |
+| OTA2 phase margin, worse phase (ota2_pm) | 52.8° (ff_hot) | 56.3° | 61.3° (ss_cold) | at least 45° | drawn OTA, ota2_ac |
+| first integrator error, worse of x1 and OTA output (int1_settling) | 0.0011% (ff_hot) | 0.0048% | **2.22% (ss_cold)** | at most 0.1%, missed at ss_cold | drawn, int1_step |
+| a1 | 0.2501 (ss_cold) | 0.2502 | 0.2503 (ff_hot) | | drawn, int1_step |
+| g | 5.52e-4 (ff_hot) | 5.91e-4 | 6.26e-4 (ss_cold) | 5e-4 to 8e-4 (the architecture's range) | drawn, int1_step |
+| second integrator drift a cycle (OFFSET2) | -0.090 mV (ff_hot) | -0.013 mV | 0.080 mV (ss_cold) | | drawn, int_params inside model |
+| offset and gain error of the first integrator (dc_error, own row) | 0.037 %FS (ss_cold) | 0.101 %FS | 0.101 %FS (tt) | at most 0.5 %FS | drawn, int1_dc; 0.112 %FS over four mismatch seeds |
+| smallest switch-edge separation (own row) | 10.42 ns (ff_hot) | | 29.67 ns | at least 8 ns | schematic, clock_edges |
+| bias start-up (bias_startup) | 8.77 us | | 11.33 us (ss_cold) | at most 20 us | schematic, bias_start |
+| comparator offset, worst of 30 mismatch seeds (own row) | | 17.73 mV | | at most 25 mV | schematic, comparator_offset |
 
-The test logic passes its Icarus bench with no failure and no unknown output after reset, and the counts read 640 and 384 (one run 385) around the model. Through the kit's OpenROAD flow on sky130hd (307 cells on a 100 x 100 um die), the worst setup slack is 1866 ns at the slow corner (ss, 100 C, 1.60 V) and the worst hold slack 0.196 ns at the fast corner (ff, -40 C, 1.95 V), both with a 5% derate, and detailed routing ends with no violation (`signoff sim signoff/mudsig.toml logic_flow`).
+| Figure | Min | Typical (tt) | Max | Limit | Run |
+|---|---|---|---|---|---|
+| bitstream error at -1/2, 0 and +1/2 FS, 256 cycles after 32 (dc_minus_half, dc_zero, dc_plus_half) | 0.000 %FS | 0.000 %FS | 0.781 %FS (ss_cold, +1/2 FS) | at most 2 %FS | drawn, agree |
+| supply current at 0 FS (supply_current) | 12.67 uA (ss_cold) | 17.20 uA | 24.39 uA (ff_hot) | at most 45 uA at tt | drawn, agree |
+| mean current into VREFP and out of VREFN | 1.08 uA (ss_cold) | 1.13 to 1.18 uA | 1.25 uA (ff_hot) | | drawn, agree |
+| mean input current | | under 2 nA | | | drawn, agree |
+| model against transistors, same window (model_agreement) | 0.000 %FS | 0.000 %FS | 0.781 %FS (ss_cold) | at most 1.5 %FS | drawn and model, agree |
+| bitstream error at 0 FS, four mismatch seeds (dc_zero_mismatch) | | 0.000 %FS in each | | at most 2 %FS | drawn, loop_zero |
+| TEST mode error at ±FS/4 (self_test) | | 0.000 %FS | | at most 2 %FS | drawn, self_test |
+
+The model replays the transistor run's first 32 decisions and runs free from cycle 33. The two bitstreams then share 32 to 90 decisions from reset, and over the window they differ by at most one one.
+
+The current into the inputs has a mean near zero, but each cycle draws charge kicks from the input source, so a source with more than 1 kOhm a side must be buffered. The input common-mode range, clock tolerance, power-down, overload recovery and the VCM settling after the references rise have not been characterised.
+
+The test logic passes its Icarus bench with no failure and no unknown output after reset, and the counts read 640 and 384 (one run 385) around the model. Through the kit's OpenROAD flow on sky130hd (307 cells on a 100 x 100 um die), the worst setup slack is 1866 ns at the slow corner (ss, 100 C, 1.60 V) and the worst hold slack 0.196 ns at the fast corner (ff, -40 C, 1.95 V), both with a 5% derate, and detailed routing ends with no violation (logic_flow in the same CI run).
 
 ## Curves
 
@@ -116,7 +120,7 @@ SNDR against input amplitude at ff_hot, the corner with the least SNDR of the lo
 
 ![First integrator settling](int1_settling.png)
 
-x1 on Ci1 during P2 after a full-scale step (u = +FS after v = -1, 0.3 V differential), drawn core at tt, and its distance from the value held at P2's end (int1_step through `make doc/int1_settling.png`). OTA1 slews for most of the first microsecond and comes within 0.1% of the held value about 1.27 us after INT rises, in a P2 of 1.9 us. The lower curve falls to zero at the end by construction, so the row's figure (0.00200% in this run) comes from int1_step's reference runs with lengthened phases instead.
+x1 on Ci1 during P2 after a full-scale step (u = +FS after v = -1, 0.3 V differential), drawn core at tt, and its distance from the value held at P2's end (int1_step through `make doc/int1_settling.png`). OTA1 slews for most of the first microsecond and comes within 0.1% of the held value about 1.27 us after INT rises, in a P2 of 1.9 us. The lower curve falls to zero at the end by construction, so the row's figure (0.00200% in that run) comes from int1_step's reference runs with lengthened phases instead. The plot was drawn before the bench moved to the bias cell and the settled common mode, and has not been redrawn.
 
 ![First integrator layout](integrator1_sc_layout.png)
 
