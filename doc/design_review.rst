@@ -15,12 +15,12 @@ The plan was read by three independent reviews before design work, and again aft
      - equal reference weights in both integrators give 78.4 dB with ideal blocks
      - serious
      - separate reference capacitor in the second integrator, b2 = a1·a2
-     - the ideal run gives 79.49 dB with g = 0 (run); the model bench gives 82.81, 83.66 and 81.35 dB at tt, ss_cold and ff_hot on the drawn core (run with signoff sim)
+     - the ideal run gives 79.49 dB with g = 0 (run); the model bench gives 83.18, 83.34 and 81.77 dB at tt, ss_cold and ff_hot on the drawn core and the chip's bias (CI run of 00d961e)
    * - R2 x1 range
      - a1 = 1/2 drives x1 to ±0.40 V a side at -3 dBFS
      - serious
      - a1 = 1/4 (Ci1 = 4 pF), a2 = 1/2, b2 = 1/8
-     - the ideal run's state peaks, 0.62 FS and 0.78 FS (run); agree prints the peaks of x1 and x2, at ss_cold 0.38 V a side at P1's kick and 0.17 V, inside the OTA's 0.41 V below and 0.42 V above VCM there (run); ota1_range_low and ota1_range_high hold the OTA range at both supply ends of every corner, missed at ff_hot with 1.62 V (0.566 V, pending)
+     - the ideal run's state peaks, 0.62 FS and 0.78 FS (run); agree prints the peaks of x1 and x2, at ss_cold 0.38 V a side at P1's kick and 0.17 V, inside the OTA's 0.41 V below and 0.42 V above VCM there (run); ota1_range_low and ota1_range_high hold the OTA range at both supply ends of every corner, met since R19 (0.543 to 1.275 V at ff_hot with 1.62 V, CI run of 00d961e)
    * - R3 CI time
      - one 288-cycle loop run estimated at 13 minutes, CI at 350 to 430 core-minutes
      - serious
@@ -80,12 +80,12 @@ The plan was read by three independent reviews before design work, and again aft
      - 0.22 + 0.31 + 0.35 nV² in band leaves 80.1 dB
      - moderate
      - OTA1's thermal and residual 1/f noise under 0.2 nV², g between 5e-4 and 8e-4
-     - cds_noise, 20.2 to 20.7 dB of 1/f reduction at the three corners in the CI run, an estimate from .noise; the model bench prints its in-band budget, and OTA1's thermal and residual 1/f noise after CDS is 0.133, 0.090 and 0.184 nV² at tt, ss_cold and ff_hot with the 2 pF first integrator, held at 0.2 nV² by an own row (run with signoff sim); with 1 pF it was 0.246 and 0.347 nV² at tt and ff_hot, see R17
+     - cds_noise, 20.2 to 20.7 dB of 1/f reduction at the three corners in the CI run, an estimate from .noise; the model bench prints its in-band budget, and OTA1's thermal and residual 1/f noise after CDS is 0.132, 0.089 and 0.182 nV² at tt, ss_cold and ff_hot with the 2 pF first integrator on the chip's bias, held at 0.2 nV² by an own row (CI run of 00d961e); with 1 pF it was 0.246 and 0.347 nV² at tt and ff_hot, see R17
    * - R15 wrong decisions in a loop transient
      - a 20 ns step spans the StrongARM's regeneration and 8 to 10 of 38 decisions disagree with x2
      - serious
      - bench-only step markers around each P2 rise, timed from P2's measured delay
-     - every loop bench prints wrong_decisions, held at 0 by own rows (run); trapezoidal steps also flipped the latch in P2, so the decks integrate with gear; on the schematic at ss_cold one decision in 1632 was lost when the SR latch changed state within one 13 ns step with nothing driving it (traced in a rerun that saved the comparator's nodes); the drawn core's agree runs lost none at the three corners, but the flip is not mended
+     - every loop bench prints wrong_decisions, held at 0 by own rows (run); trapezoidal steps also flipped the latch in P2, so the decks integrate with gear; on the schematic at ss_cold one decision in 1632 was lost when the SR latch changed state within one 13 ns step with nothing driving it (traced in a rerun that saved the comparator's nodes); the drawn core's agree runs lost none at the three corners; the loop decks now cap the step through P1's rise, where the flip was seen, but the flip has not been reproduced, so the cure is not shown
    * - R16 bottom plates on summing nodes
      - Cs1, Cs2x and Cs2r put the MIM bottom plate on the OTA input side
      - moderate
