@@ -4,7 +4,7 @@ Layout
 OTA
 ---
 
-The OTA is drawn by layout/ota.tcl, which places the kit's Magic device generators and wires them with plain paint commands. ``make build/layout/ota.gds`` writes the GDS, and ``make doc/ota_layout.png`` draws the plot below. The cell measures 46.8 um by 67.5 um (3160 um²).
+The OTA is drawn by layout/ota.tcl, which places the kit's Magic device generators and wires them with plain paint commands. ``make build/layout/ota.gds`` writes the GDS, and ``make doc/ota_layout.png`` draws the plot below. The cell measures 56.0 um by 69.0 um (3863 um²) since the PMOS cascodes XMPC1 and XMPC2 and their replica XMPB1C went from W 3 L 1 to W 4.5 L 1.5 for the output range. Their wider finger pitch put source columns of one side under drains of the other, so two columns of the cascodes are strapped on metal 2 to their neighbours instead of dropping to the channel.
 
 .. image:: ota_layout.png
    :width: 300
@@ -101,6 +101,8 @@ labelled on its track (VDD and VSS on their rails) at the left edge.
 AIN has VCM beside it, while AIP has only the dummy ring of the arrays above it. At the track pitch
 of 1 um this gave AIN 8 fF more wiring than AIP, so the AIN track is set 0.4 um further from VCM.
 The two summing nodes now carry the same wiring capacitance to within 0.4 fF.
+
+FOLB's track first ran beside X2P along the whole channel and coupled 27.5 fF onto it against 1.3 fF onto X2N, which put a one-sided kick on the second integrator at both ends of P1 (6.8 mV a cycle at tt). VSS tracks now run on both sides of the X2P and X2N pair, joined to VSS's metal-2 drop at the left edge, and the X2P track runs on to X2N's end, so FOLB couples 0.14 and 0.005 fF and the two tracks carry 77.5 and 78.0 fF. No other control line couples to the two sides of a pair with more than 0.9 fF of difference. The channel is 2 um taller, and the cell measures 377.0 um by 188.2 um (70,928 um²).
 
 Capacitors and matching
 ~~~~~~~~~~~~~~~~~~~~~~~
