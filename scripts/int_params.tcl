@@ -331,6 +331,15 @@ proc int_params::steps {initial changes} {
     return "pwl($points)"
 }
 
+# The clock generator and the first integrator, as the loop joins them
+proc int_params::clock_and_first_integrator {} {
+    return [list \
+        "xclock vdd 0 clk rstn test tpol d p1 p1b p2 p2b in1 in1b ra1 ra1b ra0 ra0b rb1 rb1b rb0 rb0b" \
+        "+ int intb smp2 smp2b d2p d2pb d2n d2nb rst rstb clock_generator" \
+        "xint1 vdd 0 inp inn vrefp vrefn vcm ib1 x1p x1n x2p x2n" \
+        "+ p1 p1b p2 p2b in1 in1b ra1 ra1b ra0 ra0b rb1 rb1b rb0 rb0b int intb rst rstb integrator1"]
+}
+
 # The first integrator with the clock generator, the second integrator's switches and capacitors
 # as load, and bench sources for u, D and x2
 proc int_params::integrator_circuit {header netlist vdd} {
@@ -386,10 +395,7 @@ proc int_params::integrator_circuit {header netlist vdd} {
     lappend lines "vai2 ai2 0 0.9"
 
     lappend lines "" "* BLOCKS"
-    lappend lines "xclock vdd 0 clk rstn test tpol d p1 p1b p2 p2b in1 in1b ra1 ra1b ra0 ra0b rb1 rb1b rb0 rb0b"
-    lappend lines "+ int intb smp2 smp2b d2p d2pb d2n d2nb rst rstb clock_generator"
-    lappend lines "xint1 vdd 0 inp inn vrefp vrefn vcm ib1 x1p x1n x2p x2n"
-    lappend lines "+ p1 p1b p2 p2b in1 in1b ra1 ra1b ra0 ra0b rb1 rb1b rb0 rb0b int intb rst rstb integrator1"
+    lappend lines {*}[clock_and_first_integrator]
     lappend lines "xload x1p x1n vrefp vrefn vcm ai2 ai2 x2p x2n smp2 smp2b p2 p2b p1 p1b d2p d2pb d2n d2nb"
     lappend lines "+ rst rstb vdd 0 integrator2_sc"
     lappend lines "cwx1p x1p 0 20f" "cwx1n x1n 0 20f" "cwx2p x2p 0 10f" "cwx2n x2n 0 10f"
@@ -631,10 +637,7 @@ proc int_params::integrator2_circuit {header netlist vdd} {
     lappend lines "vin in_src 0 0.9" "rinp in_src inp 1k" "rinn in_src inn 1k"
 
     lappend lines "" "* BLOCKS"
-    lappend lines "xclock vdd 0 clk rstn test tpol d p1 p1b p2 p2b in1 in1b ra1 ra1b ra0 ra0b rb1 rb1b rb0 rb0b"
-    lappend lines "+ int intb smp2 smp2b d2p d2pb d2n d2nb rst rstb clock_generator"
-    lappend lines "xint1 vdd 0 inp inn vrefp vrefn vcm ib1 x1p x1n x2p x2n"
-    lappend lines "+ p1 p1b p2 p2b in1 in1b ra1 ra1b ra0 ra0b rb1 rb1b rb0 rb0b int intb rst rstb integrator1"
+    lappend lines {*}[clock_and_first_integrator]
     lappend lines "xint2 vdd 0 x1p x1n vrefp vrefn vcm ib2 x2p x2n"
     lappend lines "+ p1 p1b p2 p2b smp2 smp2b d2p d2pb d2n d2nb rst rstb integrator2"
     lappend lines "xcomp vdd 0 x2p x2n p2 rstn dc dcb dcout comparator" "cdcout dcout 0 20f"
