@@ -102,7 +102,7 @@ AIN has VCM beside it, while AIP has only the dummy ring of the arrays above it.
 of 1 um this gave AIN 8 fF more wiring than AIP, so the AIN track is set 0.4 um further from VCM.
 The two summing nodes now carry the same wiring capacitance to within 0.4 fF.
 
-FOLB's track first ran beside X2P along the whole channel and coupled 27.5 fF onto it against 1.3 fF onto X2N, which put a one-sided kick on the second integrator at both ends of P1 (6.8 mV a cycle at tt). VSS tracks now run on both sides of the X2P and X2N pair, joined to VSS's metal-2 drop at the left edge, and the X2P track runs on to X2N's end, so FOLB couples 0.14 and 0.005 fF and the two tracks carry 77.5 and 78.0 fF. No other control line couples to the two sides of a pair with more than 0.9 fF of difference. The channel is 2 um taller, and the cell measures 377.0 um by 188.2 um (70,928 um²).
+FOLB's track first ran beside X2P along the whole channel and coupled 27.5 fF onto it against 1.3 fF onto X2N, which put a one-sided kick on the second integrator at both ends of P1 (6.8 mV a cycle at tt). VSS tracks now run on both sides of the X2P and X2N pair, joined to VSS's metal-2 drop at the left edge, and the X2P track runs on to X2N's end, so FOLB couples 0.14 and 0.005 fF and the two tracks carry 77.5 and 78.0 fF (Magic's extraction from `make layout` on this revision). No other control line couples to the two sides of a pair with more than 0.9 fF of difference. The channel is 2 um taller, and the cell measures 377.0 um by 188.2 um (70,928 um²).
 
 Capacitors and matching
 ~~~~~~~~~~~~~~~~~~~~~~~

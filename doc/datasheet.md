@@ -36,7 +36,7 @@ Full scale (FS) is VREFP - VREFN, 0.6 V differential. An input u in FS means INP
 |---|---|---|
 | CLK frequency | 256 kHz | every figure below is at this rate |
 | CLK edges | 2 ns, through 50 Ohm | as the benches drive it |
-| DOUT change after CLK falls | 25 to 75 ns | P2's delay (24.7 ns at ff_hot, 72.7 ns at ss_cold) plus about 1 to 2 ns of decision |
+| DOUT change after CLK falls | 26 to 76 ns | P2's delay (25.9 ns at ff_hot, 74.2 ns at ss_cold, agree in the CI run of 00d961e) plus about 1 to 2 ns of decision |
 | DOUT stable | from about 80 ns after CLK falls to the next fall | read it at CLK's rise |
 | RSTN low at power-up | at least 6 cycles after VDD has settled | the benches hold 6 cycles, which cover the bias start-up at ss_cold |
 | RSTN release | while CLK is high | the test logic synchronises it |
