@@ -63,7 +63,7 @@ Without the resonator the loop has no margin against the 80 dB limit even before
 
 ## Run time
 
-The CI run of cfe1bf8 (.ci/run on a clean clone beside ../shared with an empty HOME, under `time`, nothing else running on the 8-core machine) took 33.3 minutes of wall time and 194.2 CPU-minutes (192.9 user, 1.3 system), exited 0 and gave the same figures as the run of 00d961e quoted above, which took 33.2 minutes and 188.7 CPU-minutes. In the run of 00d961e the spec check of signoff/mudsig.toml took 1431 s. The loop benches run 4320 loop cycles: agree's three inputs at 288 cycles, loop_zero's four mismatch seeds at 288 and self_test's 576. With 6624 loop cycles, a clean-clone CI run measured at the review of the landed design took 47.7 minutes and 254 CPU-minutes, so the shorter agreement window saved about a quarter. CI still exceeds 150 core-minutes, and on a 2-core machine the same work would take at least 95 minutes, so ci_time stays in signoff/pending.
+The CI run of d8a67d5 (.ci/run on a clean clone beside ../shared with an empty HOME, under `time`, nothing else running on the 8-core machine) took 32.9 minutes of wall time and 186.5 CPU-minutes (185.2 user, 1.2 system), exited 0 and gave the same verdicts and row figures as the run of 00d961e quoted above. The runs of 00d961e and cfe1bf8 took 33.2 and 33.3 minutes and 188.7 and 194.2 CPU-minutes. In the run of 00d961e the spec check of signoff/mudsig.toml took 1431 s. The loop benches run 4320 loop cycles: agree's three inputs at 288 cycles, loop_zero's four mismatch seeds at 288 and self_test's 576. With 6624 loop cycles, a clean-clone CI run measured at the review of the landed design took 47.7 minutes and 254 CPU-minutes, so the shorter agreement window saved about a quarter. CI still exceeds 150 core-minutes, and on a 2-core machine the same work would take at least 95 minutes, so ci_time stays in signoff/pending.
 
 Costs of one whole-loop run at tt, one core (scratch runs with the decks that scripts/loop.tcl writes, read from ngspice's `rusage`, earlier revisions):
 
