@@ -311,3 +311,21 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1040 1180 0 0 {name=CR2 model=cap_mim_m3_1 W=4
 C {devices/lab_pin.sym} 1040 1150 0 0 {name=l131 lab=rnb}
 C {devices/lab_pin.sym} 1040 1210 0 0 {name=l132 lab=rn}
 T {refresh, 50 fF} 1060 1110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1300 1180 0 0 {name=MCL1 W=2 L=0.6 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1320 1150 0 0 {name=l133 lab=VDD}
+C {devices/lab_pin.sym} 1320 1210 0 0 {name=l134 lab=fp}
+C {devices/lab_pin.sym} 1280 1180 0 0 {name=l135 lab=VDD}
+C {devices/lab_pin.sym} 1320 1180 0 1 {name=l136 lab=VSS}
+T {clamp, off at rest, feeds fp when M2 takes more than its source in slewing, so none of the tail is pushed into M1} 1320 1110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1560 1180 0 0 {name=MCL2 W=2 L=0.6 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1580 1150 0 0 {name=l137 lab=VDD}
+C {devices/lab_pin.sym} 1580 1210 0 0 {name=l138 lab=fn}
+C {devices/lab_pin.sym} 1540 1180 0 0 {name=l139 lab=VDD}
+C {devices/lab_pin.sym} 1580 1180 0 1 {name=l140 lab=VSS}
+T {clamp, as MCL1 for fn} 1580 1110 0 0 0.2 0.2 {}

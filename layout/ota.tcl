@@ -192,7 +192,7 @@ local VSS [colx XMNB3 1] [rowy XMNB3] $yr
 drop VSS [expr {[colx XMNB3 1] + 0.6}] $yr ch0 1
 
 # CASCODE AND SWITCH ROW
-channel ch1 {INP fn fp cmfb vbnc sp sn P1 P2 VSS}
+channel ch1 {VDD INP fn fp cmfb vbnc sp sn P1 P2 VSS}
 set hc [halfwidth 2 1]
 set hw [halfwidth 1 0.15]
 set yN2 [expr {$y0 + 0.3 + (3 + 0.55 + 0.33) / 2.0 + 0.345}]
@@ -229,6 +229,19 @@ foreach {name d g s} {
     sd $name 1 0 $d ch2
     sd $name 0 0 $s ch2
     set x [expr {$x - 2 * $hw}]
+}
+
+# Folded-node clamps at the row ends, gate tied to the VDD drain, set out
+# by 0.5 um to clear the CMFB gate drop below
+set hcl [halfwidth 1 0.6]
+foreach {name net side} {XMCL1 fp 1 XMCL2 fn -1} {
+    set x [expr {$xmid + $side * (2 * $hc + 8 * $hw + $hcl + 0.5)}]
+    mos $name nfet_01v8_lvt 2 0.6 1 1 $x $yN2
+    rect metal1 [colx $name 0] [expr {[gbot $name] - 0.115}] [gatex $name 0] [expr {[gbot $name] + 0.115}]
+    rect metal1 [expr {[colx $name 0] - 0.115}] [gbot $name] [expr {[colx $name 0] + 0.115}] [rowy $name]
+    sd $name 0 0 VDD ch1
+    sd $name 1 0 $net ch1
+    drop VSS [p $name x] [rbot $name] ch1
 }
 
 # Rings of the cascode and switch row to VSS
