@@ -4,7 +4,7 @@ Layout
 OTA
 ---
 
-The OTA is drawn by layout/ota.tcl, which places the kit's Magic device generators and wires them with plain paint commands. ``make build/layout/ota.gds`` writes the GDS, and ``make doc/ota_layout.png`` draws the plot below. The cell measures 56.0 um by 69.0 um (3863 um²) since the PMOS cascodes XMPC1 and XMPC2 and their replica XMPB1C went from W 3 L 1 to W 4.5 L 1.5 for the output range. Their wider finger pitch put source columns of one side under drains of the other, so two columns of the cascodes are strapped on metal 2 to their neighbours instead of dropping to the channel.
+The OTA is drawn by layout/ota.tcl, which places the kit's Magic device generators and wires them with plain paint commands. ``make build/layout/ota.gds`` writes the GDS, and ``make doc/ota_layout.png`` draws the plot below. The cell measures 56.0 um by 69.7 um (3899 um²). It grew when the PMOS cascodes XMPC1 and XMPC2 and their replica XMPB1C went from W 3 L 1 to W 4.5 L 1.5 for the output range, and again by one VDD track when the fold-node clamps were added. Their wider finger pitch put source columns of one side under drains of the other, so two columns of the cascodes are strapped on metal 2 to their neighbours instead of dropping to the channel.
 
 .. image:: ota_layout.png
    :width: 300
@@ -13,7 +13,7 @@ Devices sit in five rows, NMOS at the bottom and PMOS at the top, with the diffe
 
 - tail mirror: XMT, XMB0, XMNB1 and XMNB2 as sixteen fingers (L 4 um, W 1 um) in two rows of eight, with the diode XMB0 in the middle of the lower row, XMNB1 and XMNB2 at its ends, and dummies at the ends of the upper row
 - input row: the input pair in the centre, the CMFB sinks XMNS1 and XMNS2 on the left and the cascode bias diode XMNB3 on the right
-- NMOS cascodes XMNC1 and XMNC2 in the centre, with the eight NMOS CMFB switches split four to a side
+- NMOS cascodes XMNC1 and XMNC2 in the centre, with the eight NMOS CMFB switches split four to a side and the fold-node clamps XMCL1 (fp, right) and XMCL2 (fn, left) at the row ends, their gates tied to the VDD drain and their terminals dropping to the channel below, which carries a VDD track for them
 - PMOS cascodes XMPC1 and XMPC2 in the centre, the cascode bias branch (XMPB1C, XMPB2) on the right and the four PMOS switches on the left
 - PMOS sources XMP1 and XMP2 on one diffusion, with XMPB1 and XMPB3 sharing a source on the left; the four MIM capacitors lie over this row in the order XCR2, XCS2, XCS1, XCR1
 
@@ -25,7 +25,7 @@ Matching:
 - XMNS1 and XMNS2 form a cross-quad, A B over B A, each device taking two diagonal fingers
 - XMP1 and XMP2 are interdigitated, A B A B A B A B by drain column, seven fingers each (L 2 um, W 8 um)
 
-Checks, from ``signoff run signoff/ota.toml``:
+Checks, from ``signoff run signoff/ota.toml`` on the revision with the fold-node clamps:
 
 .. list-table::
    :header-rows: 1
@@ -37,7 +37,7 @@ Checks, from ``signoff run signoff/ota.toml``:
    * - lvs (Magic and netgen against build/netlist/ota.spice)
      - match
    * - pex (capacitance only)
-     - 542 fF of wiring capacitance
+     - 630.8 fF of wiring capacitance
    * - faults (tests/faults/ota_open_drain.patch)
      - caught by lvs
 
