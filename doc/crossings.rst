@@ -56,7 +56,7 @@ crossings/mudsig.toml includes signoff/mudsig.toml, so it has the same cells, be
 Results
 -------
 
-Every bench runs on the chip's own bias (IB1, IB2 and VCM from the bias cell at the corner and supply), with the first OTA's cascodes at W 4.5 L 1.5 and the 2 pF first integrator, both drawn and extracted, and the other blocks from their schematics with estimated wire loads (configuration crossings/mudsig.toml). The OTA range and g have no row at the crossings, so the script holds them to the architecture's targets. ota_swing runs at both supply ends, as its rows do, so the two ff, 85 C corners at high passives give the same range (the OTA contains no kit resistor). The runs were made on the revisions of 2026-12-24 before the first integrator's X2 tracks were shielded, except int1_step at the two high-passive ff corners, which ran after it, and the model's sndr ran with the block run's OFFSET2 at 1.1 to 9.1 mV before the shielding.
+Every bench runs on the chip's own bias (IB1, IB2 and VCM from the bias cell at the corner and supply), with the first OTA's cascodes at W 4.5 L 1.5 and the 2 pF first integrator, both drawn and extracted, and the other blocks from their schematics with estimated wire loads (configuration crossings/mudsig.toml). The OTA range and g have no row at the crossings, so the script holds them to the architecture's targets. ota_swing runs at both supply ends, as its rows do, so the two ff, 85 C corners at high passives give the same range (the OTA contains no kit resistor). int1_step, ota1_ac, ota2_ac and ota_swing were run again on the revision with the OTA's fold-node clamps (``make crossings BENCHES="int1_step ota1_ac ota2_ac ota_swing"``), and their rows give those runs. The other benches and the model's sndr ran on the earlier revisions of 2026-12-24, before the clamps and before the first integrator's X2 tracks were shielded, with the block run's OFFSET2 at 1.1 to 9.1 mV.
 
 .. list-table::
    :header-rows: 1
@@ -91,38 +91,38 @@ Every bench runs on the chip's own bias (IB1, IB2 and VCM from the bias cell at 
      - ota1_ac
    * - OTA1 phase margin, integrating (ota1_pm)
      - at least 60°
-     - 82.7°
-     - 83.4°
-     - 85.0°
-     - 85.4°
+     - 82.5°
+     - 83.2°
+     - 84.8°
+     - 85.2°
      - ota1_ac
    * - OTA1 phase margin as follower (ota1_follower_pm)
      - at least 45°
-     - 90.0°
-     - 83.9°
-     - 85.5°
-     - 84.9°
+     - 89.6°
+     - 83.5°
+     - 85.2°
+     - 84.7°
      - ota1_ac
    * - OTA1 CMFB phase margin, worse phase (ota1_cmfb_pm)
      - at least 45°
-     - 91.7°
+     - 91.6°
      - 90.3°
      - 89.8°
      - 89.5°
      - ota1_ac
    * - OTA2 phase margin, worse phase (ota2_pm)
      - at least 45°
-     - 59.1°
-     - 52.7°
-     - 56.3°
-     - 56.5°
+     - 58.4°
+     - 52.2°
+     - 55.7°
+     - 56.0°
      - ota2_ac
    * - OTA2 CMFB phase margin, worse phase (ota2_cmfb_pm)
      - at least 45°
-     - 70.2°
-     - 69.6°
-     - 64.4°
-     - 64.2°
+     - 70.3°
+     - 69.7°
+     - 64.5°
+     - 64.3°
      - ota2_ac
    * - OTA1 output range a side at 1.62 V (ota1_range_low, ota1_range_high)
      - 0.55 to 1.25 V
@@ -147,23 +147,23 @@ Every bench runs on the chip's own bias (IB1, IB2 and VCM from the bias cell at 
      - ota_swing
    * - first integrator error, worse of x1 and the OTA output (int1_settling)
      - at most 0.1%
-     - 0.0057%
-     - 0.0007%
-     - 0.0076%
-     - 0.0087%
+     - 0.0010%
+     - 0.0012%
+     - 0.0028%
+     - 0.0027%
      - int1_step
    * - a1
      - 
      - 0.2500
-     - 0.2503
      - 0.2502
-     - 0.2503
+     - 0.2502
+     - 0.2502
      - int1_step
    * - g
      - 5e-4 to 8e-4
-     - 5.68e-4
-     - 5.68e-4
-     - 6.29e-4
+     - 5.64e-4
+     - 5.64e-4
+     - 6.26e-4
      - 6.17e-4
      - int1_step
    * - smallest switch-edge separation (clock_edge_separation)
@@ -216,7 +216,7 @@ Every bench runs on the chip's own bias (IB1, IB2 and VCM from the bias cell at 
      - 82.20 dB
      - model
 
-Every row and target holds at every crossing. The least SNDR of the crossings, 82.20 dB at ff_hot_highrc, lies above ff_hot's 81.57 dB (model bench, same revision), so ff_hot is the worst corner for the sndr row, and no crossing needs a row of its own. The range at ff_hot_lowv is ff_hot's at 1.62 V, which ota1_range_low and ota1_range_high hold in CI. The first integrator misses int1_settling at the locked ss_cold, where the bias cell gives 0.766 uA, and not at ss_cold_lowrc, where the low resistors give 1.078 uA (doc/failures.rst).
+Every row and target holds at every crossing. The least SNDR of the crossings, 82.20 dB at ff_hot_highrc, lies above ff_hot's 81.57 dB (model bench, same revision), so ff_hot is the worst corner for the sndr row, and no crossing needs a row of its own. The range at ff_hot_lowv is ff_hot's at 1.62 V, which ota1_range_low and ota1_range_high hold in CI. Before the clamps, the first integrator missed int1_settling at the locked ss_cold (2.22% on the bias cell's 0.766 uA) while ss_cold_lowrc gave 0.0057%. With them the least margin at the crossings is 0.0028% at ff_hot_lowv_highrc (doc/failures.rst).
 
 Failures at the crossings
 -------------------------

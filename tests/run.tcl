@@ -3,6 +3,7 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root scripts bitstream.tcl]
 source [file join $root scripts spectrum.tcl]
+source [file join $root scripts cpu_sample.tcl]
 
 set passed 0
 set failed 0
@@ -149,6 +150,36 @@ check replay_first_bits {expr {[lrange [dict get [eval $::run] bits] 0 15] eq $:
 check replay_free_after {expr {[lsort -unique [lrange [dict get [eval $::run] bits] 16 end]] eq {0 1}}} 1
 check replay_garbled {model::run $::model_folder garbled +cycles=64 +replay=[file join $::root tests cases garbled_bits.txt]} error
 check replay_missing {model::run $::model_folder missing +cycles=64 +replay=/nonexistent/decisions.txt} error
+
+# CPU SAMPLE
+set cpu_root /work/ci/mudsig
+set cpu_used [dict create 11.5 [list $cpu_root/build/signoff/mudsig/spec/agree/tt 3000] \
+    12.9 [list $cpu_root/build/signoff/mudsig/spec/agree/tt/blocks 600] \
+    13.2 [list $cpu_root/build/signoff/mudsig/spec/agree/ss_cold 4500] \
+    14.4 [list $cpu_root/build/netlist 120]]
+check cpu_key_bench {expr {[cpu_sample::key $::cpu_root/build/signoff/ota/spec/ota1_ac/ff_hot $::cpu_root] eq {ota ota1_ac ff_hot}}} 1
+check cpu_key_other {expr {[cpu_sample::key $::cpu_root/build/netlist $::cpu_root] eq {build/netlist - -}}} 1
+check cpu_sum_subfolder {dict get [cpu_sample::sums $::cpu_used $::cpu_root] {mudsig agree tt}} 36.0
+check cpu_sum_other_corner {dict get [cpu_sample::sums $::cpu_used $::cpu_root] {mudsig agree ss_cold}} 45.0
+check cpu_total {scan [lindex [cpu_sample::table [cpu_sample::sums $::cpu_used $::cpu_root]] end] "| all | | | %f |"} 1.37 0.01
+set cpu_swapped [dict create 13.2 [dict get $cpu_used 13.2] 11.5 [dict get $cpu_used 11.5] 14.4 [dict get $cpu_used 14.4] 12.9 [dict get $cpu_used 12.9]]
+check cpu_order {expr {[cpu_sample::table [cpu_sample::sums $::cpu_swapped $::cpu_root]] eq [cpu_sample::table [cpu_sample::sums $::cpu_used $::cpu_root]]}} 1
+check cpu_missing_process {cpu_sample::stat 0} error
+check cpu_not_running {cpu_sample::main [list 0 $::root [file join $::root build tests cpu.md]]} error
+# A child that spends exactly 3 s of CPU in a folder of its own must be found with 2.5 to 3.3 s.
+set cpu_folder [file join $root build tests cpu_busy]
+file mkdir $cpu_folder
+set cpu_script [file join $cpu_folder busy.tcl]
+set channel [open $cpu_script w]
+puts $channel {source [lindex $argv 0]; while {[lindex [cpu_sample::stat [pid]] 0] < 300} {for {set i 0} {$i < 100000} {incr i} {}}}
+close $channel
+set cpu_child [exec sh -c "cd '$cpu_folder' && exec tclsh busy.tcl '[file join $root scripts cpu_sample.tcl]'" &]
+set cpu_table [file join $root build tests cpu_busy.md]
+exec tclsh [file join $root scripts cpu_sample.tcl] $cpu_child $cpu_folder $cpu_table
+set channel [open $cpu_table]
+set cpu_text [read $channel]
+close $channel
+check cpu_busy_child {expr {60 * [lindex [regexp -inline {\| all \| \| \| ([0-9.]+) \|} $::cpu_text] 1]}} 2.9 0.4
 
 puts "tests: $passed passed, $failed failed"
 exit [expr {$failed > 0}]
