@@ -120,7 +120,7 @@ SNDR against input amplitude at ff_hot, the corner with the least SNDR of the lo
 
 ![First integrator settling](int1_settling.png)
 
-x1 on Ci1 during P2 after a full-scale step (u = +FS after v = -1, 0.3 V differential), drawn core at tt on the bias cell, from the CMFB's settled operating point, and its distance from the value held at P2's end (int1_step through `make doc/int1_settling.png`). OTA1 slews for about 0.85 us and comes within 0.1% of the held value about 1.0 us after INT rises, in a P2 of 1.9 us. The lower curve falls to zero at the end by construction, so the row's figure (0.0017% in this run, the OTA output at VCM2's opening being the worse reading) comes from int1_step's reference runs with lengthened phases instead.
+x1 on Ci1 during P2 after a full-scale step (u = +FS after v = -1, 0.3 V differential), drawn core at tt on the bias cell, from the CMFB's settled operating point, and its distance from the value held at P2's end (int1_step through `make doc/int1_settling.png`). OTA1 slews for about 0.85 us and comes within 0.1% of the held value about 1.0 us after INT rises, in a P2 of 1.9 us. The lower curve falls to zero at the end by construction, so the row's figure (0.0014% in this run, x1 on Ci1 being the worse reading) comes from int1_step's reference runs with lengthened phases instead.
 
 ![First integrator layout](integrator1_sc_layout.png)
 
