@@ -100,7 +100,7 @@ The plan was read by three independent reviews before design work, and again aft
      - ota1_ac, ota2_ac, ota_swing, int1_step, int1_dc and the block runs of ota_params and int_params fed the OTAs from a fixed 1 uA (0.5 uA for OTA2), where the bias cell gives 0.766 uA at ss_cold and 1.320 uA at ff_hot with 1.62 V; on the chip's bias ota1_range_high failed at ff_hot with 1.62 V (1.235 V)
      - serious
      - every block bench and block run instantiates the bias cell from its own supply and references, IB1 and IB2 into the OTAs (or into a replica of the OTA's IBIAS input), VCM from the cell
-     - every OTA, integrator and model row rerun at the three corners (run with signoff sim, figures before and after in doc/failures.rst); int1_settling then fails at ss_cold (2.20% drawn), see R20
+     - every OTA, integrator and model row rerun at the three corners (run with signoff sim, figures before and after in doc/failures.rst); int1_settling then failed at ss_cold (2.22% drawn) until the OTA's fold-node clamps, see R20
    * - R19 output range set by the PMOS cascodes
      - at ff_hot and 1.62 V the high side's cascode had 0.18 V of Vds, and the range was 0.583 to 1.235 V on the chip's bias
      - serious
@@ -110,7 +110,7 @@ The plan was read by three independent reviews before design work, and again aft
      - from a plain operating point OTA1's output common mode was 1.002 V at the step against 0.910 V in the loop, and the bench read x1 on Ci1, not the OTA output that Cs2x samples
      - serious
      - the step and its reference runs start from the CMFB servo's operating point (common mode 0.909 V entering the step at tt); error_pct is the worse of x1 on Ci1 and the OTA output at VCM2's opening; int1_dc starts from the same point
-     - int1_step drawn at the three corners in both configurations: 0.0052% at tt and 0.0007% at ff_hot, but 2.20% at ss_cold on the chip's 0.766 uA, which four recorded attempts did not mend without breaking the range, gain or noise rows; int1_settling stands in the pending list (doc/failures.rst)
+     - int1_step drawn at the three corners in both configurations gave 2.22% at ss_cold on the chip's 0.766 uA, which four recorded attempts did not mend without breaking the range, gain or noise rows; the device currents then showed the starved fold node pushing a third of the tail into the other input device, and two clamps from VDD onto the fold nodes, off at rest, give 0.0017%, 0.0050% and 0.0012% at tt, ss_cold and ff_hot (signoff run of signoff/integrator1_sc.toml, SIGNOFF PASS) and at most 0.0028% at the crossings; int1_settling left the pending list (doc/failures.rst)
    * - R21 folding sources carry half of OTA1's thermal noise
      - the sources' gm equals the input pair's and the sinks add 0.22 of it
      - serious
@@ -140,7 +140,7 @@ The plan was read by three independent reviews before design work, and again aft
      - every crossing figure was taken on the ideal bias and the 1 pF integrator
      - serious
      - every block bench of the crossings and the model's sndr rerun on the chip's bias with the redrawn OTA and the 2 pF integrator
-     - make crossings (doc/crossings.rst): the model's SNDR is 82.20 to 83.37 dB at the crossings, above ff_hot's, so ff_hot is the worst corner and the datasheet names it; every row held at the four crossings, and int1_settling misses only at the locked ss_cold
+     - make crossings (doc/crossings.rst): the model's SNDR is 82.20 to 83.37 dB at the crossings, above ff_hot's, so ff_hot is the worst corner and the datasheet names it; every row held at the four crossings, and int1_step, ota1_ac, ota2_ac and ota_swing were run there again with the clamps
    * - R27 nothing shows which bias a run used
      - int1_step, int1_dc and int_params kept an ideal VCM, and no run printed its bias
      - moderate
@@ -156,3 +156,13 @@ The plan was read by three independent reviews before design work, and again aft
      - lesser
      - ota1_ac prints the CMFB margin in both phases and the row takes the worse; the loop decks cap the step through P1's rise; the datasheet gives the mean reference current from agree
      - ota1_ac at every corner and supply end; agree at tt (reference currents); the latch flip has not been reproduced, so its cure is not shown
+   * - R29 clamp supply track beside INP
+     - review of the fold-node clamps: the new VDD track ran beside INP across the cell, 3.63 fF from VDD to INP against 0.165 fF to INN, a supply path into one summing node (about -55 dB input-referred)
+     - minor
+     - the VDD track moved to the top of its channel beside VSS
+     - extraction gives no coupling from VDD to either input (signoff run signoff/ota.toml, SIGNOFF PASS); INP to fn stays 3.84 fF against 1.40 fF from INN to fp, an asymmetry of the channel order that predates the clamps (2.60 against 1.39 fF)
+   * - R30 clamps at the range ends and corners
+     - review of the fold-node clamps: whether a clamp conducts at rest, acts too late at ss_cold, or holds a fold node in a false state
+     - no fault
+     - none needed
+     - clamp leakage at rest at most 27.6 pA (ff_hot, 1.62 V) and 10.5 pA at ff_hot, 1.98 V; int1_step 0.0012% at ff_hot, 1.62 V and 0.0032% at ss_cold, 1.98 V; OTA2's holding margin 52.2° at ff_hot, 1.62 V; the same path for a DC sweep of VDD up and down at ff_hot (runs with signoff sim and own operating points); the whole loop is answered by the CI run

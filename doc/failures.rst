@@ -169,7 +169,10 @@ Second-integrator run without the first integrator
 First integrator unsettled at ss_cold on the chip's bias
   On the ideal 1 uA, int1_step gave 0.006% at ss_cold. With IB1 from the bias cell (0.766 uA) and the OTA output read at VCM2's opening, it gave 2.22% drawn and 0.28% on the schematic for the step that ends at x1's peak, against 0.1%. At P2's start the summing nodes jump about 0.74 V differential and throw the output the wrong way, to about -0.57 V, and OTA1 then slewed at about 0.47 V/us through the whole phase. We tried four changes on the schematic at ss_cold, and each broke another row. With IB1's mirror raised by half (1.14 uA at ss_cold), the error fell to 0.001%, but at ff_hot and 1.62 V IB1 reached 1.97 uA and the range shrank to 0.577 to 1.242 V. With the tail at 4 IB, the error fell to 0.0067%, but the sinks could not carry the larger folded current, so the output common mode sat 57 mV high, the gain fell to 62.9 dB and the range to 0.691 to 1.222 V, and the noise rose to 0.208 nV². With the tail at 3.5 IB, the error fell to 0.0058%, but ota_swing found no output level with 60 dB of gain at ff_hot and 1.62 V. With the tail at 4 IB and three sink units, the gain was 64.9 dB, the range 0.576 to 1.244 V and the noise 0.224 nV².
 
-  A flatter bias was looked at before a fifth change. Operating points of the bias cell put its spread at 1.37 from -40 to 85 C at tt and 1.29 from ss with high resistors to ff with low ones, and the kit's res_iso_pw, whose slope would cancel the temperature term, spreads ±27% over its corners against ±14% for res_high_po, so no resistor choice narrows the spread enough. The device currents of the drawn OTA through the failing P2 showed the cause. The fold node on the side that takes the tail falls to about 0.2 V, so that input device enters triode and carries only its source's 2.7 uA. The rest of the 3.7 uA tail, about 1.0 uA, flows through the other input device and is taken from the other cascode, so each output moved with only about 0.75 uA. Two clamps (MCL1 and MCL2, nfet_01v8_lvt W 2 L 0.6, drain and gate on VDD) now feed each fold node once it falls about a threshold below VDD. They are off by about 0.5 V at rest. The starved side's input device then takes the whole tail and the other side keeps its whole source current. Drawn, int1_step gives 0.0017%, 0.0047% and 0.0008% at tt, ss_cold and ff_hot (signoff run of signoff/integrator1_sc.toml). On the same corners OTA1's gain and its range at ff_hot and 1.62 V (0.543 to 1.275 V) stayed as they were, its phase margins fell by at most 0.3 degree and OTA2's by at most 0.7 degree (52.3 degrees at ff_hot), and the noise stayed at 0.182 nV² at ff_hot (signoff sim of ota1_ac, ota2_ac, ota_swing and ota_params at the three corners). The slew that ota_params measures for the model rose from 0.49 to 0.80 V/us at ss_cold for OTA1 and fell from 2.14 to 2.01 V/us for OTA2.
+  A flatter bias was looked at before a fifth change. Operating points of the bias cell put its spread at 1.37 from -40 to 85 C at tt and 1.29 from ss with high resistors to ff with low ones, and the kit's res_iso_pw, whose slope would cancel the temperature term, spreads ±27% over its corners against ±14% for res_high_po, so no resistor choice narrows the spread enough. The device currents of the drawn OTA through the failing P2 showed the cause. The fold node on the side that takes the tail falls to about 0.2 V, so that input device enters triode and carries only its source's 2.7 uA. The rest of the 3.7 uA tail, about 1.0 uA, flows through the other input device and is taken from the other cascode, so each output moved with only about 0.75 uA. Two clamps (MCL1 and MCL2, nfet_01v8_lvt W 2 L 0.6, drain and gate on VDD) now feed each fold node once it falls about a threshold below VDD. At rest a clamp leaks at most 28 pA (ff_hot, 1.62 V), and it needs 0.38 V (ff_hot, 1.62 V) to 0.58 V (ss_cold, 1.98 V) more gate drive to carry 1 uA. The starved side's input device then takes the whole tail and the other side keeps its whole source current. Drawn, int1_step gives 0.0017%, 0.0050% and 0.0012% at tt, ss_cold and ff_hot (signoff run of signoff/integrator1_sc.toml, SIGNOFF PASS, with the VDD track of the next note in its final place). On the same corners OTA1's gain and its range at ff_hot and 1.62 V (0.543 to 1.275 V) stayed as they were, its phase margins fell by at most 0.3 degree and OTA2's by at most 0.7 degree (52.3 degrees at ff_hot), and the noise stayed at 0.182 nV² at ff_hot (signoff sim of ota1_ac, ota2_ac, ota_swing and ota_params at the three corners). The slew that ota_params measures for the model rose from 0.49 to 0.80 V/us at ss_cold for OTA1 and fell from 2.14 to 2.01 V/us for OTA2. Without the clamps OTA2's collapsing fold node kicked the shared vbp line 3.3 mV low through the sources' gate-drain capacitance, which raised both sources' current by 7% during the step, so the new figure is the OTA's own slew.
+
+Clamp supply track beside INP
+  The first drawing of the clamps put a VDD track at the bottom of the channel under the NMOS cascode row, where it ran beside INP's track from the cell's left edge, so extraction gave 3.63 fF from VDD to INP against 0.165 fF to INN, a supply path into one summing node only. The VDD track now lies at the top of that channel next to VSS, and extraction gives no coupling from VDD to either input.
 
 Servo on a false point in int1_dc
   With the bias cell, int1_dc's servo at ff_hot settled with the CMFB node at -0.77 V and IBIAS at -0.63 V, where the CMFB's P2 switch conducts to IBIAS. A nodeset at 0.7 V now guides it, and the bench fails when IB1's node sits below 0.3 V or the output common mode is more than 50 mV from VCM.

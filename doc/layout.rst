@@ -13,7 +13,7 @@ Devices sit in five rows, NMOS at the bottom and PMOS at the top, with the diffe
 
 - tail mirror: XMT, XMB0, XMNB1 and XMNB2 as sixteen fingers (L 4 um, W 1 um) in two rows of eight, with the diode XMB0 in the middle of the lower row, XMNB1 and XMNB2 at its ends, and dummies at the ends of the upper row
 - input row: the input pair in the centre, the CMFB sinks XMNS1 and XMNS2 on the left and the cascode bias diode XMNB3 on the right
-- NMOS cascodes XMNC1 and XMNC2 in the centre, with the eight NMOS CMFB switches split four to a side and the fold-node clamps XMCL1 (fp, right) and XMCL2 (fn, left) at the row ends, their gates tied to the VDD drain and their terminals dropping to the channel below, which carries a VDD track for them
+- NMOS cascodes XMNC1 and XMNC2 in the centre, with the eight NMOS CMFB switches split four to a side and the fold-node clamps XMCL1 (fp, right) and XMCL2 (fn, left) at the row ends, their gates tied to the VDD drain and their terminals dropping to the channel below, which carries a VDD track for them beside VSS and away from the inputs
 - PMOS cascodes XMPC1 and XMPC2 in the centre, the cascode bias branch (XMPB1C, XMPB2) on the right and the four PMOS switches on the left
 - PMOS sources XMP1 and XMP2 on one diffusion, with XMPB1 and XMPB3 sharing a source on the left; the four MIM capacitors lie over this row in the order XCR2, XCS2, XCS1, XCR1
 

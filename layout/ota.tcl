@@ -192,7 +192,7 @@ local VSS [colx XMNB3 1] [rowy XMNB3] $yr
 drop VSS [expr {[colx XMNB3 1] + 0.6}] $yr ch0 1
 
 # CASCODE AND SWITCH ROW
-channel ch1 {VDD INP fn fp cmfb vbnc sp sn P1 P2 VSS}
+channel ch1 {INP fn fp cmfb vbnc sp sn P1 P2 VSS VDD}
 set hc [halfwidth 2 1]
 set hw [halfwidth 1 0.15]
 set yN2 [expr {$y0 + 0.3 + (3 + 0.55 + 0.33) / 2.0 + 0.345}]

@@ -16,7 +16,7 @@ The first integrator samples the input on Cs1 while its OTA runs as a follower (
 
 Every block is on transistors, and the whole loop converts on them inside CI at tt, ss_cold and ff_hot. The layout core is drawn: the first OTA (ota) and the first integrator's switches and capacitors (integrator1_sc) come from Magic Tcl scripts in layout/, pass DRC and LVS, and are simulated from their extracted netlists in every configuration, the whole loop included. The other blocks are simulated from their schematics with estimated wire loads. Every block bench and block run takes IB1, IB2 and VCM from the bias cell at its own corner and supply, and prints them. A real-number SystemVerilog model (model/mudsig_model.sv) takes its parameters from block runs at each corner and gives the SNDR row, and the agreement bench compares it with the transistor loop over the DC rows' own window. The production test logic (rtl/test_logic.sv) passes its Icarus bench and the kit's OpenROAD flow. doc/datasheet.md gives the pins, timing, operating conditions and figures.
 
-On the chip's own bias (0.766 uA at ss_cold) the first integrator misses int1_settling at ss_cold: OTA1 slews through the whole of P2 and its output is 2.22% short when VCM2 opens. Four attempts on the schematic mended the settling but each broke the range, gain or noise rows at ff_hot and 1.62 V (doc/failures.rst). The row stands in signoff/pending for both configurations that hold it, so integrator1_sc and mudsig end SIGNOFF OPEN, and ota ends SIGNOFF PASS.
+On the chip's own bias (0.766 uA at ss_cold) the first integrator first missed int1_settling at ss_cold by slewing through the whole of P2. The starved fold node of OTA1 pushed part of the tail into the other input device, so two clamps from VDD onto the fold nodes, off at rest, now carry that excess (doc/failures.rst). Every row of the specification is met at every corner, and CI's run time (ci_time) is the one open item in signoff/pending.
 
 The first integrator samples on 2 pF and integrates on 8 pF a side, twice the plan's capacitors, because with 1 pF the model gave 79.13 dB at ff_hot (doc/design_review.rst, R17).
 
