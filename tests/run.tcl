@@ -150,5 +150,43 @@ check replay_free_after {expr {[lsort -unique [lrange [dict get [eval $::run] bi
 check replay_garbled {model::run $::model_folder garbled +cycles=64 +replay=[file join $::root tests cases garbled_bits.txt]} error
 check replay_missing {model::run $::model_folder missing +cycles=64 +replay=/nonexistent/decisions.txt} error
 
+# BENCH TIMES
+# A run folder with known times: agree takes 900 s and 960 s, one of them ending in a subfolder.
+source [file join $root scripts bench_times.tcl]
+set times_folder [file join $root build tests bench_times]
+proc times_run {folder command start end {inner ""}} {
+    file mkdir $folder
+    foreach {name time} [list $command $start run.log $end] {
+        close [open [file join $folder $name] w]
+        file mtime [file join $folder $name] $time
+    }
+    if {$inner ne ""} {
+        file mkdir [file join $folder blocks]
+        close [open [file join $folder blocks last.log] w]
+        file mtime [file join $folder blocks last.log] $inner
+    }
+}
+file delete -force $times_folder
+times_run [file join $times_folder good spec agree tt] command.log.cmd 1000000 1000900
+times_run [file join $times_folder good spec agree ff_hot] command.log.cmd 1000000 1000060 1000960
+times_run [file join $times_folder good spec ota1_ac tt] run.log.cmd 1000000 1000005
+set good_rows [bench_times::runs [file join $times_folder good]]
+check times_rows {llength $::good_rows} 3
+check times_order {string equal [lindex $::good_rows 0 1] ff_hot} 1
+check times_inner {lindex $::good_rows 0 2} 960
+check times_deck {lindex $::good_rows 2 2} 5
+check times_sum {dict get [bench_times::totals $::good_rows] agree} 1860
+check times_table {regexp {\nall +sum +1865$} [bench_times::table $::good_rows]} 1
+times_run [file join $times_folder empty spec agree tt] command.log.cmd 1000000 1000900
+file mkdir [file join $times_folder empty spec agree ff_hot]
+check times_empty_corner {bench_times::runs [file join $times_folder empty]} error
+times_run [file join $times_folder no_start spec agree tt] command.log 1000000 1000900
+check times_no_command_file {bench_times::runs [file join $times_folder no_start]} error
+file mkdir [file join $times_folder no_corner spec agree]
+check times_no_corner {bench_times::runs [file join $times_folder no_corner]} error
+file mkdir [file join $times_folder no_bench spec]
+check times_no_bench {bench_times::runs [file join $times_folder no_bench]} error
+check times_missing {bench_times::runs [file join $times_folder missing]} error
+
 puts "tests: $passed passed, $failed failed"
 exit [expr {$failed > 0}]
