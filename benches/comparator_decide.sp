@@ -29,11 +29,32 @@ cdout dout 0 20f
 
 .ic v(xdut.b)=0 v(xdut.a)={vdd}
 
+* STEP MARKERS
+* Corners 0.2 ns apart from 1.4 ns before to 4 ns after each CK rise from cycle 0's (tck0), where a
+* long step can let the latch regenerate the wrong way. They end at twice the slowest CK to D (1.96 ns
+* at ss_cold). Each source drives only its resistor and gives four corners a period.
+.param tck0 = {1.953u + 1n}
+vmark1 mark1 0 pulse(0 1 {tck0 - 1.4n} 0.2n 0.2n 0.2n 3.906u)
+vmark2 mark2 0 pulse(0 1 {tck0 - 0.6n} 0.2n 0.2n 0.2n 3.906u)
+vmark3 mark3 0 pulse(0 1 {tck0 + 0.2n} 0.2n 0.2n 0.2n 3.906u)
+vmark4 mark4 0 pulse(0 1 {tck0 + 1n} 0.2n 0.2n 0.2n 3.906u)
+vmark5 mark5 0 pulse(0 1 {tck0 + 1.8n} 0.2n 0.2n 0.2n 3.906u)
+vmark6 mark6 0 pulse(0 1 {tck0 + 2.6n} 0.2n 0.2n 0.2n 3.906u)
+vmark7 mark7 0 pulse(0 1 {tck0 + 3.4n} 0.2n 0.2n 0.2n 3.906u)
+rmark1 mark1 0 1meg
+rmark2 mark2 0 1meg
+rmark3 mark3 0 1meg
+rmark4 mark4 0 1meg
+rmark5 mark5 0 1meg
+rmark6 mark6 0 1meg
+rmark7 mark7 0 1meg
+
 .control
 set num_threads=1
-* At ff, 85 C and 1.62 V the latch regenerates in 0.8 ns, and 0.2 ns steps decided every
-* 1 mV input wrongly. 0.1 ns steps decide them right at every corner run.
-tran 0.1n 42.966u
+* At ff, 85 C and 1.62 V the latch regenerates in 0.8 ns, and 0.2 ns steps throughout decided every
+* 1 mV input wrongly. The markers keep steps under 0.1 ns through each decision, and 5 ns is the
+* largest step elsewhere.
+tran 0.1n 42.966u 0 5n
 meas tran vsupply find v(vdd) at=1u
 let half = vsupply/2
 let split = abs(v(xdut.q) - v(xdut.qb))
@@ -62,6 +83,10 @@ repeat 10
   meas tran dsample find v(d) at=$&tlook
   meas tran dbefore find v(d) at=$&tprev
   meas tran insample find v(dm) at=$&tck
+  * D enters decision 1 from cycle 0's decision at -1 mV, taken as RSTN rises.
+  if (k eq 1) and (dbefore > half)
+    let errors = errors + 1
+  end
   if (dsample > half) ne (insample > 0)
     let errors = errors + 1
   end
