@@ -140,7 +140,7 @@ save v(vdd) v(clk) v(p2) v(int) v(vrefp) v(vrefn) v(x1p) v(x1n) v(vcm) v(xint1.x
 * P2'S DELAY AFTER CLK'S FALL
 * Each transient must start from the operating point above.
 reset
-tran 1n 6.5u 0 10n
+tran 1n 6.5u 0 100n
 let start_error = max(max(abs(v(vcm)[0] - ($vcm_op)), abs(v(xint1.xota.cmfb)[0] - ($cmfb_op))),
 + max(abs(v(x1p)[0] - ($x1p_op)), abs(v(x1n)[0] - ($x1n_op))))
 if start_error > 1m
@@ -160,7 +160,7 @@ alterparam tp2d = $p2_delay
 
 * MAIN RUN
 reset
-tran 1n 58.8u 0 10n
+tran 1n 58.8u 0 100n
 let tend = time[length(time) - 1]
 if tend < 58.8u * 0.999
   set ok = 0

@@ -173,7 +173,7 @@ if $ok = 1
 
   * P2'S DELAY AFTER CLK'S FALL
   reset
-  tran 1n 6.5u 0 10n
+  tran 1n 6.5u 0 100n
   let start_error = max(max(abs(v(vcm)[0] - ($vcm_op)), abs(v(xint1.xota.cmfb)[0] - ($cmfb_op))),
   + max(abs(v(x1p)[0] - ($x1p_op)), abs(v(x1n)[0] - ($x1n_op))))
   if start_error > 1m
@@ -203,7 +203,7 @@ if $ok = 1
     alterparam ext1 = $ext1s[$r]
     alterparam ext2 = $ext2s[$r]
     reset
-    tran 1n $tstops[$r] 0 10n
+    tran 1n $tstops[$r] 0 100n
     let tend = time[length(time) - 1]
     if tend < $tstops[$r] * 0.999
       set ok = 0
