@@ -52,7 +52,7 @@ rmark7 mark7 0 1meg
 .control
 set num_threads=1
 * At ff, 85 C and 1.62 V the latch regenerates in 0.8 ns, and 0.2 ns steps throughout decided every
-* 1 mV input wrongly. The markers keep steps under 0.1 ns through each decision, and 5 ns is the
+* 1 mV input wrongly. The markers hold steps to about 0.1 ns through each decision, and 5 ns is the
 * largest step elsewhere.
 tran 0.1n 42.966u 0 5n
 meas tran vsupply find v(vdd) at=1u
