@@ -6,6 +6,7 @@ MUDSIG clock generator edge order at its pins, with the integrators and comparat
 
 * SUPPLY, REFERENCES AND INPUT
 vdd vdd 0 {vdd}
+vddclock vdd vdd_clock 0
 vrefp refp_src 0 1.2
 vrefn refn_src 0 0.6
 rrefp refp_src vrefp 100
@@ -40,7 +41,7 @@ rd d_src d 100
 
 * MODULATOR WITHOUT ITS COMPARATOR OUTPUT
 xbias vdd 0 vrefp vrefn ib1 ib2 vcm bias
-xclock vdd 0 clk rstn test tpol d p1 p1b p2 p2b in1 in1b ra1 ra1b ra0 ra0b rb1 rb1b rb0 rb0b
+xclock vdd_clock 0 clk rstn test tpol d p1 p1b p2 p2b in1 in1b ra1 ra1b ra0 ra0b rb1 rb1b rb0 rb0b
 + int intb smp2 smp2b d2p d2pb d2n d2nb rst rstb clock_generator
 xint1 vdd 0 inp inn vrefp vrefn vcm ib1 x1p x1n x2p x2n
 + p1 p1b p2 p2b in1 in1b ra1 ra1b ra0 ra0b rb1 rb1b rb0 rb0b int intb rst rstb integrator1
@@ -74,7 +75,7 @@ let shift = t_first - 1.25 * tclk
 alterparam dshift = $&shift
 reset
 
-save v(vdd) v(p1) v(p1b) v(p2) v(p2b) v(int) v(intb) v(smp2) v(smp2b) v(in1) v(in1b)
+save i(vddclock) v(vdd) v(p1) v(p1b) v(p2) v(p2b) v(int) v(intb) v(smp2) v(smp2b) v(in1) v(in1b)
 + v(ra1) v(ra1b) v(ra0) v(ra0b) v(rb1) v(rb1b) v(rb0) v(rb0b) v(d2p) v(d2pb) v(d2n) v(d2nb)
 tran 1n 54.6875u 0 10n
 let half = v(vdd)[0] / 2
@@ -226,10 +227,20 @@ foreach node ra1 ra0 rb1 rb0 d2p d2n
 end
 let glitches = rises - 30
 
+* GENERATOR SUPPLY CURRENT, PERIODS 3 TO 12
+let idd_clock = 1
+let tstart = 3.25 * tclk
+meas tran idd_clock avg i(vddclock) from=$&tstart to=$&tstop
+if idd_clock > 0.5
+  echo "no supply current measured"
+  let bad = bad + 1
+end
+
 if bad > 0
   echo "edge measurement failed in $&bad places"
   quit 1
 end
+let idd_clock_ua = abs(idd_clock) * 1e6
 let min_sep_ns = worst * 1e9
 let gap_ns = worst_gap * 1e9
 echo "sep_int_ns = $&sep_int_ns"
@@ -243,5 +254,6 @@ echo "p2_delay_ns = $&p2_delay_ns"
 echo "gap_ns = $&gap_ns"
 echo "min_sep_ns = $&min_sep_ns"
 echo "glitches = $&glitches"
+echo "idd_clock_ua = $&idd_clock_ua"
 .endc
 .end
