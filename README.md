@@ -22,30 +22,30 @@ The first integrator samples on 2 pF and integrates on 8 pF a side, twice the pl
 
 ## Results
 
-tt is 1.8 V and 27 C, ss_cold is 1.62 V and -40 C, and ff_hot is 1.98 V and 85 C. "drawn" means that ota and integrator1_sc are simulated from their extracted netlists, "model" the real-number model with the drawn core's block parameters at the same corner. Every figure below comes from the CI run of this design (.ci/run on a clean clone of 00d961e with an empty HOME, 2026-12-24), except where the run column says otherwise.
+tt is 1.8 V and 27 C, ss_cold is 1.62 V and -40 C, and ff_hot is 1.98 V and 85 C. "drawn" means that ota and integrator1_sc are simulated from their extracted netlists, "model" the real-number model with the drawn core's block parameters at the same corner. Every figure below comes from the CI run of this design (.ci/run on a clean clone of 3bf9535 with an empty HOME, 2026-12-24), which ended SIGNOFF PASS for ota, integrator1_sc and mudsig, except where the run column says otherwise.
 
 | Figure | tt | ss_cold | ff_hot | Limit | Run |
 |---|---|---|---|---|---|
-| SNDR in 1 kHz, -3 dBFS at 300.8 Hz (sndr) | 83.18 dB | 83.34 dB | 81.77 dB | at least 80 dB | model |
-| in-band quantization and harmonics, kT/C, OTA1 | 0.226, 0.066, 0.132 nV² | 0.244, 0.045, 0.089 nV² | 0.239, 0.089, 0.182 nV² | OTA1 at most 0.2 nV² (own row) | model, OTA1 an estimate from .noise |
+| SNDR in 1 kHz, -3 dBFS at 300.8 Hz (sndr) | 83.63 dB | 84.25 dB | 81.72 dB | at least 80 dB | model |
+| in-band quantization and harmonics, kT/C, OTA1 | 0.216, 0.066, 0.132 nV² | 0.179, 0.045, 0.089 nV² | 0.237, 0.089, 0.182 nV² | OTA1 at most 0.2 nV² (own row) | model, OTA1 an estimate from .noise |
 | IB1 from the bias cell | 1.024 uA | 0.766 uA | 1.347 uA | | every block bench |
-| OTA1 gain, phase margin, follower margin, CMFB margin (worse phase) | 70.9 dB, 84.9°, 85.1°, 89.9° | 70.7 dB, 84.3°, 90.2°, 91.0° | 70.3 dB, 84.0°, 83.2°, 90.0° | 60 dB, 60°, 45°, 45° | ota1_ac, drawn |
+| OTA1 gain, phase margin, follower margin, CMFB margin (worse phase) | 70.9 dB, 84.7°, 84.8°, 89.9° | 70.7 dB, 84.2°, 90.0°, 91.0° | 70.3 dB, 83.8°, 82.9°, 90.0° | 60 dB, 60°, 45°, 45° | ota1_ac, drawn |
 | OTA1 range a side at 1.62 V, 60 dB of gain | | | 0.543 to 1.275 V | at most 0.55 V, at least 1.25 V | ota_swing, drawn (least margin) |
-| OTA2 phase margin, CMFB margin | 56.3°, 67.0° | 61.3°, 65.2° | 52.8°, 69.5° | 45°, 45° | ota2_ac, drawn OTA |
-| first integrator error, worse of x1 and OTA output (int1_settling) | 0.0048% | **2.22%** | 0.0011% | at most 0.1%, missed at ss_cold (pending) | int1_step, drawn |
-| a1 and g | 0.2502, 5.91e-4 | 0.2501, 6.26e-4 | 0.2503, 5.52e-4 | g 5e-4 to 8e-4 | int1_step, drawn |
-| offset and gain error, first integrator (dc_error) | 0.101 %FS | 0.037 %FS | 0.101 %FS | at most 0.5 %FS | int1_dc, drawn; 0.112 %FS at worst over four mismatch seeds |
-| bitstream error at -1/2, 0, +1/2 FS, 256 cycles after 32 | 0, 0, 0 %FS | 0, 0, 0.781 %FS | 0, 0, 0 %FS | at most 2 %FS | agree, drawn |
-| model against transistors, same window (model_agreement) | 0 %FS | 0.781 %FS | 0 %FS | at most 1.5 %FS | agree, drawn and model |
-| decisions shared after reset at -1/2, 0, +1/2 FS | 44, 74, 32 | 32, 90, 60 | 44, 66, 43 | | agree (the first 32 are replayed) |
-| supply current at 0 FS (supply_current) | 17.20 uA | 12.67 uA | 24.39 uA | at most 45 uA at tt | agree, drawn |
+| OTA2 phase margin, CMFB margin | 55.6°, 66.9° | 60.6°, 65.2° | 52.3°, 69.4° | 45°, 45° | ota2_ac, drawn OTA |
+| first integrator error, worse of x1 and OTA output (int1_settling) | 0.0017% | 0.0050% | 0.0012% | at most 0.1% | int1_step, drawn |
+| a1 and g | 0.2502, 5.91e-4 | 0.2500, 6.26e-4 | 0.2503, 5.52e-4 | g 5e-4 to 8e-4 | int1_step, drawn |
+| offset and gain error, first integrator (dc_error) | 0.089 %FS | 0.030 %FS | 0.087 %FS | at most 0.5 %FS | int1_dc, drawn; 0.117 %FS at worst over four mismatch seeds |
+| bitstream error at -1/2, 0, +1/2 FS, 256 cycles after 32 | 0, 0, 0 %FS | 0.781, 0, 0 %FS | 0, 0, 0 %FS | at most 2 %FS | agree, drawn |
+| model against transistors, same window (model_agreement) | 0.781 %FS | 0.781 %FS | 0 %FS | at most 1.5 %FS | agree, drawn and model |
+| decisions shared after reset at -1/2, 0, +1/2 FS | 52, 90, 32 | 84, 118, 68 | 44, 98, 60 | | agree (the first 32 are replayed) |
+| supply current at 0 FS (supply_current) | 17.37 uA | 12.87 uA | 24.53 uA | at most 45 uA at tt | agree, drawn |
 | mean VREFP current at 0 FS | 1.17 uA | 1.13 uA | 1.25 uA | | agree, drawn |
 | wrong decisions in 864 | 0 | 0 | 0 | 0 (own row) | agree, drawn |
 | bitstream error at 0 FS, mismatch seeds 1 to 4 | 0 %FS in each | | | at most 2 %FS | loop_zero, drawn |
 | TEST mode error, worse of ±1/4 FS (self_test) | 0 %FS | | | at most 2 %FS | self_test, drawn |
-| in-band 1/f reduction by CDS (stretch) | | 20.06 dB (least) | | at least 10 dB | cds_noise, estimate from .noise |
+| in-band 1/f reduction by CDS (stretch) | 20.53 dB | 20.06 dB | 21.05 dB | at least 10 dB | cds_noise, estimate from .noise |
 
-The model's SNDR at the four crossing corners is 82.20 to 83.37 dB (doc/crossings.rst), so ff_hot is the corner where SNDR is least. The test logic fails no check, leaves no output unknown after reset, and closes with 1866 ns of setup slack and 0.196 ns of hold slack with no route violation (logic_bench and logic_flow in the same CI run).
+The model's SNDR at the four crossing corners is 82.20 to 83.37 dB (doc/crossings.rst, runs made before the fold-node clamps), so ff_hot is the corner where SNDR is least. The test logic fails no check, leaves no output unknown after reset, and closes with 1866 ns of setup slack and 0.196 ns of hold slack with no route violation (logic_bench and logic_flow in the same CI run).
 
 ## Ideal loop
 
@@ -63,7 +63,7 @@ Without the resonator the loop has no margin against the 80 dB limit even before
 
 ## Run time
 
-The CI run of d8a67d5 (.ci/run on a clean clone beside ../shared with an empty HOME, under `time`, nothing else running on the 8-core machine) took 32.9 minutes of wall time and 186.5 CPU-minutes (185.2 user, 1.2 system), exited 0 and gave the same verdicts and row figures as the run of 00d961e quoted above. The runs of 00d961e and cfe1bf8 took 33.2 and 33.3 minutes and 188.7 and 194.2 CPU-minutes. In the run of 00d961e the spec check of signoff/mudsig.toml took 1431 s. The loop benches run 4320 loop cycles: agree's three inputs at 288 cycles, loop_zero's four mismatch seeds at 288 and self_test's 576. With 6624 loop cycles, a clean-clone CI run measured at the review of the landed design took 47.7 minutes and 254 CPU-minutes, so the shorter agreement window saved about a quarter. CI still exceeds 150 core-minutes, and on a 2-core machine the same work would take at least 95 minutes, so ci_time stays in signoff/pending.
+The CI run of 3bf9535, which added the fold-node clamps (.ci/run on a clean clone beside ../shared with an empty HOME, under `/usr/bin/time`), exited 0 after 42.6 minutes of wall time and 224.0 CPU-minutes (222.6 user, 1.5 system). Three other workers' simulations ran beside it (load average up to 16 on 8 cores), so these figures are not a quiet machine's. The CI run of d8a67d5 (the same command, nothing else running on the 8-core machine) took 32.9 minutes of wall time and 186.5 CPU-minutes (185.2 user, 1.2 system), exited 0 and gave the same verdicts and row figures as the run of 00d961e quoted above. The runs of 00d961e and cfe1bf8 took 33.2 and 33.3 minutes and 188.7 and 194.2 CPU-minutes. In the run of 00d961e the spec check of signoff/mudsig.toml took 1431 s. The loop benches run 4320 loop cycles: agree's three inputs at 288 cycles, loop_zero's four mismatch seeds at 288 and self_test's 576. With 6624 loop cycles, a clean-clone CI run measured at the review of the landed design took 47.7 minutes and 254 CPU-minutes, so the shorter agreement window saved about a quarter. CI still exceeds 150 core-minutes, and on a 2-core machine the same work would take at least 95 minutes, so ci_time stays in signoff/pending.
 
 Costs of one whole-loop run at tt, one core (scratch runs with the decks that scripts/loop.tcl writes, read from ngspice's `rusage`, earlier revisions):
 
