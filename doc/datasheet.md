@@ -112,7 +112,7 @@ The spectrum of the bitstream at ff_hot, the corner with the least SNDR (model, 
 
 ![SNDR against amplitude](sndr_amplitude.png)
 
-SNDR against input amplitude at ff_hot, the corner with the least SNDR of the locked corners and the crossings (model, `make sweeps` on the bias cell, with two kT/C events a side and the states clipped at the OTAs' measured range, before the second integrator's offset term was added). The peak is 82.21 dB at -3 dBFS, -2 dBFS gives 81.22 dB, and the modulator overloads above it (75.17 dB at -1 dBFS, 49.50 dB at 0 dBFS). Over eight tone phases (0 to 7π/4) at -3 dBFS the SNDR lies between 81.79 and 82.99 dB.
+SNDR against input amplitude at ff_hot, the corner with the least SNDR of the locked corners and the crossings (model, `make sweeps` on the bias cell, with two kT/C events a side and the states clipped at the OTAs' measured range, before the second integrator's offset term and the OTA's fold-node clamps were added). The peak is 82.21 dB at -3 dBFS, -2 dBFS gives 81.22 dB, and the modulator overloads above it (75.17 dB at -1 dBFS, 49.50 dB at 0 dBFS). Over eight tone phases (0 to 7π/4) at -3 dBFS the SNDR lies between 81.79 and 82.99 dB.
 
 | Amplitude (dBFS) | -80 | -60 | -40 | -20 | -12 | -6 | -4 | -3 | -2 | -1 | 0 |
 |---|---|---|---|---|---|---|---|---|---|---|---|
