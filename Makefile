@@ -50,7 +50,7 @@ clean:
 	rm -rf build
 
 # MAIN JOB
-loop: netlist
+loop: netlist layout
 	tclsh scripts/convert.tcl
 
 # TESTS AND SIGN-OFF

@@ -6,6 +6,7 @@ namespace eval loop {
     variable x2_threshold 5e-3    ;# decisions this close to the comparator offset are not judged
     variable max_offset 25e-3     ;# a larger comparator offset counts as wrong decisions
     variable root [file dirname [file dirname [file normalize [info script]]]]
+    variable saved "v(dout) v(clk) v(xdut.p2) v(xdut.p1) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) i(vdd) i(vrefp) i(vrefn) i(vinp)"
 }
 
 proc loop::setting {name} {
@@ -22,14 +23,29 @@ proc loop::from_environment {} {
     variable vdd [setting SIGNOFF_VDD]
 }
 
-# Outside signoff: the built netlists and the kit's continuous models at tt, as signoff uses them
-proc loop::typical {folder} {
+# Outside signoff: the built netlists and the kit's continuous models at tt, as signoff uses them.
+# Cells in drawn come from their extraction with the fingers merged, as the loop benches simulate them.
+proc loop::typical {folder {drawn {}}} {
     variable root
     variable header
     variable netlist [file join $folder cells.spice]
     variable vdd 1.8
+    set paths [lsort [glob -nocomplain [file join $root build netlist *.spice]]]
+    if {![llength $paths]} { error "no netlists in [file join $root build netlist]: run make netlist" }
+    set cells {}
+    foreach path $paths { lappend cells [file rootname [file tail $path]] }
+    foreach cell $drawn {
+        if {$cell ni $cells} { error "drawn cell $cell has no netlist in [file join $root build netlist]" }
+    }
     set channel [open $netlist w]
-    foreach path [lsort [glob [file join $root build netlist *.spice]]] {
+    foreach path $paths cell $cells {
+        if {$cell in $drawn} {
+            set path [file join $root build extracted merged $cell.spice]
+            if {![file exists $path]} {
+                close $channel
+                error "$path is missing: run make layout"
+            }
+        }
         set source [open $path r]
         puts $channel [read $source]
         close $source
@@ -108,9 +124,8 @@ proc loop::marker_window {timing} {
 # options: input (FS), cycles, test (0 or 1), tpol (list of cycle and level pairs, from cycle 0),
 # timing (P2's and P1's delays in seconds, or empty for no markers), idd_window (two decision indices, or empty),
 # held (optional, 1 keeps RSTN low and makes cycles a count of periods)
-proc loop::deck {path title options} {
+proc loop::circuit {title options} {
     variable period
-    variable max_step
     variable reset_cycles
     variable ramp
     variable root
@@ -198,28 +213,48 @@ proc loop::deck {path title options} {
         lappend lines "vprobe probe 0 pwl(0 0 $points)" "rprobe probe 0 1meg"
     }
 
-    if {$held} {
-        set stop [expr {($cycles + 0.125) * $period}]
-    } else {
-        set stop [expr {[sample_time [expr {$cycles - 1}]] + $period / 8}]
+    return $lines
+}
+
+proc loop::stop_time {options} {
+    variable period
+    set cycles [dict get $options cycles]
+    if {[dict exists $options held] && [dict get $options held]} {
+        return [expr {($cycles + 0.125) * $period}]
     }
+    return [expr {[sample_time [expr {$cycles - 1}]] + $period / 8}]
+}
+
+# Averages over whole cycles from CLK's fall, a breakpoint, since avg stops at the first point past its end
+proc loop::averages {window} {
+    variable period
+    lassign $window first last
+    set fall [expr {$period / 4}]
+    set from [format %.9g [expr {[cycle_start $first] + $fall}]]
+    set to [format %.9g [expr {[cycle_start [expr {$last + 1}]] + $fall}]]
+    set result {}
+    foreach {name source} {idd_average vdd vrefp_average vrefp vrefn_average vrefn vinp_average vinp} {
+        lappend result $name "i($source)" $from $to
+    }
+    return $result
+}
+
+proc loop::deck {path title options} {
+    variable period
+    variable max_step
+    variable saved
+    set lines [circuit $title $options]
+    set stop [stop_time $options]
     lappend lines "" ".control"
     lappend lines "set num_threads=1"
-    lappend lines "save v(dout) v(clk) v(xdut.p2) v(xdut.p1) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) i(vdd) i(vrefp) i(vrefn) i(vinp)"
+    lappend lines "save $saved"
     # tstep is the period, so linearize gives one sample a clock.
     lappend lines [format "tran %.9g %.9g 0 %.9g" $period $stop $max_step]
     set window [dict get $options idd_window]
     if {$window ne ""} {
-        lassign $window first last
-        # whole cycles from CLK's fall, a breakpoint, since avg stops at the first point past its end
-        set fall [expr {$period / 4}]
-        lappend lines [format "meas tran idd_average avg i(vdd) from=%.9g to=%.9g" \
-                           [expr {[cycle_start $first] + $fall}] [expr {[cycle_start [expr {$last + 1}]] + $fall}]]
-        lappend lines {echo "idd_average = $&idd_average"}
-        foreach source {vrefp vrefn vinp} {
-            lappend lines [format "meas tran %s_average avg i(%s) from=%.9g to=%.9g" $source $source \
-                               [expr {[cycle_start $first] + $fall}] [expr {[cycle_start [expr {$last + 1}]] + $fall}]]
-            lappend lines "echo \"${source}_average = \$&${source}_average\""
+        foreach {name vector from to} [averages $window] {
+            lappend lines "meas tran $name avg $vector from=$from to=$to"
+            lappend lines "echo \"$name = \$&$name\""
         }
     }
     lappend lines "set wr_singlescale" "set wr_vecnames"
@@ -262,6 +297,314 @@ proc loop::run {folder decks} {
     if {[llength $failures]} {
         error "ngspice failed: [join $failures {; }]"
     }
+}
+
+# STREAMED RUN
+# The circuit and transient of loop::deck with .tran and .save in the netlist. ngspice in batch
+# mode then writes the raw file as it goes, which a control section's tran would hold until the end.
+proc loop::stream_deck {path title options} {
+    variable period
+    variable max_step
+    variable saved
+    set lines [circuit $title $options]
+    lappend lines "" ".control" "set num_threads=1" ".endc"
+    lappend lines ".save $saved"
+    lappend lines [format ".tran %.9g %.9g 0 %.9g" $period [stop_time $options] $max_step]
+    lappend lines ".end"
+    set channel [open $path w]
+    puts $channel [join $lines \n]
+    close $channel
+}
+
+# Header of an ngspice binary raw file: names, points (0 while the run goes on) and data offset
+proc loop::raw_header {path} {
+    set channel [open $path rb]
+    set text [read $channel 65536]
+    close $channel
+    set end [string first "Binary:\n" $text]
+    if {$end < 0} { error "$path: no Binary: line" }
+    set fields {}
+    set names {}
+    set listing 0
+    foreach line [split [string range $text 0 [expr {$end - 2}]] \n] {
+        if {$listing} {
+            if {[llength $line] != 3 || [lindex $line 0] ne [llength $names]} {
+                error "$path: garbled variable line: $line"
+            }
+            lappend names [lindex $line 1]
+        } elseif {$line eq "Variables:"} {
+            set listing 1
+        } elseif {[regexp {^([A-Za-z. ]+):\s*(.*?)\s*$} $line -> key value]} {
+            dict set fields $key $value
+        } elseif {[string trim $line] ne ""} {
+            error "$path: garbled header line: $line"
+        }
+    }
+    foreach key {Plotname Flags {No. Variables} {No. Points}} {
+        if {![dict exists $fields $key]} { error "$path: no $key line" }
+    }
+    if {[dict get $fields Flags] ne "real"} { error "$path: flags [dict get $fields Flags], not real" }
+    set width [dict get $fields {No. Variables}]
+    set points [dict get $fields {No. Points}]
+    if {![string is digit -strict $width] || ![string is digit -strict $points]} {
+        error "$path: garbled counts: $width variables, $points points"
+    }
+    if {$width != [llength $names] || [lindex $names 0] ne "time"} {
+        error "$path: $width variables announced, names $names"
+    }
+    return [dict create names $names points $points offset [expr {$end + 8}]]
+}
+
+# Time of the last whole point in a raw file that ngspice is still writing, or empty
+proc loop::raw_time {path} {
+    if {[catch {raw_header $path} header]} { return "" }
+    set width [llength [dict get $header names]]
+    set whole [expr {([file size $path] - [dict get $header offset]) / (8 * $width)}]
+    if {$whole < 1} { return "" }
+    set channel [open $path rb]
+    seek $channel [expr {[dict get $header offset] + ($whole - 1) * 8 * $width}]
+    set bytes [read $channel 8]
+    close $channel
+    if {[binary scan $bytes d time] != 1} { return "" }
+    return $time
+}
+
+# A whole raw file: names, points and the values point by point, time first
+proc loop::read_raw {path} {
+    set header [raw_header $path]
+    set names [dict get $header names]
+    set points [dict get $header points]
+    set width [llength $names]
+    set channel [open $path rb]
+    seek $channel [dict get $header offset]
+    set data [read $channel]
+    close $channel
+    if {$points < 2} { error "$path: $points points" }
+    set expected [expr {$points * $width * 8}]
+    if {[string length $data] != $expected} {
+        error "$path: [string length $data] bytes of data, not $expected for $points points of $width values"
+    }
+    binary scan $data d* values
+    set previous 0.0
+    for {set index 0} {$index < [llength $values]} {incr index $width} {
+        set time [lindex $values $index]
+        if {[catch {expr {$time >= $previous}} ordered] || !$ordered} {
+            error "$path: time $time after $previous at point [expr {$index / $width}]"
+        }
+        set previous $time
+    }
+    foreach value $values {
+        if {[catch {expr {abs($value) < 1e30}} finite] || !$finite} {
+            error "$path: value $value in the data"
+        }
+    }
+    return [dict create names $names points $points values $values]
+}
+
+proc loop::column {raw name} {
+    set index [lsearch -exact [dict get $raw names] $name]
+    if {$index < 0} { error "no $name in the raw file" }
+    return $index
+}
+
+# Average as meas avg takes it: trapezoids over the points from FROM up to the last one not past TO
+proc loop::raw_average {raw name from to} {
+    set width [llength [dict get $raw names]]
+    set column [column $raw $name]
+    set sum 0.0
+    set span 0.0
+    set first 1
+    set values [dict get $raw values]
+    for {set index 0} {$index < [llength $values]} {incr index $width} {
+        set time [lindex $values $index]
+        set value [lindex $values [expr {$index + $column}]]
+        if {$time < $from} continue
+        if {$time > $to} break
+        if {!$first} {
+            set sum [expr {$sum + 0.5 * ($value + $previous) * ($time - $before)}]
+            set span [expr {$span + $time - $before}]
+        }
+        set first 0
+        set previous $value
+        set before $time
+    }
+    if {$span <= 0.0} { error "no points between $from and $to s for $name" }
+    return [expr {$sum / $span}]
+}
+
+# NAME.wave and NAME.dout as the control section of loop::deck writes them, DOUT taken by linear
+# interpolation once a period as linearize does, and the averages of its idd_window
+proc loop::stream_results {folder name options} {
+    variable period
+    set raw [read_raw [file join $folder $name.raw]]
+    set values [dict get $raw values]
+    set width [llength [dict get $raw names]]
+    set stop [format %.9g [stop_time $options]]
+    set last [lindex $values end-[expr {$width - 1}]]
+    if {abs($last - $stop) > 1e-15} {
+        error "$name.raw ends at $last s, not at $stop s: the run ended early"
+    }
+
+    set columns {}
+    foreach vector {v(clk) v(xdut.p2) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(dout) v(xdut.p1)} {
+        lappend columns [column $raw $vector]
+    }
+    lassign $columns clk p2 x1p x1n x2p x2n dout p1
+    set channel [open [file join $folder $name.wave] w]
+    foreach label {time v(clk) v(xdut.p2) x1 x2 v(dout) v(xdut.p1)} {
+        puts -nonewline $channel [format " %-17s" $label]
+    }
+    puts $channel ""
+    for {set index 0} {$index < [llength $values]} {incr index $width} {
+        set row [lrange $values $index [expr {$index + $width - 1}]]
+        puts $channel [format "% .10e % .10e % .10e % .10e % .10e % .10e % .10e " [lindex $row 0] \
+                           [lindex $row $clk] [lindex $row $p2] \
+                           [expr {[lindex $row $x1p] - [lindex $row $x1n]}] \
+                           [expr {[lindex $row $x2p] - [lindex $row $x2n]}] \
+                           [lindex $row $dout] [lindex $row $p1]]
+    }
+    close $channel
+
+    set step [format %.9g $period]
+    set rows [expr {int($stop / $step + 1.5)}]
+    set channel [open [file join $folder $name.dout] w]
+    puts $channel [format " %-17s %-17s" time v(dout)]
+    set index 0
+    for {set row 0} {$row < $rows} {incr row} {
+        set time [expr {$row * $step}]
+        while {[lindex $values [expr {$index + $width}]] ne "" && [lindex $values [expr {$index + $width}]] < $time} {
+            incr index $width
+        }
+        set t0 [lindex $values $index]
+        set y0 [lindex $values [expr {$index + $dout}]]
+        if {[lindex $values [expr {$index + $width}]] eq ""} {
+            set level $y0
+        } else {
+            set level [between $t0 $y0 [lindex $values [expr {$index + $width}]] \
+                           [lindex $values [expr {$index + $width + $dout}]] $time]
+        }
+        puts $channel [format "% .10e % .10e " $time $level]
+    }
+    close $channel
+
+    set averages {}
+    set window [dict get $options idd_window]
+    if {$window ne ""} {
+        foreach {figure vector from to} [averages $window] {
+            dict set averages $figure [raw_average $raw $vector $from $to]
+        }
+    }
+    return $averages
+}
+
+# One streamed deck in its folder. Every report cycles of the cycles after reset, the time of the
+# raw file's last point gives a line of progress.
+proc loop::run_streamed {folder deck options report} {
+    variable period
+    variable reset_cycles
+    variable state
+    set cycles [dict get $options cycles]
+    set name [file rootname [file tail $deck]]
+    set raw [file join $folder $name.raw]
+    file delete $raw
+    set here [pwd]
+    cd $folder
+    set pipe [open "|ngspice -b -r $name.raw [file tail $deck] 2>@1" r]
+    cd $here
+    set log [open [file join $folder $name.log] w]
+    fconfigure $pipe -blocking 0 -translation binary
+    fconfigure $log -translation binary
+    set state running
+    fileevent $pipe readable [list loop::copy_output $pipe $log]
+
+    set started [clock milliseconds]
+    set next $report
+    while {1} {
+        set timer [after 2000 [list set [namespace current]::state $state]]
+        vwait [namespace current]::state
+        after cancel $timer
+        set time [raw_time $raw]
+        if {$time ne ""} {
+            set done [expr {int(floor($time / $period + 1e-9)) - $reset_cycles}]
+            while {$next <= $cycles && $done >= $next} {
+                puts [format "cycle %d of %d, %.1f min" $next $cycles \
+                          [expr {([clock milliseconds] - $started) / 60000.0}]]
+                flush stdout
+                incr next $report
+            }
+        }
+        if {$state eq "done"} break
+    }
+
+    fconfigure $pipe -blocking 1
+    set failed [catch {close $pipe} message]
+    close $log
+    if {$failed} {
+        error "ngspice failed on [file tail $deck] ($message), see [file join $folder $name.log]"
+    }
+    if {$next <= $cycles} {
+        error "ngspice stopped before cycle $next of $cycles, see [file join $folder $name.log]"
+    }
+}
+
+proc loop::copy_output {pipe log} {
+    puts -nonewline $log [read $pipe]
+    if {[eof $pipe]} {
+        fileevent $pipe readable {}
+        set [namespace current]::state done
+    }
+}
+
+# CONFIGURATION
+# Tables of one array kind ([[cell]], [[spec]]) in a TOML file, each a dict of its plain keys
+proc loop::toml_tables {path kind} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set tables {}
+    set inside 0
+    foreach line [split $text \n] {
+        set line [string trim [regsub {\s+#.*$|^#.*$} $line ""]]
+        if {$line eq ""} continue
+        if {[regexp {^\[\[?([^]]+)\]\]?$} $line -> section]} {
+            if {$inside} { lappend tables $table }
+            set inside [expr {$section eq $kind}]
+            set table {}
+        } elseif {$inside && [regexp {^(\w+)\s*=\s*(.+)$} $line -> key value]} {
+            if {[regexp {^"([^"]*)"$} $value -> text]} { set value $text }
+            dict set table $key $value
+        }
+    }
+    if {$inside} { lappend tables $table }
+    return $tables
+}
+
+# Cells that the loop benches simulate from their merged extraction, by the models configuration
+proc loop::drawn_cells {config} {
+    set drawn {}
+    foreach table [toml_tables $config cell] {
+        if {![dict exists $table extracted]} continue
+        set cell [dict get $table name]
+        if {[dict get $table extracted] ne "build/extracted/merged/{cell}.spice"} {
+            error "$config: $cell is extracted to [dict get $table extracted], not to the merged netlist"
+        }
+        lappend drawn $cell
+    }
+    if {![llength $drawn]} { error "$config: no drawn cell" }
+    return $drawn
+}
+
+# A row's limit from a configuration or a limits file
+proc loop::limit {path row bound} {
+    foreach table [toml_tables $path spec] {
+        if {[dict exists $table name] && [dict get $table name] eq $row} {
+            if {![dict exists $table $bound] || ![string is double -strict [dict get $table $bound]]} {
+                error "$path: row $row has no $bound"
+            }
+            return [dict get $table $bound]
+        }
+    }
+    error "$path: no row $row"
 }
 
 # Named figure echoed by a deck
