@@ -9,7 +9,10 @@ LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
 MERGED  := $(patsubst layout/%.tcl,build/extracted/merged/%.spice,$(wildcard layout/*.tcl))
 DRAWN   := $(patsubst layout/%.tcl,build/netlist/drawn/%.spice,$(wildcard layout/*.tcl))
 
-.PHONY: all netlist layout ideal loop test clean plot-loop crossings sweeps plots logic logic_flow
+.PHONY: all netlist layout ideal loop loop_tools test test_tools clean plot-loop crossings sweeps plots logic logic_flow
+
+# The tool check must finish before any netlist or layout starts, even under -j.
+.NOTPARALLEL: all loop test
 
 all: loop
 
@@ -50,16 +53,22 @@ clean:
 	rm -rf build
 
 # MAIN JOB
-loop: netlist layout
+loop: loop_tools netlist layout
 	tclsh scripts/convert.tcl
 
+loop_tools:
+	@tclsh scripts/check_tools.tcl loop
+
 # TESTS AND SIGN-OFF
-test: netlist layout
+test: test_tools netlist layout
 	tclsh tests/run.tcl
 	tclsh scripts/ideal_run.tcl
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
+
+test_tools:
+	@tclsh scripts/check_tools.tcl test
 
 ideal:
 	tclsh scripts/ideal_run.tcl

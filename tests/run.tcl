@@ -181,5 +181,133 @@ set cpu_text [read $channel]
 close $channel
 check cpu_busy_child {expr {60 * [lindex [regexp -inline {\| all \| \| \| ([0-9.]+) \|} $::cpu_text] 1]}} 2.9 0.4
 
+# RAW FILES
+# Three points of time, v(a) and i(v1) as ngspice writes them, then the same with faults
+proc raw_file {path header points values} {
+    set channel [open $path wb]
+    puts -nonewline $channel "Title: raw test\nDate: today\nPlotname: Transient Analysis\n$header"
+    puts -nonewline $channel "No. Points: $points\nVariables:\n\t0\ttime\ttime\n\t1\tv(a)\tvoltage\n\t2\ti(v1)\tcurrent\nBinary:\n"
+    puts -nonewline $channel [binary format d* $values]
+    close $channel
+    return $path
+}
+set raw_folder [file join $root build tests raw]
+file mkdir $raw_folder
+set raw_header "Flags: real\nNo. Variables: 3\n"
+set raw_values {0.0 0.0 1e-6 1e-6 1.0 2e-6 3e-6 1.0 3e-6}
+set raw_good [raw_file [file join $raw_folder good.raw] $raw_header 3 $raw_values]
+check raw_points {dict get [loop::read_raw $::raw_good] points} 3
+check raw_value {lindex [dict get [loop::read_raw $::raw_good] values] 7} 1.0
+check raw_names {expr {[dict get [loop::read_raw $::raw_good] names] eq {time v(a) i(v1)}}} 1
+check raw_truncated {loop::read_raw [raw_file [file join $::raw_folder cut.raw] $::raw_header 3 [lrange $::raw_values 0 7]]} error
+check raw_unfinished {loop::read_raw [raw_file [file join $::raw_folder running.raw] $::raw_header 0 $::raw_values]} error
+check raw_running_time {loop::raw_time [raw_file [file join $::raw_folder running.raw] $::raw_header 0 [lrange $::raw_values 0 7]]} 1e-6
+check raw_count_garbled {loop::read_raw [raw_file [file join $::raw_folder count.raw] "Flags: real\nNo. Variables: three\n" 3 $::raw_values]} error
+check raw_count_wrong {loop::read_raw [raw_file [file join $::raw_folder width.raw] "Flags: real\nNo. Variables: 4\n" 3 $::raw_values]} error
+check raw_no_flags {loop::read_raw [raw_file [file join $::raw_folder flags.raw] "No. Variables: 3\n" 3 $::raw_values]} error
+check raw_complex {loop::read_raw [raw_file [file join $::raw_folder complex.raw] "Flags: complex\nNo. Variables: 3\n" 3 $::raw_values]} error
+check raw_time_backwards {loop::read_raw [raw_file [file join $::raw_folder back.raw] $::raw_header 3 {0.0 0.0 1e-6 2e-6 1.0 2e-6 1e-6 1.0 3e-6}]} error
+check raw_not_a_number {loop::read_raw [raw_file [file join $::raw_folder nan.raw] $::raw_header 3 {0.0 0.0 1e-6 1e-6 NaN 2e-6 3e-6 1.0 3e-6}]} error
+set channel [open [file join $raw_folder text.raw] w]
+puts $channel "Title: raw test\nNo. Variables: 3\nNo. Points: 3\nValues:\n 0 0.0"
+close $channel
+check raw_ascii {loop::read_raw [file join $::raw_folder text.raw]} error
+check raw_missing {loop::read_raw /nonexistent/run.raw} error
+
+# Averages as meas avg takes them: only the points inside the window, no interpolation at its ends
+set raw_steps [dict create names {time i(vdd)} points 4 values {0.0 0.0 1.0 1.0 2.0 1.0 3.0 5.0}]
+check average_whole {loop::raw_average $::raw_steps i(vdd) 0 3} 1.5
+check average_inside {loop::raw_average $::raw_steps i(vdd) 0.5 2.5} 1.0
+check average_one_point {loop::raw_average $::raw_steps i(vdd) 0.5 1.5} error
+check average_no_vector {loop::raw_average $::raw_steps i(vrefp) 0 3} error
+
+# STREAMED RESULTS
+# One decision: DOUT high throughout, sampled at the eight multiples of the period up to the stop
+set stream_folder [file join $root build tests stream]
+file mkdir $stream_folder
+set stream_names {time v(dout) v(clk) v(xdut.p2) v(xdut.p1) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) i(vdd) i(vrefp) i(vrefn) i(vinp)}
+set stream_options [dict create input 0 cycles 1 test 0 tpol {0 1} timing "" idd_window ""]
+proc stream_raw {path stop} {
+    set points {}
+    set values {}
+    foreach time [list 0.0 [expr {$stop / 3}] [expr {2 * $stop / 3}] $stop] {
+        lappend values $time 1.8 1.8 0.0 0.0 0.95 0.85 0.9 0.9 -1.7e-5 -1e-6 1e-6 0.0
+    }
+    set channel [open $path wb]
+    puts -nonewline $channel "Title: stream test\nPlotname: Transient Analysis\nFlags: real\nNo. Variables: 13\nNo. Points: 4\nVariables:\n"
+    set index 0
+    foreach name $::stream_names { puts -nonewline $channel "\t$index\t$name\tvoltage\n"; incr index }
+    puts -nonewline $channel "Binary:\n[binary format d* $values]"
+    close $channel
+}
+set stream_stop [format %.9g [loop::stop_time $stream_options]]
+stream_raw [file join $stream_folder whole.raw] $stream_stop
+loop::stream_results $stream_folder whole $stream_options
+check stream_bits {expr {[loop::bits [file join $::stream_folder whole.dout] 1] eq {1}}} 1
+set channel [open [file join $stream_folder whole.wave]]
+set stream_wave [split [string trim [read $channel]] \n]
+close $channel
+check stream_wave_rows {llength $::stream_wave} 5
+check stream_wave_x1 {lindex $::stream_wave 1 3} 0.1 1e-12
+stream_raw [file join $stream_folder early.raw] [expr {$stream_stop / 2}]
+check stream_ended_early {loop::stream_results $::stream_folder early $::stream_options} error
+
+# A deck whose transient stops short of the cycles asked for, and one that ngspice refuses
+loop::prepare $stream_folder
+set channel [open [file join $stream_folder short.sp] w]
+puts $channel "short run\n.control\nset num_threads=1\n.endc\nv1 a 0 pulse(0 1 0 1n 1n 1u 3.90625u)\nr1 a b 1k\nc1 b 0 1n\n.save v(b)\n.tran 100n 20u 0 100n\n.end"
+close $channel
+set stream_long [dict create input 0 cycles 12 test 0 tpol {0 1} timing "" idd_window ""]
+check stream_short_run {loop::run_streamed $::stream_folder [file join $::stream_folder short.sp] $::stream_long 4} error
+set channel [open [file join $stream_folder refused.sp] w]
+puts $channel "refused run\n.include /nonexistent/cells.spice\n.tran 1n 10n\n.end"
+close $channel
+check stream_refused {loop::run_streamed $::stream_folder [file join $::stream_folder refused.sp] $::stream_long 4} error
+
+# TOOL CHECK
+# The check runs in a child with a changed environment: PATH holding links to all but one tool,
+# or PDK_ROOT unset or pointing nowhere. It must name what is missing in one line and fail.
+proc tool_check {target changes} {
+    global env root
+    set saved {}
+    foreach {name value} $changes {
+        lappend saved $name [expr {[info exists env($name)] ? [list $env($name)] : ""}]
+        if {$value eq ""} { unset -nocomplain env($name) } else { set env($name) $value }
+    }
+    set failed [catch {exec [info nameofexecutable] [file join $root scripts check_tools.tcl] $target 2>@1} output options]
+    foreach {name value} $saved {
+        if {$value eq ""} { unset -nocomplain env($name) } else { set env($name) [lindex $value 0] }
+    }
+    set status 0
+    if {$failed} {
+        if {[lindex [dict get $options -errorcode] 0] ne "CHILDSTATUS"} { error $output }
+        set status [lindex [dict get $options -errorcode] 2]
+        regsub {\n?child process exited abnormally$} $output "" output
+    }
+    return [list $status [split [string trim $output] \n]]
+}
+proc tool_folder {name tools} {
+    set folder [file join $::root build tests $name]
+    file delete -force $folder
+    file mkdir $folder
+    foreach tool $tools {
+        set path [auto_execok $tool]
+        if {$path eq ""} { error "$tool is not on PATH" }
+        file link -symbolic [file join $folder $tool] $path
+    }
+    return $folder
+}
+set tools_loop [tool_folder tools_loop {xschem magic netgen signoff}]
+set tools_test [tool_folder tools_test {xschem ngspice magic netgen signoff iverilog vvp yosys openroad}]
+check tools_present {expr {[tool_check loop {}] eq {0 {}}}} 1
+check tools_present_test {expr {[tool_check test {}] eq {0 {}}}} 1
+check tools_no_ngspice {expr {[tool_check loop [list PATH $::tools_loop]] eq {1 {{make loop cannot start, missing: ngspice (not on PATH)}}}}} 1
+check tools_no_klayout {expr {[tool_check test [list PATH $::tools_test]] eq {1 {{make test cannot start, missing: klayout (not on PATH)}}}}} 1
+check tools_pdk_nowhere {expr {[tool_check loop {PDK_ROOT /nonexistent/pdk}] eq {1 {{make loop cannot start, missing: PDK_ROOT (/nonexistent/pdk does not exist)}}}}} 1
+check tools_pdk_unset {expr {[tool_check test {PDK_ROOT {}}] eq {1 {{make test cannot start, missing: PDK_ROOT (not set)}}}}} 1
+check tools_no_kit {expr {[lindex [tool_check loop [list PDK_ROOT $::tools_loop]] 1] eq [list "make loop cannot start, missing: the sky130A kit (no [file join $::tools_loop sky130A])"]}} 1
+check tools_flow_unset {expr {[tool_check test {FLOW_HOME {}}] eq {1 {{make test cannot start, missing: FLOW_HOME (not set, the OpenROAD flow scripts)}}}}} 1
+check tools_unknown_target {lindex [tool_check deploy {}] 0} 2
+
 puts "tests: $passed passed, $failed failed"
 exit [expr {$failed > 0}]
