@@ -30,7 +30,7 @@ set drawn [loop::drawn_cells $config]
 set folder [file join $root build convert]
 loop::prepare $folder
 loop::typical $folder $drawn
-puts "whole loop at tt (1.8 V, 27 C), $input FS, $cycles cycles after reset"
+puts [format "whole loop at tt (1.8 V, 27 C), %+g FS, %d cycles after reset" $input $cycles]
 puts "drawn: [join $drawn {, }] (merged extraction), other cells from their schematics"
 
 # PHASE DELAYS FOR THE STEP MARKERS
@@ -64,7 +64,10 @@ puts [format "mean currents, same cycles: VREFP %.3f uA, VREFN %.3f uA, INP %.4f
           [expr {abs([dict get $averages vrefp_average]) * 1e6}] \
           [expr {abs([dict get $averages vrefn_average]) * 1e6}] \
           [expr {abs([dict get $averages vinp_average]) * 1e6}]]
-puts [format "%-4s bitstream error   %8.4f %%FS   at most %g %%FS" [lindex $verdicts 0] $error $error_limit]
-puts [format "%-4s supply current    %8.2f uA    at most %g uA" [lindex $verdicts 1] $current $current_limit]
-puts [format "%-4s wrong decisions   %8d       at most %g, of %d" [lindex $verdicts 2] $wrong $wrong_limit $cycles]
+set rows [list "bitstream error, cycles [expr {$skip + 1}] to [expr {$skip + $count}]" [format "%.4f %%FS" $error] "$error_limit %FS" \
+              "supply current, same cycles" [format "%.2f uA" $current] "$current_limit uA" \
+              "wrong decisions in $cycles" $wrong $wrong_limit]
+foreach verdict $verdicts {label figure limit} $rows {
+    puts [format "%-4s  %-32s %12s   at most %s" $verdict $label $figure $limit]
+}
 exit [expr {"FAIL" in $verdicts}]
