@@ -497,8 +497,8 @@ proc loop::stream_results {folder name options} {
     return $averages
 }
 
-# One streamed deck in its folder. Every report cycles of the cycles after reset, the time of the
-# raw file's last point gives a line of progress.
+# Runs a streamed deck in its folder, and prints a line each time another report cycles after
+# reset are done, as the time of the raw file's last point shows
 proc loop::run_streamed {folder deck options report} {
     variable period
     variable reset_cycles
@@ -509,8 +509,9 @@ proc loop::run_streamed {folder deck options report} {
     file delete $raw
     set here [pwd]
     cd $folder
-    set pipe [open "|ngspice -b -r $name.raw [file tail $deck] 2>@1" r]
+    set failed [catch {open "|ngspice -b -r $name.raw [file tail $deck] 2>@1" r} pipe]
     cd $here
+    if {$failed} { error "ngspice did not start: $pipe" }
     set log [open [file join $folder $name.log] w]
     fconfigure $pipe -blocking 0 -translation binary
     fconfigure $log -translation binary
