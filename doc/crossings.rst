@@ -56,7 +56,7 @@ crossings/mudsig.toml includes signoff/mudsig.toml, so it has the same cells, be
 Results
 -------
 
-Every bench runs on the chip's own bias (IB1, IB2 and VCM from the bias cell at the corner and supply), with the first OTA's cascodes at W 4.5 L 1.5 and the 2 pF first integrator, both drawn and extracted, and the other blocks from their schematics with estimated wire loads (configuration crossings/mudsig.toml). The OTA range and g have no row at the crossings, so the script holds them to the architecture's targets. ota_swing runs at both supply ends, as its rows do, so the two ff, 85 C corners at high passives give the same range (the OTA contains no kit resistor). int1_step, ota1_ac, ota2_ac and ota_swing were run again on the revision with the OTA's fold-node clamps (``make crossings BENCHES="int1_step ota1_ac ota2_ac ota_swing"``), and their rows give those runs. The other benches and the model's sndr ran on the earlier revisions of 2026-12-24, before the clamps and before the first integrator's X2 tracks were shielded, with the block run's OFFSET2 at 1.1 to 9.1 mV.
+Every bench runs on the chip's own bias (IB1, IB2 and VCM from the bias cell at the corner and supply), with the first OTA's cascodes at W 4.5 L 1.5 and the 2 pF first integrator, both drawn and extracted, and the other blocks from their schematics with estimated wire loads (configuration crossings/mudsig.toml). The OTA range and g have no row at the crossings, so the script holds them to the architecture's targets. ota_swing runs at both supply ends, as its rows do, so the two ff, 85 C corners at high passives give the same range (the OTA contains no kit resistor). clock_edges was run again with the lean clock generator, comparator_decide with its step markers and 5 ns largest step at both supply ends (no wrong decision and no move of D on a repeat at 1.62 V or 1.98 V at any crossing), and int1_step, ota1_ac, ota2_ac and ota_swing on the revision with the OTA's fold-node clamps (``make crossings BENCHES="int1_step ota1_ac ota2_ac ota_swing"``), and their rows give those runs. The other benches and the model's sndr ran on the earlier revisions of 2026-12-24, before the clamps and before the first integrator's X2 tracks were shielded, with the block run's OFFSET2 at 1.1 to 9.1 mV.
 
 .. list-table::
    :header-rows: 1
@@ -168,9 +168,9 @@ Every bench runs on the chip's own bias (IB1, IB2 and VCM from the bias cell at 
      - int1_step
    * - smallest switch-edge separation (clock_edge_separation)
      - at least 8 ns
-     - 22.9 ns
-     - 17.1 ns
-     - 22.1 ns
+     - 17.0 ns
+     - 13.7 ns
+     - 19.1 ns
      - 12.8 ns
      - clock_edges
    * - glitches on RA*, RB*, D2P, D2N (clock_glitches)
@@ -182,10 +182,10 @@ Every bench runs on the chip's own bias (IB1, IB2 and VCM from the bias cell at 
      - clock_edges
    * - P2's delay after CLK's fall
      - 
-     - 63.7 ns
-     - 45.7 ns
-     - 52.4 ns
-     - 33.3 ns
+     - 61.1 ns
+     - 42.0 ns
+     - 56.7 ns
+     - 34.1 ns
      - clock_edges
    * - wrong decisions (comparator_errors)
      - 0
@@ -204,9 +204,9 @@ Every bench runs on the chip's own bias (IB1, IB2 and VCM from the bias cell at 
    * - comparator decision, CK to D
      - 
      - 1.96 ns
-     - 1.07 ns
-     - 1.07 ns
-     - 0.99 ns
+     - 1.08 ns
+     - 1.08 ns
+     - 1.00 ns
      - comparator_decide
    * - SNDR, -3 dBFS at 300.8 Hz (sndr)
      - at least 80 dB

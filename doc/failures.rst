@@ -179,3 +179,18 @@ Servo on a false point in int1_dc
 
 int1_dc read during the CMFB's recovery
   From a plain operating point the output common mode was still 0.981 V in cycle 8 at tt (0.908 V in the loop). int1_dc now starts from the servo point as int1_step does, and prints the common mode in cycle 8.
+
+comparator_decide's first decision under long steps
+  With step markers only from decision 1, the -1 mV decision of cycle 0 (taken while RSTN is low and carried into D as RSTN rises) ran under 5 ns steps, and at tt and 1.98 V the latch regenerated the wrong way, so decision 1 tested a hold instead of a toggle. errors stayed 0 and only idd_ua moved (0.02504 to 0.02291 uA). The markers now start at cycle 0's CK rise, and D high before decision 1 counts as an error.
+
+P2 ahead of P2B in the lean clock generator
+  A first lean clock generator drove P2 straight from its NOR gate, so P2 switched before P2B at both edges, the reverse of the earlier cell. The charge injected as the resonator's switches open changed, and int1_step's g at tt moved from 5.91e-4 to 5.89e-4. The NOR now drives P2B and P2 follows it, which costs two MOS, and g is back at 5.91e-4.
+
+No .meas with a streamed raw file
+  ngspice refuses .meas in batch mode when -r names a raw file ("No .measure possible in batch mode (-b) with -r rawfile set!"), so the main job's streamed deck could not take its averages that way. scripts/loop.tcl now takes them from the raw data as meas avg does, by trapezoids over the points inside the window.
+
+Raw file header read one line too far
+  The raw reader took the newline before "Binary:" as a garbled variable line, so the progress poll saw no points and a 12-cycle check failed with "ngspice stopped before cycle 4 of 12" after ngspice had finished. The reader stops before that newline.
+
+Drawn cells lost from the configuration
+  The main job's reader of signoff/mudsig.toml dropped the [[cell]] tables, because an empty Tcl dict is the empty string, and it reported that no cell was drawn. A separate flag now marks a line inside a table.

@@ -83,9 +83,13 @@ The markers through P1's rise add about 12% of time points. Most time points fal
 Two commands do all the set-up on a machine with the tools below:
 
 ```
-make        # the main job: the whole loop on transistors converting +1/2 FS at tt for 288 cycles; prints the bitstream mean
+make        # the main job: the whole loop at tt converting +1/2 FS for 288 cycles on the drawn core, with its progress and figures against their limits
 make test   # what CI runs: the layouts, the project's own tests, the ideal loop, then signoff run on every configuration in signoff/
 ```
+
+Both commands start with scripts/check_tools.tcl, which stops make with one line naming whatever is missing: PDK_ROOT, the sky130A kit under it, a tool on PATH, or, for `make test`, tcllib and the flow scripts under $FLOW_HOME. `make` needs xschem, Magic, netgen, signoff and ngspice, and `make test` needs all ten tools.
+
+`make` simulates the design as it is signed off. ota and integrator1_sc come from their merged extraction, as signoff/mudsig.toml gives them to the loop benches, and the other cells from their schematics, in the same deck that agree simulates. ngspice writes the transient to build/convert/convert.raw as it runs, and the main job prints the cycles done every 32 cycles. It then prints three figures, each with PASS or FAIL: the bitstream error over cycles 33 to 288 against 2 %FS, the supply current over the same cycles against 45 uA, and the wrong decisions against 0. It exits non-zero on a FAIL and takes about 6 to 7 minutes on one core.
 
 `make ideal` runs the ideal loop alone. `make sweeps` runs the model at ff_hot over amplitude (-80 to 0 dBFS) and eight tone phases and redraws doc/spectrum.png and doc/sndr_amplitude.png, `make doc/int1_settling.png` redraws the first integrator's settling from int1_step at tt, and `make logic` and `make logic_flow` run the test logic's bench and flow outside signoff. `make plot-loop` redraws doc/loop_waveforms.png (x1, x2 and DOUT over six cycles at tt, +1/2 FS, from a 40-cycle transistor run).
 
