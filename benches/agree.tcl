@@ -93,7 +93,6 @@ puts "wrong_decisions = $wrong"
 puts [format "comparator_offset_mv = %.2f" [tcl::mathfunc::max {*}$offsets]]
 puts [format "p2_delay_min_ns = %.2f" [expr {[tcl::mathfunc::min {*}$delays] * 1e9}]]
 puts [format "p2_delay_max_ns = %.2f" [expr {[tcl::mathfunc::max {*}$delays] * 1e9}]]
-puts [format "ck_to_d_ns = %.2f" [expr {[lindex $timing 2] * 1e9}]]
 puts [format "x1_peak_v = %.4f" $x1_peak]
 puts [format "x2_peak_v = %.4f" $x2_peak]
 foreach {name input} $inputs {

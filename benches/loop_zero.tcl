@@ -29,6 +29,5 @@ puts "wrong_decisions = [dict get $run wrong]"
 puts [format "comparator_offset_mv = %.2f" [expr {abs([dict get $run offset]) * 1e3}]]
 puts [format "p2_delay_min_ns = %.2f" [expr {[dict get $run delay_min] * 1e9}]]
 puts [format "p2_delay_max_ns = %.2f" [expr {[dict get $run delay_max] * 1e9}]]
-puts [format "ck_to_d_ns = %.2f" [expr {[lindex $timing 2] * 1e9}]]
 puts [format "x1_peak_v = %.4f" [dict get $run x1_peak]]
 puts [format "x2_peak_v = %.4f" [dict get $run x2_peak]]

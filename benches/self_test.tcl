@@ -36,4 +36,3 @@ puts "wrong_decisions = [dict get $run wrong]"
 puts [format "comparator_offset_mv = %.2f" [expr {abs([dict get $run offset]) * 1e3}]]
 puts [format "p2_delay_min_ns = %.2f" [expr {[dict get $run delay_min] * 1e9}]]
 puts [format "p2_delay_max_ns = %.2f" [expr {[dict get $run delay_max] * 1e9}]]
-puts [format "ck_to_d_ns = %.2f" [expr {[lindex $timing 2] * 1e9}]]

@@ -35,8 +35,8 @@ puts "drawn: [join $drawn {, }] (merged extraction), other cells from their sche
 
 # PHASE DELAYS FOR THE STEP MARKERS
 set timing [loop::phase_delays $folder]
-puts [format "phase delays: P2 %.2f ns after CLK's fall, P1 %.2f ns after CLK's rise, CK to D %.2f ns" \
-          [expr {[lindex $timing 0] * 1e9}] [expr {[lindex $timing 1] * 1e9}] [expr {[lindex $timing 2] * 1e9}]]
+puts [format "phase delays: P2 %.2f ns after CLK's fall, P1 %.2f ns after CLK's rise" \
+          [expr {[lindex $timing 0] * 1e9}] [expr {[lindex $timing 1] * 1e9}]]
 
 # TRANSISTOR RUN
 set deck [file join $folder convert.sp]

@@ -82,19 +82,16 @@ proc loop::cycle_start {k} {
 }
 
 # STEP MARKERS
-# Corners 0.5 ns apart from 3.5 ns before P2's rise to a nanosecond past the comparator's
-# CK to D, so no step spans its regeneration. Each source gives four corners, at its delay
-# and three steps later.
-# timing holds P2's delay after CLK's fall, P1's delay after CLK's rise and CK to D.
+# Corners 1 ns apart from 15.5 ns before P2's rise, then 0.25 ns apart from 3.5 ns before
+# to 1.25 ns after it. Each source gives four corners, at its delay and three steps later.
+# timing is the pair of P2's delay after CLK's fall and P1's delay after CLK's rise.
 proc loop::marker_lines {timing} {
     variable period
-    lassign $timing p2_delay p1_delay ckd
+    lassign $timing p2_delay p1_delay
     set rise [expr {$period / 4 + 1e-9 + $p2_delay}]
     set starts {}
-    set last [marker_end $ckd]
-    for {set offset -3.5} {$offset + 1.5 <= $last + 1e-6} {set offset [expr {$offset + 2.0}]} {
-        lappend starts $rise $offset 0.5
-    }
+    foreach offset {-15.5 -11.5 -7.5} { lappend starts $rise $offset 1.0 }
+    foreach offset {-3.5 -2.5 -1.5 -0.5 0.5} { lappend starts $rise $offset 0.25 }
 
     # The comparator's SR latch holds D alone through P1's rise and P1D's, where D starts to
     # drive the reference switches, and a long gear step there once let it land in its other state.
@@ -114,30 +111,19 @@ proc loop::marker_lines {timing} {
     return $lines
 }
 
-# Last fine corner after P2's rise in ns: CK to D and a nanosecond, on the 0.5 ns grid that
-# starts 3.5 ns before the rise, four corners to a source
-proc loop::marker_end {ckd} {
-    set want [expr {$ckd * 1e9 + 1.0}]
-    set last -2.0
-    while {$last < $want - 1e-6} { set last [expr {$last + 2.0}] }
-    return $last
-}
-
-# Times within the cycle between which P2's rise and P1's rise are inside their markers,
-# and after which D must have settled
+# Times within the cycle between which P2's rise and P1's rise are inside their markers
 proc loop::marker_window {timing} {
     variable period
-    lassign $timing p2_delay p1_delay ckd
+    lassign $timing p2_delay p1_delay
     set p2 [expr {$period / 4 + 1e-9 + $p2_delay}]
     set p1 [expr {3 * $period / 4 + 1e-9 + $p1_delay}]
-    return [list [expr {$p2 - 3.5e-9}] [expr {$p2 + 1.25e-9}] [expr {$p1 - 3e-9}] [expr {$p1 + 3e-9}] \
-                [expr {$p2 + [marker_end $ckd] * 1e-9}]]
+    return [list [expr {$p2 - 3.5e-9}] [expr {$p2 + 1.25e-9}] [expr {$p1 - 3e-9}] [expr {$p1 + 3e-9}]]
 }
 
 # DECK
 # options: input (FS), cycles, test (0 or 1), tpol (list of cycle and level pairs, from cycle 0),
 # timing (P2's and P1's delays in seconds, or empty for no markers), idd_window (two decision indices, or empty),
-# probe (optional, a count of the last decisions whose P2 and P1 rises get 0.25 ns steps)
+# held (optional, 1 keeps RSTN low and makes cycles a count of periods)
 proc loop::circuit {title options} {
     variable period
     variable reset_cycles
@@ -174,8 +160,13 @@ proc loop::circuit {title options} {
     lappend lines [format "vclk clk_source 0 pulse(%s 0 %.9g 2n 2n %.9g %.9g)" \
                        $vdd [expr {$period / 4}] [expr {$period / 2 - 2e-9}] $period]
     lappend lines "rclk clk_source clk 50"
-    set release [expr {$reset_cycles * $period - 0.2e-6}]
-    lappend lines [format "vrstn rstn_source 0 pwl(0 0 %.9g 0 %.9g %s)" $release [expr {$release + 2e-9}] $vdd]
+    set held [expr {[dict exists $options held] && [dict get $options held]}]
+    if {$held} {
+        lappend lines "vrstn rstn_source 0 0"
+    } else {
+        set release [expr {$reset_cycles * $period - 0.2e-6}]
+        lappend lines [format "vrstn rstn_source 0 pwl(0 0 %.9g 0 %.9g %s)" $release [expr {$release + 2e-9}] $vdd]
+    }
     lappend lines "rrstn rstn_source rstn 50"
     lappend lines "vtest test 0 [expr {[dict get $options test] ? $vdd : 0}]"
     set schedule [dict get $options tpol]
@@ -205,15 +196,14 @@ proc loop::circuit {title options} {
         lappend lines "" "* STEP MARKERS"
         lappend lines {*}[marker_lines $timing]
     }
-    set probe [expr {[dict exists $options probe] ? [dict get $options probe] : 0}]
-    if {$probe > 0} {
-        # Steps of 0.25 ns through the last decisions' P2 and P1 rises, wherever they fall at the corner
+    if {$held} {
+        # Steps of 0.25 ns through the last two periods' P2 and P1 rises, wherever they fall at the corner
         lappend lines "" "* STEP MARKERS FOR THE DELAYS"
         set points {}
         set level 0
-        for {set k [expr {$cycles - $probe}]} {$k < $cycles} {incr k} {
+        foreach cycle [list [expr {$cycles - 2}] [expr {$cycles - 1}]] {
             foreach edge {0.25 0.75} {
-                set clock_edge [expr {[cycle_start $k] + $edge * $period}]
+                set clock_edge [expr {$cycle * $period + $edge * $period}]
                 for {set step 60} {$step <= 420} {incr step} {
                     lappend points [format %.9g [expr {$clock_edge + $step * 0.25e-9}]] $level
                     set level [expr {1 - $level}]
@@ -229,6 +219,9 @@ proc loop::circuit {title options} {
 proc loop::stop_time {options} {
     variable period
     set cycles [dict get $options cycles]
+    if {[dict exists $options held] && [dict get $options held]} {
+        return [expr {($cycles + 0.125) * $period}]
+    }
     return [expr {[sample_time [expr {$cycles - 1}]] + $period / 8}]
 }
 
@@ -674,8 +667,7 @@ proc loop::between {t0 y0 t1 y1 time} {
 
 # P2 rises with x2 and P2's delay after CLK's fall, P1 rises with P1's delay after CLK's rise,
 # and the state peaks in a window.
-# Returns a dict: rises (time x2 delay triples), p1_rises (time delay pairs), d_edges (DOUT's
-# crossings of half the supply), x1_peak, x2_peak.
+# Returns a dict: rises (time x2 delay triples), p1_rises (time delay pairs), x1_peak, x2_peak.
 proc loop::waveform {path window_start window_end} {
     variable vdd
     set half [expr {$vdd / 2.0}]
@@ -684,7 +676,6 @@ proc loop::waveform {path window_start window_end} {
     if {[llength $names] != 7} { error "$path: unexpected columns: $names" }
     set rises {}
     set p1_rises {}
-    set d_edges {}
     set clk_fall ""
     set clk_rise ""
     set x1_peak 0.0
@@ -698,7 +689,7 @@ proc loop::waveform {path window_start window_end} {
             if {abs($x2) > $x2_peak} { set x2_peak [expr {abs($x2)}] }
         }
         if {$previous ne ""} {
-            lassign $previous t0 clk0 p20 x10 x20 p10 dout0
+            lassign $previous t0 clk0 p20 x10 x20 p10
             if {$clk0 >= $half && $clk < $half} {
                 set clk_fall [expr {$t0 + ($time - $t0) * ($clk0 - $half) / ($clk0 - $clk)}]
             }
@@ -713,15 +704,12 @@ proc loop::waveform {path window_start window_end} {
                 set rise [expr {$t0 + ($time - $t0) * ($half - $p10) / ($p1 - $p10)}]
                 lappend p1_rises [list $rise [expr {$rise - $clk_rise}]]
             }
-            if {($dout0 < $half) != ($dout < $half)} {
-                lappend d_edges [expr {$t0 + ($time - $t0) * ($half - $dout0) / ($dout - $dout0)}]
-            }
         }
-        set previous [list $time $clk $p2 $x1 $x2 $p1 $dout]
+        set previous [list $time $clk $p2 $x1 $x2 $p1]
     }
     close $channel
     if {$previous eq ""} { error "$path: no waveform" }
-    return [dict create rises $rises p1_rises $p1_rises d_edges $d_edges x1_peak $x1_peak x2_peak $x2_peak]
+    return [dict create rises $rises p1_rises $p1_rises x1_peak $x1_peak x2_peak $x2_peak]
 }
 
 # Decisions on the wrong side of a comparator threshold within max_offset, where x2 is more
@@ -762,7 +750,7 @@ proc loop::judge {waveform bits timing} {
     set decisions {}
     set cycles [llength $bits]
     if {$timing ne ""} {
-        lassign [marker_window $timing] early late p1_early p1_late d_late
+        lassign [marker_window $timing] early late p1_early p1_late
     }
     foreach rise [dict get $waveform rises] {
         lassign $rise time x2 delay
@@ -797,29 +785,16 @@ proc loop::judge {waveform bits timing} {
         if {$covered < $cycles - 1} {
             error "found $covered P1 rises for $cycles decisions"
         }
-        foreach edge [dict get $waveform d_edges] {
-            set k [expr {int(floor($edge / $period)) - $reset_cycles}]
-            if {$k < 0 || $k >= $cycles} continue
-            set position [expr {$edge - [cycle_start $k]}]
-            if {$position > $d_late && $position < $period / 2 + $period / 4} {
-                error [format "DOUT changes %.2f ns after the last fine step marker in cycle %d" \
-                           [expr {($position - $d_late) * 1e9}] $k]
-            }
-        }
     }
     lassign [wrong_decisions $decisions] wrong offset
     set sorted [lsort -real $delays]
     return [dict create wrong $wrong offset $offset delay_min [lindex $sorted 0] delay_max [lindex $sorted end]]
 }
 
-# P2's delay after CLK's fall, P1's after CLK's rise and CK to D, the longest delay from P2's
-# rise to a change of DOUT, from a short run of the whole loop at 0 FS whose last four decisions
-# get 0.25 ns steps
+# P2's delay after CLK's fall and P1's after CLK's rise, from a short run of the whole loop held in reset
 proc loop::phase_delays {folder} {
-    variable period
     set deck [file join $folder delay.sp]
-    set cycles 8
-    deck $deck "MUDSIG phase delays" [dict create input 0 cycles $cycles test 0 tpol {0 1} timing "" idd_window "" probe 4]
+    deck $deck "MUDSIG phase delays" [dict create input 0 cycles 5 test 0 tpol {0 1} timing "" idd_window "" held 1]
     run $folder [list $deck]
     set waveform [waveform [file join $folder delay.wave] 0 0]
     set timing {}
@@ -831,20 +806,6 @@ proc loop::phase_delays {folder} {
         if {abs($delay - $before) > 0.25e-9} { error "delay run: ${phase}'s delay still moving" }
         lappend timing $delay
     }
-    set ckd {}
-    set probed [cycle_start [expr {$cycles - 4}]]
-    foreach rise [dict get $waveform rises] {
-        set time [lindex $rise 0]
-        if {$time < $probed} continue
-        foreach edge [dict get $waveform d_edges] {
-            if {$edge > $time && $edge < $time + $period / 2} {
-                lappend ckd [expr {$edge - $time}]
-                break
-            }
-        }
-    }
-    if {[llength $ckd] == 0} { error "delay run: DOUT did not change in the probed decisions" }
-    lappend timing [tcl::mathfunc::max {*}$ckd]
     return $timing
 }
 

@@ -151,22 +151,6 @@ check replay_free_after {expr {[lsort -unique [lrange [dict get [eval $::run] bi
 check replay_garbled {model::run $::model_folder garbled +cycles=64 +replay=[file join $::root tests cases garbled_bits.txt]} error
 check replay_missing {model::run $::model_folder missing +cycles=64 +replay=/nonexistent/decisions.txt} error
 
-# STEP MARKERS
-check marker_end_fast {loop::marker_end 0.99e-9} 2.0
-check marker_end_grid {loop::marker_end 1.0e-9} 2.0
-check marker_end_slow {loop::marker_end 2.5e-9} 4.0
-check marker_sources_tt {llength [loop::marker_lines {40e-9 30e-9 1.1e-9}]} 14
-check marker_sources_fast {llength [loop::marker_lines {26e-9 20e-9 0.9e-9}]} 12
-set marker_rise [expr {[loop::cycle_start 0] + $loop::period / 4 + 1e-9 + 40e-9}]
-set marker_p1 [expr {[loop::cycle_start 0] + 3 * $loop::period / 4 + 1e-9 + 30e-9}]
-proc marker_wave {edge} {
-    dict create rises [list [list $::marker_rise 0.1 40e-9]] p1_rises [list [list $::marker_p1 30e-9]] \
-        d_edges [list [expr {$::marker_rise + $edge}]] x1_peak 0 x2_peak 0.1
-}
-check marker_d_inside {dict get [loop::judge [marker_wave 1.1e-9] {1} {40e-9 30e-9 1.1e-9}] wrong} 0
-check marker_d_late {loop::judge [marker_wave 5e-9] {1} {40e-9 30e-9 1.1e-9}} error
-check marker_d_late_fast {loop::judge [marker_wave 2.5e-9] {1} {40e-9 30e-9 0.9e-9}} error
-
 # CPU SAMPLE
 set cpu_root /work/ci/mudsig
 set cpu_used [dict create 11.5 [list $cpu_root/build/signoff/mudsig/spec/agree/tt 3000] \
