@@ -124,8 +124,8 @@ The plan was read by three independent reviews before design work, and again aft
    * - R23 CI's cost
      - 254 core-minutes and 48 minutes on 8 cores, too long for a 2-core machine
      - serious
-     - the agreement window of 256 cycles after 32 (agree at 288 cycles, 4320 loop cycles in CI); the other savings (markers, comparator_decide, step limits, clock generator) are not taken in this revision
-     - the CI run's wall and CPU time in the README's run-time section; ci_time stays in the pending list
+     - the agreement window of 256 cycles after 32 (agree at 288 cycles, 4320 loop cycles in CI); comparator_decide with markers at each CK rise and a 5 ns largest step; int1_step and int1_dc at a 100 ns largest step; a lean clock generator (114 MOS for 134); the lighter loop markers were tried and not taken (doc/failures.rst)
+     - a CPU-minute table for every bench and corner from scripts/cpu_sample.tcl in the README's run-time section, with side-by-side ratios for each change; ci_time stays in the pending list with the measured figures
    * - R24 one decision of margin in the agreement window
      - the bitstreams part within 3 to 78 cycles of reset, before the window opens
      - serious
@@ -149,8 +149,8 @@ The plan was read by three independent reviews before design work, and again aft
    * - R28 lighter time steps validated where the fault never showed
      - comparator_decide's failure was at ff, 85 C and 1.62 V, and the planned lighter markers would be validated on today's clock generator
      - serious
-     - not taken in this revision, since the markers and comparator_decide's steps are unchanged; the loop decks now also cap the step through P1's rise and P1D's
-     - comparator_decide at the four crossings, 0 errors (make crossings)
+     - comparator_decide's rows run at both supply ends (`at`); the lighter loop markers were compared with the full ones on the lean clock generator at the three corners and not taken, since the first decision after reset went against the sign of x2 in 10 of 14 runs; the main job reads its progress from the raw file that ngspice streams, with the transient in one piece
+     - comparator_decide at the three corners and the four crossings at 1.62 and 1.98 V, 0 errors and 0 moves of D (signoff sim and make crossings); agree, loop_zero and self_test with both marker sets, bits compared decision by decision (doc/failures.rst)
    * - Lesser items
      - CMFB margin shown in one phase only; the latch flip in a long step; the datasheet's missing currents
      - lesser

@@ -194,3 +194,6 @@ Raw file header read one line too far
 
 Drawn cells lost from the configuration
   The main job's reader of signoff/mudsig.toml dropped the [[cell]] tables, because an empty Tcl dict is the empty string, and it reported that no cell was drawn. A separate flag now marks a line inside a table.
+
+Fewer step markers decided the first decision against x2
+  A lighter marker set (corners 0.5 ns apart from 3.5 ns before P2's rise to a nanosecond past CK to D, measured in a delay run with RSTN released, and no 1 ns lead-in) took the loop runs from 130,578 to 111,630 time points and 379 to 343 s at tt, +1/2 FS, in one side-by-side pair of runs. Every row still held in a clean-clone CI run, the ones counts of all 14 loop runs equalled those of the full markers and no decision was judged wrong, but the bitstreams parted from the full markers' at the first decision after reset in 10 of the 14 runs. There x2 is only 0.7 to 2.6 mV, under the 5 mV that the judge leaves out, and the lighter set decided it against the sign of x2 at tt and ff_hot, where the full markers followed the sign in all 14. Short runs of that decision showed that 0.25 ns corners without the lead-in still decided wrongly at tt, and a lead-in with 0.5 ns corners at ff_hot, because the lead-in changes x2 itself by about 0.3 mV through the switch edges before P2 and the 0.5 ns corners are coarser than the regeneration at ff_hot. The loop decks keep the full markers.

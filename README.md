@@ -22,28 +22,31 @@ The first integrator samples on 2 pF and integrates on 8 pF a side, twice the pl
 
 ## Results
 
-tt is 1.8 V and 27 C, ss_cold is 1.62 V and -40 C, and ff_hot is 1.98 V and 85 C. "drawn" means that ota and integrator1_sc are simulated from their extracted netlists, "model" the real-number model with the drawn core's block parameters at the same corner. Every figure below comes from the CI run of this design (.ci/run on a clean clone of 3bf9535 with an empty HOME, 2026-12-24), which ended SIGNOFF PASS for ota, integrator1_sc and mudsig, except where the run column says otherwise.
+tt is 1.8 V and 27 C, ss_cold is 1.62 V and -40 C, and ff_hot is 1.98 V and 85 C. "drawn" means that ota and integrator1_sc are simulated from their extracted netlists, "model" the real-number model with the drawn core's block parameters at the same corner. Every figure below comes from the CI run of this design (.ci/run on a clean clone of 35c3574 with an empty HOME, 2026-12-24), which ended SIGNOFF PASS for ota, integrator1_sc and mudsig, except where the run column says otherwise.
 
 | Figure | tt | ss_cold | ff_hot | Limit | Run |
 |---|---|---|---|---|---|
-| SNDR in 1 kHz, -3 dBFS at 300.8 Hz (sndr) | 83.63 dB | 84.25 dB | 81.72 dB | at least 80 dB | model |
-| in-band quantization and harmonics, kT/C, OTA1 | 0.216, 0.066, 0.132 nV² | 0.179, 0.045, 0.089 nV² | 0.237, 0.089, 0.182 nV² | OTA1 at most 0.2 nV² (own row) | model, OTA1 an estimate from .noise |
+| SNDR in 1 kHz, -3 dBFS at 300.8 Hz (sndr) | 82.99 dB | 83.85 dB | 81.87 dB | at least 80 dB | model |
+| in-band quantization and harmonics, kT/C, OTA1 | 0.205, 0.065, 0.132 nV² | 0.210, 0.045, 0.089 nV² | 0.264, 0.089, 0.182 nV² | OTA1 at most 0.2 nV² (own row) | model, OTA1 an estimate from .noise |
 | IB1 from the bias cell | 1.024 uA | 0.766 uA | 1.347 uA | | every block bench |
 | OTA1 gain, phase margin, follower margin, CMFB margin (worse phase) | 70.9 dB, 84.7°, 84.8°, 89.9° | 70.7 dB, 84.2°, 90.0°, 91.0° | 70.3 dB, 83.8°, 82.9°, 90.0° | 60 dB, 60°, 45°, 45° | ota1_ac, drawn |
 | OTA1 range a side at 1.62 V, 60 dB of gain | | | 0.543 to 1.275 V | at most 0.55 V, at least 1.25 V | ota_swing, drawn (least margin) |
 | OTA2 phase margin, CMFB margin | 55.6°, 66.9° | 60.6°, 65.2° | 52.3°, 69.4° | 45°, 45° | ota2_ac, drawn OTA |
-| first integrator error, worse of x1 and OTA output (int1_settling) | 0.0017% | 0.0050% | 0.0012% | at most 0.1% | int1_step, drawn |
-| a1 and g | 0.2502, 5.91e-4 | 0.2500, 6.26e-4 | 0.2503, 5.52e-4 | g 5e-4 to 8e-4 | int1_step, drawn |
-| offset and gain error, first integrator (dc_error) | 0.089 %FS | 0.030 %FS | 0.087 %FS | at most 0.5 %FS | int1_dc, drawn; 0.117 %FS at worst over four mismatch seeds |
-| bitstream error at -1/2, 0, +1/2 FS, 256 cycles after 32 | 0, 0, 0 %FS | 0.781, 0, 0 %FS | 0, 0, 0 %FS | at most 2 %FS | agree, drawn |
-| model against transistors, same window (model_agreement) | 0.781 %FS | 0.781 %FS | 0 %FS | at most 1.5 %FS | agree, drawn and model |
-| decisions shared after reset at -1/2, 0, +1/2 FS | 52, 90, 32 | 84, 118, 68 | 44, 98, 60 | | agree (the first 32 are replayed) |
-| supply current at 0 FS (supply_current) | 17.37 uA | 12.87 uA | 24.53 uA | at most 45 uA at tt | agree, drawn |
+| first integrator error, worse of x1 and OTA output (int1_settling) | 0.0020% | 0.0053% | 0.0007% | at most 0.1% | int1_step, drawn |
+| a1 and g | 0.2503, 5.91e-4 | 0.2500, 6.25e-4 | 0.2504, 5.52e-4 | g 5e-4 to 8e-4 | int1_step, drawn |
+| offset and gain error, first integrator (dc_error) | 0.097 %FS | 0.031 %FS | 0.085 %FS | at most 0.5 %FS | int1_dc, drawn; 0.109 %FS at worst over four mismatch seeds |
+| bitstream error at -1/2, 0, +1/2 FS, 256 cycles after 32 | 0, 0, 0 %FS | 0, 0, 0 %FS | 0, 0, 0 %FS | at most 2 %FS | agree, drawn |
+| model against transistors, same window (model_agreement) | 0 %FS | 0 %FS | 0 %FS | at most 1.5 %FS | agree, drawn and model |
+| decisions shared after reset at -1/2, 0, +1/2 FS | 52, 94, 32 | 32, 102, 68 | 44, 118, 52 | | agree (the first 32 are replayed) |
+| supply current at 0 FS (supply_current) | 17.37 uA | 12.85 uA | 24.42 uA | at most 45 uA at tt | agree, drawn |
 | mean VREFP current at 0 FS | 1.17 uA | 1.13 uA | 1.25 uA | | agree, drawn |
 | wrong decisions in 864 | 0 | 0 | 0 | 0 (own row) | agree, drawn |
+| smallest switch-edge separation (own row) | 13.98 ns | 20.44 ns | 10.27 ns | at least 8 ns | clock_edges, schematic |
 | bitstream error at 0 FS, mismatch seeds 1 to 4 | 0 %FS in each | | | at most 2 %FS | loop_zero, drawn |
 | TEST mode error, worse of ±1/4 FS (self_test) | 0 %FS | | | at most 2 %FS | self_test, drawn |
 | in-band 1/f reduction by CDS (stretch) | 20.53 dB | 20.06 dB | 21.05 dB | at least 10 dB | cds_noise, estimate from .noise |
+
+The CI run of 3bf9535, before the lean clock generator and the lighter bench steps, gave the same verdicts. The figures that moved most are the SNDR (83.63, 84.25 and 81.72 dB), model_agreement (0.781 %FS at tt and ss_cold, one decision) and the smallest switch-edge separation (15.13, 28.41 and 9.75 ns).
 
 The model's SNDR at the four crossing corners is 82.20 to 83.37 dB (doc/crossings.rst, runs made before the fold-node clamps), so ff_hot is the corner where SNDR is least. The test logic fails no check, leaves no output unknown after reset, and closes with 1866 ns of setup slack and 0.196 ns of hold slack with no route violation (logic_bench and logic_flow in the same CI run).
 
@@ -63,7 +66,34 @@ Without the resonator the loop has no margin against the 80 dB limit even before
 
 ## Run time
 
-The CI run of 3bf9535, which added the fold-node clamps (.ci/run on a clean clone beside ../shared with an empty HOME, under `/usr/bin/time`), exited 0 after 42.6 minutes of wall time and 224.0 CPU-minutes (222.6 user, 1.5 system). Three other workers' simulations ran beside it (load average up to 16 on 8 cores), so these figures are not a quiet machine's. The CI run of d8a67d5 (the same command, nothing else running on the 8-core machine) took 32.9 minutes of wall time and 186.5 CPU-minutes (185.2 user, 1.2 system), exited 0 and gave the same verdicts and row figures as the run of 00d961e quoted above. The runs of 00d961e and cfe1bf8 took 33.2 and 33.3 minutes and 188.7 and 194.2 CPU-minutes. In the run of 00d961e the spec check of signoff/mudsig.toml took 1431 s. The loop benches run 4320 loop cycles: agree's three inputs at 288 cycles, loop_zero's four mismatch seeds at 288 and self_test's 576. With 6624 loop cycles, a clean-clone CI run measured at the review of the landed design took 47.7 minutes and 254 CPU-minutes, so the shorter agreement window saved about a quarter. CI still exceeds 150 core-minutes, and on a 2-core machine the same work would take at least 95 minutes, so ci_time stays in signoff/pending.
+The CI run of 35c3574 (.ci/run on a clean clone beside ../shared with an empty HOME, under `/usr/bin/time`, nothing else running on the 8-core machine) exited 0 after 32.4 minutes of wall time and 177.4 CPU-minutes (176.2 user, 1.2 system). The earlier quiet runs, before the fold-node clamps, the lean clock generator and the lighter bench steps, took 32.9 to 33.3 minutes and 186.5 to 194.2 CPU-minutes (d8a67d5, cfe1bf8, 00d961e). The run of 3bf9535 (42.6 minutes, 224.0 CPU-minutes) had three other workers' simulations beside it and is not a quiet figure. CI still exceeds 30 minutes and 150 CPU-minutes, and on a 2-core machine the same work would take about 90 minutes, so ci_time stays in signoff/pending.
+
+CPU minutes of each bench in the run of 35c3574, summed over its corners (and over mismatch samples or supply ends), from `tclsh scripts/cpu_sample.tcl PID ROOT TABLE`, which samples /proc four times a second for every process under the clone while .ci/run runs (176.0 CPU-minutes in all against 177.4 from `time`). The last column gives the same sum from the run of 3bf9535, which ran with other work on the machine, so its figures are high by up to a quarter.
+
+| Configuration | Bench | tt | ss_cold | ff_hot | Sum | 3bf9535 |
+|---|---|---|---|---|---|---|
+| mudsig | agree (three 288-cycle loop runs, model and block runs) | 24.4 | 24.3 | 23.5 | 72.1 | 92.8 |
+| mudsig | loop_zero (four mismatch samples, 288 cycles each) | 29.6 | | | 29.6 | 35.7 |
+| mudsig | self_test (576 cycles) | 13.8 | | | 13.8 | 14.9 |
+| mudsig | int1_dc (with four mismatch samples at tt) | 8.6 | 1.6 | 1.7 | 11.9 | 14.0 |
+| integrator1_sc | int1_step | 3.6 | 3.5 | 3.5 | 10.5 | 15.6 |
+| mudsig | int1_step | 3.3 | 3.0 | 3.1 | 9.4 | 16.1 |
+| mudsig | fault resonator_reversed (model at three corners) | | | | 8.6 | 6.9 |
+| mudsig | model | 2.4 | 2.4 | 2.3 | 7.1 | 11.5 |
+| mudsig | comparator_offset (30 samples) | 2.3 | | | 2.3 | 2.0 |
+| mudsig | ota_swing (both supply ends) | 0.8 | 0.8 | 0.7 | 2.3 | 1.9 |
+| mudsig | ota_params | 0.6 | 0.7 | 0.5 | 1.9 | 1.7 |
+| mudsig | logic_flow | 1.8 | | | 1.8 | 1.6 |
+| mudsig | clock_edges | 0.5 | 0.5 | 0.5 | 1.4 | 1.6 |
+| | tests, netlists, layouts, ideal loop | | | | 1.4 | 1.6 |
+| | everything else (ota1_ac, ota2_ac, DRC, comparator_decide, bias_start) | | | | 1.7 | 4.9 |
+
+The loop benches take 115.5 of the 176 CPU-minutes. Changes were compared by ratios taken side by side:
+
+- comparator_decide: step markers at each CK rise and a 5 ns largest step took a run from 62 to 89 s down to 2 to 3 s at every corner and supply end, with the same errors, holds and decision times, so its rows now also run at 1.62 V.
+- int1_step and int1_dc: a 100 ns largest step took 14% and 5% off their CPU time (tt, one run each with ngspice's rusage), with every figure within 0.0007 % of the earlier runs at three corners.
+- The lean clock generator (114 MOS for 134) took the main job at tt from 1.34 to 1.26 s a cycle, 5% less, in runs made with other work on the machine, and its current stayed at 0.81 uA at tt.
+- Lighter loop markers took one agree run at tt, +1/2 FS, from 379 to 343 s side by side (130,578 to 111,630 time points), and a clean-clone CI run with them took 33.5 minutes and 189.0 CPU-minutes, but they decided the first decision after reset against the sign of x2 in 10 of 14 runs, so they were not taken (doc/failures.rst).
 
 Costs of one whole-loop run at tt, one core (scratch runs with the decks that scripts/loop.tcl writes, read from ngspice's `rusage`, earlier revisions):
 
@@ -76,7 +106,7 @@ Costs of one whole-loop run at tt, one core (scratch runs with the decks that sc
 | drawn core, Magic's extraction | 3.2 | 388 | every finger a device |
 | drawn core, fingers merged, P1 markers | 1.3 | 459 | what the loop benches simulate now (loop_zero at tt, 288 cycles in 6.3 minutes with other runs on the machine) |
 
-The markers through P1's rise add about 12% of time points. Most time points fall in the 100 ns after each CLK edge, where the phases move one after another. The block benches take under a minute each, except int1_step (about 4 minutes a corner drawn, with three transients), int1_dc (about 2.5 minutes a run, 7 runs) and comparator_decide (about 1 minute a corner). The model bench takes about 3 minutes a corner, most of it the block runs. logic_flow takes about 2 minutes on 2 cores.
+The markers through P1's rise add about 12% of time points. Most time points fall in the 100 ns after each CLK edge, where the phases move one after another. The block benches take under a minute each, except int1_step (about 3.5 minutes a corner drawn, with three transients) and int1_dc (about 2 minutes a run, 7 runs); comparator_decide takes a few seconds a run. The model bench takes about 3 minutes a corner, most of it the block runs. logic_flow takes about 2 minutes on 2 cores.
 
 ## Usage
 

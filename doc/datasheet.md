@@ -36,7 +36,7 @@ Full scale (FS) is VREFP - VREFN, 0.6 V differential. An input u in FS means INP
 |---|---|---|
 | CLK frequency | 256 kHz | every figure below is at this rate |
 | CLK edges | 2 ns, through 50 Ohm | as the benches drive it |
-| DOUT change after CLK falls | 26 to 76 ns | P2's delay (26.0 ns at ff_hot, 74.2 ns at ss_cold, agree in the CI run of 3bf9535) plus about 1 to 2 ns of decision |
+| DOUT change after CLK falls | 26 to 76 ns | P2's delay (26.0 to 26.4 ns at ff_hot, 72.6 to 73.5 ns at ss_cold, agree in the CI run of 35c3574) plus about 1 to 2 ns of decision |
 | DOUT stable | from about 80 ns after CLK falls to the next fall | read it at CLK's rise |
 | RSTN low at power-up | at least 6 cycles after VDD has settled | the benches hold 6 cycles, which cover the bias start-up at ss_cold |
 | RSTN release | while CLK is high | the test logic synchronises it |
@@ -59,15 +59,15 @@ VREFP and VREFN must never rise above VDD + 0.3 V, because the n-wells of the VR
 
 tt is 1.8 V and 27 C, ss_cold is ss, 1.62 V and -40 C with high resistors and capacitors, and ff_hot is ff, 1.98 V and 85 C with low resistors and capacitors. The layout core (the first OTA and the first integrator's switches and capacitors) is simulated from its extraction ("drawn"), the other blocks from their schematics with estimated wire loads. Every block runs on IB1, IB2 and VCM from the bias cell at the same corner and supply. "model" means the real-number model with block parameters measured at the same corner on the drawn core. Rows of the specification are marked with their name.
 
-Every figure comes from the CI run of 3bf9535 (.ci/run on a clean clone, 2026-12-24), which ended SIGNOFF PASS for ota, integrator1_sc and mudsig.
+Every figure comes from the CI run of 35c3574 (.ci/run on a clean clone, 2026-12-24), which ended SIGNOFF PASS for ota, integrator1_sc and mudsig.
 
 | Figure | Min | Typical (tt) | Max | Limit | Run |
 |---|---|---|---|---|---|
-| SNDR in 1 kHz, -3 dBFS at 300.8 Hz (sndr) | 81.72 dB (ff_hot) | 83.63 dB | 84.25 dB (ss_cold) | at least 80 dB | model |
-| SNR | 82.85 dB (ff_hot) | 84.93 dB | 85.45 dB (ss_cold) | | model |
-| third harmonic | -90.69 dBc (ss_cold) | -89.63 dBc | -88.40 dBc (ff_hot) | | model |
-| in-band noise and distortion | 0.339 nV² (ss_cold) | 0.391 nV² | 0.607 nV² (ff_hot) | | model |
-| of which quantization and harmonics | 0.179 nV² (ss_cold) | 0.216 nV² | 0.237 nV² (ff_hot) | | model, noise off |
+| SNDR in 1 kHz, -3 dBFS at 300.8 Hz (sndr) | 81.87 dB (ff_hot) | 82.99 dB | 83.85 dB (ss_cold) | at least 80 dB | model |
+| SNR | 83.48 dB (ff_hot) | 84.23 dB | 85.19 dB (ss_cold) | | model |
+| third harmonic | -89.80 dBc (ss_cold) | -89.22 dBc | -87.14 dBc (ff_hot) | | model |
+| in-band noise and distortion | 0.372 nV² (ss_cold) | 0.453 nV² | 0.587 nV² (ff_hot) | | model |
+| of which quantization and harmonics | 0.205 nV² (tt) | 0.205 nV² | 0.264 nV² (ff_hot) | | model, noise off |
 | of which kT/C, two sampling events a side | 0.045 nV² (ss_cold) | 0.066 nV² | 0.089 nV² (ff_hot) | | drawn capacitors, int_params inside model |
 | OTA1 thermal and residual 1/f after CDS | 0.089 nV² (ss_cold) | 0.132 nV² | 0.182 nV² (ff_hot) | at most 0.2 nV² (own row) | drawn, estimate from .noise, ota_params |
 | IB1 from the bias cell | 0.766 uA (ss_cold) | 1.024 uA | 1.347 uA (ff_hot) | | every block bench |
@@ -79,22 +79,22 @@ Every figure comes from the CI run of 3bf9535 (.ci/run on a clean clone, 2026-12
 | OTA1 closed-loop bandwidth times 1/β, integrating | 2.37 MHz (ss_cold) | 2.98 MHz | 3.76 MHz (ff_hot) | | drawn, ota_params |
 | OTA1 slew rate, differential | 0.80 V/us (ss_cold) | 1.19 V/us | 1.75 V/us (ff_hot) | | drawn, ota_params |
 | OTA2 phase margin, worse phase (ota2_pm) | 52.3° (ff_hot) | 55.6° | 60.6° (ss_cold) | at least 45° | drawn OTA, ota2_ac |
-| first integrator error, worse of x1 and OTA output (int1_settling) | 0.0012% (ff_hot) | 0.0017% | 0.0050% (ss_cold) | at most 0.1% | drawn, int1_step |
-| a1 | 0.2500 (ss_cold) | 0.2502 | 0.2503 (ff_hot) | | drawn, int1_step |
-| g | 5.52e-4 (ff_hot) | 5.91e-4 | 6.26e-4 (ss_cold) | 5e-4 to 8e-4 (the architecture's range) | drawn, int1_step |
-| second integrator drift a cycle (OFFSET2) | -0.003 mV (ff_hot) | 0.049 mV | 0.128 mV (ss_cold) | | drawn, int_params inside model |
-| offset and gain error of the first integrator (dc_error, own row) | 0.030 %FS (ss_cold) | 0.089 %FS | 0.089 %FS (tt) | at most 0.5 %FS | drawn, int1_dc; 0.117 %FS over four mismatch seeds |
-| smallest switch-edge separation (own row) | 9.75 ns (ff_hot) | 15.13 ns | 28.41 ns (ss_cold) | at least 8 ns | schematic, clock_edges |
+| first integrator error, worse of x1 and OTA output (int1_settling) | 0.0007% (ff_hot) | 0.0020% | 0.0053% (ss_cold) | at most 0.1% | drawn, int1_step |
+| a1 | 0.2500 (ss_cold) | 0.2503 | 0.2504 (ff_hot) | | drawn, int1_step |
+| g | 5.52e-4 (ff_hot) | 5.91e-4 | 6.25e-4 (ss_cold) | 5e-4 to 8e-4 (the architecture's range) | drawn, int1_step |
+| second integrator drift a cycle (OFFSET2) | 0.024 mV (ff_hot) | 0.063 mV | 0.133 mV (ss_cold) | | drawn, int_params inside model |
+| offset and gain error of the first integrator (dc_error, own row) | 0.031 %FS (ss_cold) | 0.097 %FS | 0.097 %FS (tt) | at most 0.5 %FS | drawn, int1_dc; 0.109 %FS over four mismatch seeds |
+| smallest switch-edge separation (own row) | 10.27 ns (ff_hot) | 13.98 ns | 20.44 ns (ss_cold) | at least 8 ns | schematic, clock_edges |
 | bias start-up (bias_startup) | 8.77 us | | 11.33 us (ss_cold) | at most 20 us | schematic, bias_start |
 | comparator offset, worst of 30 mismatch seeds (own row) | | 17.73 mV | | at most 25 mV | schematic, comparator_offset |
 
 | Figure | Min | Typical (tt) | Max | Limit | Run |
 |---|---|---|---|---|---|
-| bitstream error at -1/2, 0 and +1/2 FS, 256 cycles after 32 (dc_minus_half, dc_zero, dc_plus_half) | 0.000 %FS | 0.000 %FS | 0.781 %FS (ss_cold, -1/2 FS) | at most 2 %FS | drawn, agree |
-| supply current at 0 FS (supply_current) | 12.87 uA (ss_cold) | 17.37 uA | 24.53 uA (ff_hot) | at most 45 uA at tt | drawn, agree |
+| bitstream error at -1/2, 0 and +1/2 FS, 256 cycles after 32 (dc_minus_half, dc_zero, dc_plus_half) | 0.000 %FS | 0.000 %FS | 0.000 %FS | at most 2 %FS | drawn, agree |
+| supply current at 0 FS (supply_current) | 12.85 uA (ss_cold) | 17.37 uA | 24.42 uA (ff_hot) | at most 45 uA at tt | drawn, agree |
 | mean current into VREFP and out of VREFN | 1.08 uA (ss_cold) | 1.13 to 1.18 uA | 1.25 uA (ff_hot) | | drawn, agree |
 | mean input current | | under 2 nA | | | drawn, agree |
-| model against transistors, same window (model_agreement) | 0.000 %FS (ff_hot) | 0.781 %FS | 0.781 %FS (tt, ss_cold) | at most 1.5 %FS | drawn and model, agree |
+| model against transistors, same window (model_agreement) | 0.000 %FS | 0.000 %FS | 0.000 %FS | at most 1.5 %FS | drawn and model, agree |
 | bitstream error at 0 FS, four mismatch seeds (dc_zero_mismatch) | | 0.000 %FS in each | | at most 2 %FS | drawn, loop_zero |
 | TEST mode error at ±FS/4 (self_test) | | 0.000 %FS | | at most 2 %FS | drawn, self_test |
 
