@@ -88,12 +88,13 @@ crossings: netlist
 plot-loop: netlist
 	tclsh scripts/plot_loop.tcl
 
-# The model's records run at ff_hot, the corner with the least SNDR.
+# The model's records run at ff_hot with 1.62 V, where SNDR is least.
 WORST := ff_hot
+WORST_VDD := 1.62
 
 sweeps: netlist layout
 	rm -rf build/sweeps
-	signoff sim sweeps/mudsig.toml model_sweeps --corner $(WORST) --out build/sweeps
+	signoff sim sweeps/mudsig.toml model_sweeps --corner $(WORST) --at vdd=$(WORST_VDD) --out build/sweeps
 	tclsh scripts/plot_sweeps.tcl build/sweeps/spec/model_sweeps/$(WORST) $(WORST)
 
 doc/int1_settling.png: benches/int1_step.sp scripts/plot_settling.tcl
