@@ -95,7 +95,7 @@ WORST_VDD := 1.62
 sweeps: netlist layout
 	rm -rf build/sweeps
 	signoff sim sweeps/mudsig.toml model_sweeps --corner $(WORST) --at vdd=$(WORST_VDD) --out build/sweeps
-	tclsh scripts/plot_sweeps.tcl build/sweeps/spec/model_sweeps/$(WORST) $(WORST)
+	tclsh scripts/plot_sweeps.tcl build/sweeps/spec/model_sweeps/$(WORST)_vdd_$(WORST_VDD) "$(WORST), $(WORST_VDD) V"
 
 doc/int1_settling.png: benches/int1_step.sp scripts/plot_settling.tcl
 	rm -rf build/plots/int1_step

@@ -56,7 +56,7 @@ crossings/mudsig.toml includes signoff/mudsig.toml, so it has the same cells, be
 Results
 -------
 
-Every bench runs on the chip's own bias (IB1, IB2 and VCM from the bias cell at the corner and supply), with the first OTA's cascodes at W 4.5 L 1.5 and the 2 pF first integrator, both drawn and extracted, and the other blocks from their schematics with estimated wire loads (configuration crossings/mudsig.toml). The OTA range and g have no row at the crossings, so the script holds them to the architecture's targets. ota_swing runs at both supply ends, as its rows do, so the two ff, 85 C corners at high passives give the same range (the OTA contains no kit resistor). clock_edges was run again with the lean clock generator, comparator_decide with its step markers and 5 ns largest step at both supply ends (no wrong decision and no move of D on a repeat at 1.62 V or 1.98 V at any crossing), and int1_step, ota1_ac, ota2_ac and ota_swing on the revision with the OTA's fold-node clamps (``make crossings BENCHES="int1_step ota1_ac ota2_ac ota_swing"``), and their rows give those runs. The other benches and the model's sndr ran on the earlier revisions of 2026-12-24, before the clamps and before the first integrator's X2 tracks were shielded, with the block run's OFFSET2 at 1.1 to 9.1 mV.
+Every bench runs on the chip's own bias (IB1, IB2 and VCM from the bias cell at the corner and supply), with the first OTA's cascodes at W 4.5 L 1.5 and the 2 pF first integrator, both drawn and extracted, and the other blocks from their schematics with estimated wire loads (configuration crossings/mudsig.toml). The OTA range and g have no row at the crossings, so the script holds them to the architecture's targets. ota_swing runs at both supply ends, as its rows do, so the two ff, 85 C corners at high passives give the same range (the OTA contains no kit resistor). The model's sndr (``tclsh scripts/crossings.tcl model``) and clock_edges were run again with the lean clock generator, comparator_decide with its step markers and 5 ns largest step at both supply ends (no wrong decision and no move of D on a repeat at 1.62 V or 1.98 V at any crossing), and int1_step, ota1_ac, ota2_ac and ota_swing on the revision with the OTA's fold-node clamps (``make crossings BENCHES="int1_step ota1_ac ota2_ac ota_swing"``), and their rows give those runs. The other benches ran on the earlier revisions of 2026-12-24, before the clamps and before the first integrator's X2 tracks were shielded.
 
 .. list-table::
    :header-rows: 1
@@ -210,13 +210,13 @@ Every bench runs on the chip's own bias (IB1, IB2 and VCM from the bias cell at 
      - comparator_decide
    * - SNDR, -3 dBFS at 300.8 Hz (sndr)
      - at least 80 dB
-     - 83.37 dB
-     - 82.32 dB
-     - 82.84 dB
-     - 82.20 dB
+     - 83.28 dB
+     - 81.54 dB
+     - 82.79 dB
+     - 82.29 dB
      - model
 
-Every row and target holds at every crossing. The least SNDR of the crossings, 82.20 dB at ff_hot_highrc, lies above ff_hot's 81.57 dB (model bench, same revision), so ff_hot is the worst corner for the sndr row, and no crossing needs a row of its own. The range at ff_hot_lowv is ff_hot's at 1.62 V, which ota1_range_low and ota1_range_high hold in CI. Before the clamps, the first integrator missed int1_settling at the locked ss_cold (2.22% on the bias cell's 0.766 uA) while ss_cold_lowrc gave 0.0057%. With them the least margin at the crossings is 0.0028% at ff_hot_lowv_highrc (doc/failures.rst).
+Every row and target holds at every crossing. On the final revision the least SNDR is 81.54 dB at ff_hot_lowv, below ff_hot's 81.87 dB (CI run of 35c3574), so the worst corner for the sndr row is ff, 85 C and 1.62 V. It differs from ff_hot only in supply, so CI holds it with the own row sndr_low_supply (the model at ff_hot with `at` 1.62 V), and ``make sweeps`` runs there. On the earlier revisions the least crossing SNDR (82.20 dB at ff_hot_highrc) had lain above ff_hot's. The range at ff_hot_lowv is ff_hot's at 1.62 V, which ota1_range_low and ota1_range_high hold in CI. Before the clamps, the first integrator missed int1_settling at the locked ss_cold (2.22% on the bias cell's 0.766 uA) while ss_cold_lowrc gave 0.0057%. With them the least margin at the crossings is 0.0028% at ff_hot_lowv_highrc (doc/failures.rst).
 
 Failures at the crossings
 -------------------------

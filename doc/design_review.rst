@@ -140,7 +140,7 @@ The plan was read by three independent reviews before design work, and again aft
      - every crossing figure was taken on the ideal bias and the 1 pF integrator
      - serious
      - every block bench of the crossings and the model's sndr rerun on the chip's bias with the redrawn OTA and the 2 pF integrator
-     - make crossings (doc/crossings.rst): the model's SNDR is 82.20 to 83.37 dB at the crossings, above ff_hot's, so ff_hot is the worst corner and the datasheet names it; every row held at the four crossings, and int1_step, ota1_ac, ota2_ac and ota_swing were run there again with the clamps
+     - make crossings (doc/crossings.rst): on the revisions before the clamps the model's SNDR at the crossings (82.20 to 83.37 dB) lay above ff_hot's; with the clamps and the lean clock generator it is 81.54 dB at ff, 85 C and 1.62 V against 81.87 dB at ff_hot, so that case is the worst corner, held by the own row sndr_low_supply and named in the datasheet; every row held at the four crossings
    * - R27 nothing shows which bias a run used
      - int1_step, int1_dc and int_params kept an ideal VCM, and no run printed its bias
      - moderate

@@ -48,7 +48,7 @@ tt is 1.8 V and 27 C, ss_cold is 1.62 V and -40 C, and ff_hot is 1.98 V and 85 C
 
 The CI run of 3bf9535, before the lean clock generator and the lighter bench steps, gave the same verdicts. The figures that moved most are the SNDR (83.63, 84.25 and 81.72 dB), model_agreement (0.781 %FS at tt and ss_cold, one decision) and the smallest switch-edge separation (15.13, 28.41 and 9.75 ns).
 
-The model's SNDR at the four crossing corners is 82.20 to 83.37 dB (doc/crossings.rst, runs made before the fold-node clamps), so ff_hot is the corner where SNDR is least. The test logic fails no check, leaves no output unknown after reset, and closes with 1866 ns of setup slack and 0.196 ns of hold slack with no route violation (logic_bench and logic_flow in the same CI run).
+The model's SNDR at the four crossing corners is 81.54 to 83.28 dB on this revision (doc/crossings.rst). The least, 81.54 dB, is at ff, 85 C and 1.62 V, below ff_hot's 81.87 dB, so that case is the worst corner, and the own row sndr_low_supply holds it in CI. The test logic fails no check, leaves no output unknown after reset, and closes with 1866 ns of setup slack and 0.196 ns of hold slack with no route violation (logic_bench and logic_flow in the same CI run).
 
 ## Ideal loop
 
@@ -121,7 +121,7 @@ Both commands start with scripts/check_tools.tcl, which stops make with one line
 
 `make` simulates the design as it is signed off. ota and integrator1_sc come from their merged extraction, as signoff/mudsig.toml gives them to the loop benches, and the other cells from their schematics, in the same deck that agree simulates. ngspice writes the transient to build/convert/convert.raw as it runs, and the main job prints the cycles done every 32 cycles. It then prints three figures, each with PASS or FAIL: the bitstream error over cycles 33 to 288 against 2 %FS, the supply current over the same cycles against 45 uA, and the wrong decisions against 0. It exits non-zero on a FAIL and takes about 6 to 7 minutes on one core.
 
-`make ideal` runs the ideal loop alone. `make sweeps` runs the model at ff_hot over amplitude (-80 to 0 dBFS) and eight tone phases and redraws doc/spectrum.png and doc/sndr_amplitude.png, `make doc/int1_settling.png` redraws the first integrator's settling from int1_step at tt, and `make logic` and `make logic_flow` run the test logic's bench and flow outside signoff. `make plot-loop` redraws doc/loop_waveforms.png (x1, x2 and DOUT over six cycles at tt, +1/2 FS, from a 40-cycle transistor run).
+`make ideal` runs the ideal loop alone. `make sweeps` runs the model at ff_hot with 1.62 V over amplitude (-80 to 0 dBFS) and eight tone phases and redraws doc/spectrum.png and doc/sndr_amplitude.png, `make doc/int1_settling.png` redraws the first integrator's settling from int1_step at tt, and `make logic` and `make logic_flow` run the test logic's bench and flow outside signoff. `make plot-loop` redraws doc/loop_waveforms.png (x1, x2 and DOUT over six cycles at tt, +1/2 FS, from a 40-cycle transistor run).
 
 The project needs `signoff`, the sign-off command installed on the machine, together with xschem, ngspice, Magic, netgen, KLayout, Icarus Verilog, Yosys and OpenROAD with the OpenROAD flow scripts under $FLOW_HOME (default /opt/orfs/flow), Tcl with tcllib, gnuplot and the sky130A PDK under $PDK_ROOT. .ci/run installs tcllib, gnuplot and make from apt and checks that the other tools are present, since they are not served as Debian packages. `make crossings` runs the short benches at the crossing corners (doc/crossings.rst), and `make doc/ota_layout.png` or `make doc/integrator1_sc_layout.png` redraws a layout picture. Only a final line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 

@@ -64,6 +64,7 @@ Every figure comes from the CI run of 35c3574 (.ci/run on a clean clone, 2026-12
 | Figure | Min | Typical (tt) | Max | Limit | Run |
 |---|---|---|---|---|---|
 | SNDR in 1 kHz, -3 dBFS at 300.8 Hz (sndr) | 81.87 dB (ff_hot) | 82.99 dB | 83.85 dB (ss_cold) | at least 80 dB | model |
+| SNDR at the worst corner, ff, 85 C and 1.62 V (sndr_low_supply, own row) | 81.54 dB | | | at least 80 dB | model, signoff sim at ff_hot with vdd 1.62 on this revision and the crossings run |
 | SNR | 83.48 dB (ff_hot) | 84.23 dB | 85.19 dB (ss_cold) | | model |
 | third harmonic | -89.80 dBc (ss_cold) | -89.22 dBc | -87.14 dBc (ff_hot) | | model |
 | in-band noise and distortion | 0.372 nV² (ss_cold) | 0.453 nV² | 0.587 nV² (ff_hot) | | model |
@@ -108,11 +109,11 @@ The test logic passes its Icarus bench with no failure and no unknown output aft
 
 ![In-band spectrum](spectrum.png)
 
-The spectrum of the bitstream at ff_hot, the corner with the least SNDR (model, `make sweeps`, the same run as below). The noise floor is flat to about 1 kHz and rises at 40 dB a decade above it.
+The spectrum of the bitstream at ff, 85 C and 1.62 V, the corner with the least SNDR (model, `make sweeps`, the same run as below). The noise floor is flat to about 1 kHz and rises at 40 dB a decade above it.
 
 ![SNDR against amplitude](sndr_amplitude.png)
 
-SNDR against input amplitude at ff_hot, the corner with the least SNDR of the locked corners and the crossings (model, `make sweeps` on the bias cell, with two kT/C events a side and the states clipped at the OTAs' measured range, before the second integrator's offset term and the OTA's fold-node clamps were added). The peak is 82.21 dB at -3 dBFS, -2 dBFS gives 81.22 dB, and the modulator overloads above it (75.17 dB at -1 dBFS, 49.50 dB at 0 dBFS). Over eight tone phases (0 to 7π/4) at -3 dBFS the SNDR lies between 81.79 and 82.99 dB.
+SNDR against input amplitude at ff, 85 C and 1.62 V, the corner with the least SNDR of the locked corners and the crossings (model, `make sweeps` on this revision). The peak is 81.85 dB at -4 dBFS, -3 dBFS gives 81.54 dB and -2 dBFS 80.47 dB, and the modulator overloads above it (75.86 dB at -1 dBFS, 48.20 dB at 0 dBFS). Over eight tone phases (0 to 7π/4) at -3 dBFS the SNDR lies between 81.54 and 82.86 dB.
 
 | Amplitude (dBFS) | -80 | -60 | -40 | -20 | -12 | -6 | -4 | -3 | -2 | -1 | 0 |
 |---|---|---|---|---|---|---|---|---|---|---|---|
