@@ -22,7 +22,7 @@ The first integrator samples on 2 pF and integrates on 8 pF a side, twice the pl
 
 ## Results
 
-tt is 1.8 V and 27 C, ss_cold is 1.62 V and -40 C, and ff_hot is 1.98 V and 85 C. "drawn" means that ota and integrator1_sc are simulated from their extracted netlists, "model" the real-number model with the drawn core's block parameters at the same corner. Every figure below comes from the CI run of this design (.ci/run on a clean clone of 35c3574 with an empty HOME, 2026-12-24), which ended SIGNOFF PASS for ota, integrator1_sc and mudsig, except where the run column says otherwise.
+tt is 1.8 V and 27 C, ss_cold is 1.62 V and -40 C, and ff_hot is 1.98 V and 85 C. "drawn" means that ota and integrator1_sc are simulated from their extracted netlists, "model" the real-number model with the drawn core's block parameters at the same corner. Every figure below comes from the CI run of this design (.ci/run on a clean clone of 35c3574 with an empty HOME, 2026-12-24), which ended SIGNOFF PASS for ota, integrator1_sc and mudsig, except where the run column says otherwise. The run of 7b06a14, which adds the own row sndr_low_supply (81.54 dB at ff, 85 C and 1.62 V), gave the same verdicts.
 
 | Figure | tt | ss_cold | ff_hot | Limit | Run |
 |---|---|---|---|---|---|
@@ -66,7 +66,7 @@ Without the resonator the loop has no margin against the 80 dB limit even before
 
 ## Run time
 
-The CI run of 35c3574 (.ci/run on a clean clone beside ../shared with an empty HOME, under `/usr/bin/time`, nothing else running on the 8-core machine) exited 0 after 32.4 minutes of wall time and 177.4 CPU-minutes (176.2 user, 1.2 system). The earlier quiet runs, before the fold-node clamps, the lean clock generator and the lighter bench steps, took 32.9 to 33.3 minutes and 186.5 to 194.2 CPU-minutes (d8a67d5, cfe1bf8, 00d961e). The run of 3bf9535 (42.6 minutes, 224.0 CPU-minutes) had three other workers' simulations beside it and is not a quiet figure. CI still exceeds 30 minutes and 150 CPU-minutes, and on a 2-core machine the same work would take about 90 minutes, so ci_time stays in signoff/pending.
+The CI run of 35c3574 (.ci/run on a clean clone beside ../shared with an empty HOME, under `/usr/bin/time`, nothing else running on the 8-core machine) exited 0 after 32.4 minutes of wall time and 177.4 CPU-minutes (176.2 user, 1.2 system). The earlier quiet runs, before the fold-node clamps, the lean clock generator and the lighter bench steps, took 32.9 to 33.3 minutes and 186.5 to 194.2 CPU-minutes (d8a67d5, cfe1bf8, 00d961e). The run of 3bf9535 (42.6 minutes, 224.0 CPU-minutes) had three other workers' simulations beside it and is not a quiet figure. The run of 7b06a14, which added the own row sndr_low_supply (one more model run), exited 0 after 30.7 minutes and 179.6 CPU-minutes, with the model sweeps running beside it for its first 9 minutes. CI still exceeds 30 minutes and 150 CPU-minutes, and on a 2-core machine the same work would take about 90 minutes, so ci_time stays in signoff/pending.
 
 CPU minutes of each bench in the run of 35c3574, summed over its corners (and over mismatch samples or supply ends), from `tclsh scripts/cpu_sample.tcl PID ROOT TABLE`, which samples /proc four times a second for every process under the clone while .ci/run runs (176.0 CPU-minutes in all against 177.4 from `time`). The last column gives the same sum from the run of 3bf9535, which ran with other work on the machine, so its figures are high by up to a quarter.
 
